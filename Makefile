@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+VENV ?= .venv
+PY := $(VENV)/bin/python
+CELLS := ring_ptap ring_ntap ring_dnw pair_nr
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all venv views cells gds check test pytest signoff release clean
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# views for the rebuilt comparison
+views: venv
+	$(PY) -m venro.layout --out build/cells all
+
+# refresh the committed views
+cells: venv
+	$(PY) -m venro.layout --out cells all
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.tcl
+	@mkdir -p build/mag build/gds build/magic
+	$(MAGIC) $< > build/magic/$*.out 2>&1 || { tail -20 build/magic/$*.out; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/magic/$*.out; exit 1; }
+
+check: venv gds
+	$(PY) -m venro.check $(CELLS:%=build/gds/%.gds)
+
+pytest: venv views gds
+	$(PY) -m pytest -q; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
+	exit $$status
+
+signoff: venv views gds
+	signoff run signoff/primitives.toml
+
+test: pytest signoff
+
+release: venv views gds
+	signoff run --release signoff/primitives.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+Design review
+=============
+
+This table follows the findings raised against the plan of the macro, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stays on the list of open items in ``signoff/pending``.
+
+Findings against the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the first sizes the low band settles near 2.0 GHz, because the gate network adds about -26 mS of inductive susceptance at each source beside the 35 mS of the tank.
+     - high
+     - The band plan is set by the roots of Yt + Ya = 0 with Cgd, gds and the inductor losses, not by the negative-resistance window. The first sizes were withdrawn.
+     - Not built yet. The sizing study (``venro:analysis:sizing``) and the tune rows at tt (``vco:spec:*``) are open.
+   * - 2
+     - With 240 fF of Cb and Cgd the high-band state has a second growing root near 2.26 GHz, and transients settle there with 0.4 dB of rejection.
+     - high
+     - Exactly one growing root in each band state, at every corner, both MIM corners and across the fine-tune span, with every other root decaying. The decay bound is raised from 10 to 15 per us by case R4 below. The band-switch rows catch a state that depends on history.
+     - Not built yet. The sizing study and the rows ``band_switch_to_low`` and ``band_switch_to_high`` are open.
+   * - 3
+     - In the low band d ln f / d ln C1 falls to -0.10 with the active network, so a 5 % range needs C1 to swing by about 48 %, and below 2.4 pF a side the low-band root stops growing.
+     - high
+     - Start-up growth is required at both ends of vtune at every corner, with 6 % of range from the root as Cv moves. The growth bound is raised from 25 to 40 per us by case R5 below.
+     - Not built yet. The sizing study is open.
+   * - 4
+     - One isolated p-well under both interleaved VCO devices joins outp and outn through the well, so LVS of the pair fails and the planted output short cannot be caught.
+     - high
+     - ``pair_nr`` places each device in two isolated p-well islands of its own, in A B over B A inside one deep n-well, with n-well between the islands and a p-tap ring in each island tied to that island's source.
+     - LVS of ``pair_nr`` in ``signoff/primitives.toml``, and the structure check, which requires four islands, each with its own closed p-tap ring.
+   * - 5
+     - With Cn at a quarter the low band still grows at 10 to 14 per us and reaches 90 % after 0.5 to 1.4 us, yet a bench that ends at 300 ns reports about 290 ns.
+     - high
+     - t0 is the 50 % point of the code step, every osc run lasts at least 1 us, the final value is the mean envelope of the last 100 ns, and no figure is printed unless the last two 50 ns windows agree within 2 % and the amplitude is at least 0.1 V.
+     - Not built yet. The fault ``cn_quarter`` and the osc bench are open.
+   * - 6
+     - The first bench set needs about 177 core-minutes before DRC, LVS and extraction, 89 minutes on 2 cores, and a phase-noise record long enough for 1 MHz takes 33 minutes a run.
+     - high
+     - Fewer and shorter runs, a 10 ps step checked once against 2 ps, scaled noise sources with a 2 us record, a CI budget of 45 minutes on 8 cores, and a timed run on 2 cores kept in ``doc/ci_budget.rst``.
+     - Not built yet for the macro. The primitives' CI time is given in the closing note of each change until the budget document exists.
+   * - 7
+     - As C1 rises the high band hops from 2.69 GHz to 2.16 GHz, and zero crossings report a 24 % range that passes every high-band tune row.
+     - medium
+     - Tones are assigned by their FFT peak inside the band windows, rejection is printed at every vtune point, and the range counts only in-band points with monotonic frequency. Case R1 below tightens this further.
+     - Not built yet. The recorded mode-hop case in ``tests/cases`` and the tune bench are open.
+   * - 8
+     - If the output short or the open LSB branch is planted in a net table that writes both views, LVS stays clean and the fault is missed.
+     - medium
+     - The DAC and the macro are compared with xschem schematics drawn apart from their layout, and those two faults patch the layout emitter only. The primitives' schematics come from templates of their own that share sizes with the layout but no wiring code.
+     - Primitives: the templates in ``venro/layout/templates``. Macro and DAC: not built yet (faults ``outputs_shorted`` and ``dac_lsb_open`` are open).
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. Each holds for the plan as written. None could be simulated, because the macro, its benches and the sizing study do not exist yet. The arithmetic of cases R4 and R5 was recomputed with a short Python calculation and agrees with the case. The rule of each case is written into the bench definitions in ``doc/benches.rst``, and each stays open in ``signoff/pending`` under the rows it affects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A jump to the third mode at the top of vtune lands inside the low window, so three monotonic points read 16 % of range where the continuous range is about 2 %.
+     - high
+     - vtune is swept in 0.2 V steps, no range is printed where neighbouring points differ by more than 4 %, and a second mode inside the selected window counts against rejection.
+     - Not built yet. Rows ``tune_low_range`` and ``tune_high_range`` are open.
+   * - R2
+     - At vtune = 1.8 V both band roots grow and either tone is stable, so a code step can start the macro in the wrong band while the osc bench, run at one vtune, passes.
+     - high
+     - The osc bench runs from the kick at vtune 0, 0.9 and 1.8 V and reports the worst. t90 is printed only when the settled tone lies in the selected band with 30 dB of rejection.
+     - Not built yet. Rows ``startup_low`` and ``startup_high`` are open.
+   * - R3
+     - No sizing rule or bench sets coarse[1:0], so three of the four coarse states are never designed for, although a 10 % change of tank capacitance can stop the selected root or start the other.
+     - high
+     - The root conditions hold at all four coarse codes, and the osc, tune and switch benches run at each code and report the worst. The rows that place 1.8 GHz and 2.6 GHz name one stated code.
+     - Not built yet. The sizing study and the macro rows are open.
+   * - R4
+     - A root that decays at 10 per us falls by only 26 dB in 300 ns, so a band change can miss 30 dB of rejection while an FFT window that starts at 300 ns still reads about 30 dB.
+     - high
+     - Every other root decays at 15 per us or more (39 dB in 300 ns), and the switch bench centres its 100 ns window 300 ns after the band change.
+     - Not built yet. The sizing study and rows ``band_switch_to_low`` and ``band_switch_to_high`` are open.
+   * - R5
+     - A 1 mV kick is 27 times the kT/C noise of a 3 pF tank (37 uV), so a macro that reads 290 ns on the bench starts in about 420 ns from noise.
+     - high
+     - The osc bench kicks at the tank's kT/C noise level, and the selected root grows at 40 per us or more (31.7 per us is the bare minimum to grow from 37 uV to 0.5 V in 300 ns).
+     - Not built yet. The sizing study and rows ``startup_low`` and ``startup_high`` are open.
