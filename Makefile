@@ -43,7 +43,7 @@ pytest: venv views gds
 signoff: venv views gds
 	signoff run signoff/primitives.toml
 
-test: pytest signoff
+test: pytest check signoff
 
 release: venv views gds
 	signoff run --release signoff/primitives.toml

@@ -1,0 +1,218 @@
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+DBU = 0.001
+LABEL = (68, 5)
+CHAIN = ("licon1", "li1", "mcon", "met1")
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+
+    def region(self, name, region):
+        layer = self.layout.layer(*LAYERS[name])
+        self.cell.shapes(layer).insert(region)
+
+    def box(self, name, left, bottom, right, top):
+        self.region(name, db.Region(box(left, bottom, right, top)))
+
+    def label(self, text, x, y):
+        layer = self.layout.layer(*LABEL)
+        self.cell.shapes(layer).insert(db.Text(text, db.Trans(db.Vector(round(x / DBU), round(y / DBU)))))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def box(left, bottom, right, top):
+    return db.Box(*(round(value / DBU) for value in (left, bottom, right, top)))
+
+
+def ring(left, bottom, right, top, width, gap=0.0):
+    outer = db.Region(box(left, bottom, right, top))
+    inner = db.Region(box(left + width, bottom + width, right - width, top - width))
+    shape = outer - inner
+
+    # the cut crosses the right side at mid height
+    if gap > 0:
+        middle = (bottom + top) / 2
+        shape -= db.Region(box(right - width - 1, middle - gap / 2, right + 1, middle + gap / 2))
+    return shape
+
+
+def grown(region, distance):
+    return region.sized(round(distance / DBU))
+
+
+def ptap_ring(drawing, left, bottom, right, top, gap=0.0):
+    tap = ring(left, bottom, right, top, 0.5, gap)
+    drawing.region("tap", tap)
+    drawing.region("psdm", grown(tap, 0.125))
+    return tap
+
+
+def ntap_ring(drawing, left, bottom, right, top, gap=0.0):
+    tap = ring(left, bottom, right, top, 0.5, gap)
+    drawing.region("tap", tap)
+    drawing.region("nsdm", grown(tap, 0.125))
+    return tap
+
+
+def tap_port(drawing, tap, port, skip=()):
+    """Contacts, li1 and metal1 over the whole tap ring, and the port label on its left side."""
+    for name in CHAIN:
+        if name not in skip:
+            drawing.region(name, tap)
+    if port:
+        bounds = tap.bbox()
+        drawing.label(port, bounds.left * DBU + 0.25, bounds.center().y * DBU)
+
+
+def ring_ptap(present=True, gap=0.0, port="sub", skip=()):
+    drawing = Drawing("ring_ptap")
+    if present:
+        tap_port(drawing, ptap_ring(drawing, 0, 0, 10, 8, gap), port, skip)
+    return drawing
+
+
+def ring_ntap(present=True, gap=0.0, port="well", skip=()):
+    drawing = Drawing("ring_ntap")
+    if present:
+        tap_port(drawing, ntap_ring(drawing, 0, 0, 10, 8, gap), port, skip)
+    drawing.box("nwell", -0.5, -0.5, 10.5, 8.5)
+    return drawing
+
+
+def dnw_ring(drawing, left, bottom, right, top, dnwell=True, nwell=True, nwell_gap=0.0, ntap=True, overhang=1.0):
+    if dnwell:
+        drawing.box("dnwell", left, bottom, right, top)
+    if nwell:
+        width = 1.5 + overhang
+        drawing.region("nwell", ring(left - overhang, bottom - overhang, right + overhang, top + overhang, width, nwell_gap))
+    if ntap:
+        return ntap_ring(drawing, left - 0.25, bottom - 0.25, right + 0.25, top + 0.25)
+    return db.Region()
+
+
+def ring_dnw(dnwell=True, nwell=True, nwell_gap=0.0, ntap=True, overhang=1.0, port="dnw"):
+    drawing = Drawing("ring_dnw")
+    tap = dnw_ring(drawing, 0, 0, 20, 16, dnwell, nwell, nwell_gap, ntap, overhang)
+    tap_port(drawing, tap, port)
+    return drawing
+
+
+def device_row(drawing, left, bottom, fingers, dummies):
+    """A row of nfet gates on one diffusion, tied off at the ends that dummies names."""
+    pitch, length, width = 1.0, 0.15, 2.0
+    count = fingers + 2
+    right = left + 0.5 + (count - 1) * pitch + length + 0.5
+    drawing.box("diff", left, bottom, right, bottom + width)
+    drawing.box("nsdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
+
+    tied = {0} if "left" in dummies else set()
+    if "right" in dummies:
+        tied.add(count - 1)
+    active = [index for index in range(count) if index not in tied]
+
+    # active gates share a poly bar above the diffusion
+    gate_x = [left + 0.5 + index * pitch for index in range(count)]
+    for index in active:
+        drawing.box("poly", gate_x[index], bottom - 0.2, gate_x[index] + length, bottom + width + 0.6)
+    drawing.box("poly", gate_x[active[0]], bottom + width + 0.3,
+                gate_x[active[-1]] + length, bottom + width + 0.6)
+
+    # a dummy gate runs down to a pad tied through li1 to the outer diffusion
+    for index in tied:
+        x = gate_x[index]
+        outer = left + 0.165 if index == 0 else right - 0.335
+        drawing.box("poly", x, bottom - 1.1, x + length, bottom + width + 0.2)
+        drawing.box("poly", x - 0.1, bottom - 1.1, x + 0.25, bottom - 0.6)
+        drawing.box("licon1", x - 0.01, bottom - 0.935, x + 0.16, bottom - 0.765)
+        drawing.box("licon1", outer, bottom + 1.0, outer + 0.17, bottom + 1.17)
+        drawing.box("li1", outer - 0.08, bottom - 1.0, outer + 0.25, bottom + 1.25)
+        drawing.box("li1", min(outer - 0.08, x - 0.08), bottom - 1.0,
+                    max(outer + 0.25, x + 0.23), bottom - 0.7)
+    return right
+
+
+def pair_nr(dummies=("left", "right"), ring_gap=0.0, without_ring=None, islands=4):
+    """Four p-well islands in a deep n-well. The island drawn at index without_ring gets no p-tap ring."""
+    drawing = Drawing("pair_nr")
+    fingers = 4
+    row_length = 0.5 + (fingers + 1) * 1.0 + 0.15 + 0.5
+    island_width = row_length + 4.0
+    island_height = 2.0 + 5.0
+    pitch_x = island_width + 3.0
+    pitch_y = island_height + 3.0
+
+    wells = db.Region()
+    for index in range(islands):
+        column, row = index % 2, 1 - index // 2
+        left = 4.0 + column * pitch_x
+        bottom = 4.0 + row * pitch_y
+        wells.insert(box(left, bottom, left + island_width, bottom + island_height))
+        if index != without_ring:
+            ptap_ring(drawing, left + 0.5, bottom + 0.5, left + island_width - 0.5,
+                      bottom + island_height - 0.5, ring_gap)
+        device_row(drawing, left + 2.0, bottom + 2.5, fingers, dummies)
+
+    right = 8.0 + pitch_x + island_width
+    top = 8.0 + pitch_y + island_height
+    drawing.box("dnwell", 0, 0, right, top)
+    drawing.region("nwell", db.Region(box(-1, -1, right + 1, top + 1)) - wells)
+    ntap_ring(drawing, 0.75, 0.75, right - 0.75, top - 0.75)
+    return drawing
+
+
+def foreign_layers():
+    drawing = Drawing("ring_dnw")
+    layer = drawing.layout.layer(1, 0)
+    drawing.cell.shapes(layer).insert(box(0, 0, 20, 16))
+    return drawing
+
+
+def ring_ptap_with_gate():
+    drawing = ring_ptap()
+    drawing.box("diff", 3, 3, 5, 5)
+    drawing.box("poly", 3.9, 2.5, 4.05, 5.5)
+    return drawing
+
+
+def ring_ptap_in_pieces():
+    """A p-tap ring cut on both sides, with the contacts and metal over the left piece only."""
+    drawing = Drawing("ring_ptap")
+    tap = ring(0, 0, 10, 8, 0.5) - db.Region(box(4.8, -1, 5.2, 9))
+    drawing.region("tap", tap)
+    drawing.region("psdm", grown(tap, 0.125))
+    left = tap & db.Region(box(-1, -1, 5, 9))
+    tap_port(drawing, left, "sub")
+    return drawing
+
+
+def two_top_cells():
+    drawing = ring_ptap()
+    drawing.layout.create_cell("ring_ntap")
+    return drawing
+
+
+def unknown_cell():
+    drawing = Drawing("nokit_cell")
+    ptap_ring(drawing, 0, 0, 10, 8)
+    return drawing

@@ -1,0 +1,138 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from venro.check.findings import failed, passed
+
+CONNECTIONS = [
+    ("poly", "licon1"),
+    ("sd_NMOS", "licon1"),
+    ("sd_PMOS", "licon1"),
+    ("tap", "licon1"),
+    ("licon1", "li1"),
+    ("li1", "mcon"),
+    ("mcon", "met1"),
+    ("met1", "via"),
+    ("via", "met2"),
+]
+
+
+@dataclass(frozen=True)
+class Mos:
+    gate: db.Box
+    dummy: bool
+
+    @property
+    def along_x(self):
+        # gate fingers are narrow along the row
+        return self.gate.width() <= self.gate.height()
+
+
+def extract(layers):
+    """MOS devices of the flat cell, each marked as a dummy when its gate net is its source or drain net."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layers.layout, layers.cell, []))
+    regions = {}
+    for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell"):
+        index = layers.index(name)
+        regions[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+
+    gate = regions["diff"] & regions["poly"]
+    sd = regions["diff"] - regions["poly"]
+    classes = {
+        "NMOS": (gate - regions["nwell"], sd - regions["nwell"]),
+        "PMOS": (gate & regions["nwell"], sd & regions["nwell"]),
+    }
+    extractors = []
+    for kind, (kind_gate, kind_sd) in classes.items():
+        l2n.register(kind_gate, f"gate_{kind}")
+        l2n.register(kind_sd, f"sd_{kind}")
+        regions[f"sd_{kind}"] = kind_sd
+        extractors.append(db.DeviceExtractorMOS3Transistor(kind))
+        l2n.extract_devices(extractors[-1], {"SD": kind_sd, "G": kind_gate, "P": regions["poly"]})
+
+    for name in ("poly", "sd_NMOS", "sd_PMOS", "tap", "licon1", "li1", "mcon", "met1", "via", "met2"):
+        l2n.connect(regions[name])
+    for first, second in CONNECTIONS:
+        l2n.connect(regions[first], regions[second])
+    l2n.extract_netlist()
+
+    entries = list(l2n.each_log_entry())
+    for extractor in extractors:
+        entries.extend(extractor.each_log_entry())
+    errors = [entry.to_s() for entry in entries if entry.severity == db.Severity.Error]
+    circuit = l2n.netlist().circuit_by_name(layers.cell.name)
+    gates = layers["diff"] & layers["poly"]
+    devices = []
+    if circuit is not None:
+        for device in circuit.each_device():
+            devices.append(Mos(gate_box(device, gates, layers), tied(device)))
+    return devices, errors
+
+
+def tied(device):
+    gate = device.net_for_terminal("G")
+    ends = [device.net_for_terminal(name) for name in ("S", "D")]
+    return gate is not None and any(net is not None and net.cluster_id == gate.cluster_id for net in ends)
+
+
+def gate_box(device, gates, layers):
+    position = device.trans.disp
+    point = db.Point(layers.microns(position.x), layers.microns(position.y))
+    found = gates.interacting(point_region(point))
+    return found.bbox() if not found.is_empty() else db.Box(point, point)
+
+
+def point_region(point):
+    return db.Region(db.Box(point, point).enlarged(1, 1))
+
+
+def rows(devices):
+    """Group devices whose gates line up across the row direction."""
+    groups = []
+    for device in sorted(devices, key=lambda mos: (mos.along_x, mos.gate.left, mos.gate.bottom)):
+        for group in groups:
+            first = group[0]
+            if first.along_x != device.along_x:
+                continue
+            if device.along_x and device.gate.bottom < first.gate.top and device.gate.top > first.gate.bottom:
+                group.append(device)
+                break
+            if not device.along_x and device.gate.left < first.gate.right and device.gate.right > first.gate.left:
+                group.append(device)
+                break
+        else:
+            groups.append([device])
+
+    for group in groups:
+        group.sort(key=lambda mos: mos.gate.left if mos.along_x else mos.gate.bottom)
+    return groups
+
+
+def dummy_rows(layers, groups):
+    devices, errors = extract(layers)
+    findings = [failed("device extraction", message) for message in errors]
+    if not groups:
+        return findings + [failed("dummy rows", "dummy row missing: no device group to check")]
+
+    for name, region in groups:
+        inside = [mos for mos in devices if region.interacting(point_region(mos.gate.center())).count()]
+        if not inside:
+            findings.append(failed(name, "dummy row missing: no devices found"))
+            continue
+        findings.extend(row_ends(name, rows(inside)))
+    return findings
+
+
+def row_ends(name, groups):
+    findings = []
+    for number, row in enumerate(groups, 1):
+        label = f"row {number}" if len(groups) > 1 else "the row"
+        ends = ("left", "right") if row[0].along_x else ("bottom", "top")
+        missing = [end for end, mos in zip(ends, (row[0], row[-1])) if not mos.dummy]
+        if missing:
+            text = f"dummy row missing: {' and '.join(missing)} end of {label} not tied off ({len(row)} devices)"
+            findings.append(failed(name, text))
+        else:
+            dummies = sum(mos.dummy for mos in row)
+            findings.append(passed(name, f"dummies at both ends of {label} ({len(row)} devices, {dummies} tied off)"))
+    return findings

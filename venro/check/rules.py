@@ -1,0 +1,40 @@
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Rules:
+    ptap_ring: bool = False
+    ntap_ring: bool = False
+    dnw_ring: bool = False
+    pwell_islands: int = 0
+    dummy_ends: bool = False
+    tap_port: str = ""
+
+    def layers(self):
+        names = set()
+        if self.ptap_ring:
+            names |= {"tap", "psdm"}
+        if self.ntap_ring:
+            names |= {"tap", "nsdm", "nwell"}
+        if self.dnw_ring:
+            names |= {"dnwell", "nwell", "tap", "nsdm"}
+        if self.pwell_islands:
+            names |= {"dnwell", "nwell", "diff", "tap", "psdm"}
+        if self.dummy_ends:
+            names |= {"diff", "poly", "licon1", "li1"}
+        if self.tap_port:
+            names |= {"tap", "licon1", "li1", "mcon", "met1"}
+        return sorted(names)
+
+
+# pwell_islands is the number of isolated p-wells inside the deep n-well, each
+# with a closed p-tap ring of its own. dummy_ends asks for tied-off devices at
+# both ends of every device row, taken per island where the cell has islands.
+# tap_port names the one port of a cell that holds no device, which must sit on
+# the metal of its tap ring; signoff's LVS refuses such a cell, so this stands in.
+RULES = {
+    "ring_ptap": Rules(ptap_ring=True, tap_port="sub"),
+    "ring_ntap": Rules(ntap_ring=True, tap_port="well"),
+    "ring_dnw": Rules(dnw_ring=True, tap_port="dnw"),
+    "pair_nr": Rules(dnw_ring=True, pwell_islands=4, dummy_ends=True),
+}

@@ -1,0 +1,5 @@
+"""Layout generators of the primitives, writing Magic Tcl and SPICE views."""
+
+from .magic import GeneratorError
+
+__all__ = ["GeneratorError"]
