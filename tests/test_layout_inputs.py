@@ -31,7 +31,8 @@ def test_pair_refuses(tmp_path, overrides, parameter):
 
 
 def test_limits_themselves_are_drawn(tmp_path):
-    write(tmp_path, ["pair_nr"], {"width": 0.42, "length": 0.15, "fingers": 4, "dummies": 0})
+    # the smallest row has room only for the exits of a small current
+    write(tmp_path, ["pair_nr"], {"width": 0.42, "length": 0.15, "fingers": 4, "dummies": 0, "current": 0.05})
     assert (tmp_path / "pair_nr.tcl").exists()
 
 

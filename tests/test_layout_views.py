@@ -43,7 +43,8 @@ def test_ports_in_order_and_on_metal(cell):
     pins = re.findall(r"^pin (\S+) (\d+) (\S+) ", tcl, re.M)
     assert {name: int(index) for name, index, _ in pins} == {name: n + 1 for n, name in enumerate(PORTS[cell])}
     assert len(pins) == len(PORTS[cell])
-    assert {layer for *_, layer in pins} == {"metal1"}
+    layers = {name: layer for name, _, layer in pins}
+    assert layers == {name: "metal3" if (cell, name) == ("pair_nr", "d") else "metal1" for name in PORTS[cell]}
     assert "gds write build/gds/" in tcl and tcl.rstrip().endswith("quit -noprompt")
 
 

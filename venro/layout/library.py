@@ -1,4 +1,4 @@
-"""Sizes of the library's cells, shared by the layout generators and the schematic templates. Lengths are in um."""
+"""Sizes of the library's cells, shared by the layout generators and the schematic templates. Lengths are in um, currents in mA."""
 
 from .magic import GeneratorError
 
@@ -9,7 +9,8 @@ CELLS = {
     "ring_ptap": {"width": 5.0, "height": 5.0},
     "ring_ntap": {"width": 5.0, "height": 5.0},
     "ring_dnw": {"width": 5.0, "height": 5.0},
-    "pair_nr": {"width": 5.0, "length": 0.15, "fingers": 16, "islands": 4, "dummies": 1},
+    # current is the DC current of each device, which the wiring is sized for
+    "pair_nr": {"width": 5.0, "length": 0.15, "fingers": 16, "islands": 4, "dummies": 1, "current": 2.35},
 }
 
 
@@ -41,6 +42,10 @@ def count(name, value, minimum=0):
     if number < minimum:
         raise GeneratorError(f"{name}: {value} is below the minimum of {minimum}")
     return int(number)
+
+
+def current_ma(name, value):
+    return float(_number(name, value))
 
 
 def _number(name, value):

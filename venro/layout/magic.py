@@ -71,8 +71,8 @@ class Placement:
 PAINT_ORDER = [
     "dnwell", "nwell", "pwell",
     "ndiff", "psubdiff", "nsubdiff", "poly",
-    "locali", "metal1", "metal2",
-    "ndiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali", "via1",
+    "locali", "metal1", "metal2", "metal3",
+    "ndiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali", "via1", "via2",
 ]
 
 

@@ -3,14 +3,15 @@
 import dataclasses
 import math
 
-from . import library, rings, rules
+from . import library, rings, rules, wiring
 from .magic import Box, GeneratorError, Layout, Placement
+from .wiring import Leg
 
 GENERATOR = "venro.layout.pair"
 
-# channel buses between the two rows, from the top
-BUSES = ["outp", "gp", "d", "gn", "outn"]
-BUS_WIDTH = 600
+# metal1 buses in the channel between the two rows, from the top, and the drain bus in metal3 over their middle
+BUSES = ["outp", "gp", "gn", "outn"]
+GATE_BUS = 600
 BUS_SPACING = 300
 # n-well between two columns of islands
 COLUMN_GAP = 1000
@@ -21,6 +22,11 @@ STRIP_METAL = VIA_REGION
 # metal around a via1 region in one direction, and spare room added to some spacings
 VIA_SURROUND = 30
 MARGIN = 20
+# metal3 around a via2 region, and metal2 beyond it along the column
+VIA2_INSET = rules.METAL3_ENCLOSURE_OF_VIA2 - rules.METAL_ENCLOSURE_OF_VIA2
+VIA2_SURROUND = rules.METAL2_END_ENCLOSURE_OF_VIA2 - rules.METAL_ENCLOSURE_OF_VIA2
+# the drain exits of an upper and a lower island meet in one group of two rows of via2 cuts on the d bus
+VIA2_ROWS = 2
 DEVICES = {"a": ("gp", "outp"), "b": ("gn", "outn")}
 
 
@@ -36,6 +42,7 @@ class Sizes:
     fingers: int
     islands: int
     dummies: int
+    current: float
 
     @property
     def pitch(self):
@@ -44,6 +51,16 @@ class Sizes:
     @property
     def strips(self):
         return self.fingers + 2 * self.dummies + 1
+
+    @property
+    def island_current(self):
+        """Each device is shared out over half of the islands."""
+        return self.current / (self.islands // 2)
+
+    def strip_current(self, strip):
+        """A source or drain strip feeds the device fingers on either side of it."""
+        active = sum(self.dummies <= gate < self.dummies + self.fingers for gate in (strip - 1, strip))
+        return active * self.island_current / self.fingers
 
 
 def checked_sizes(overrides=None):
@@ -54,6 +71,7 @@ def checked_sizes(overrides=None):
         fingers=library.count("fingers", given["fingers"], 2),
         islands=library.count("islands", given["islands"], 4),
         dummies=library.count("dummies", given["dummies"], 0),
+        current=library.current_ma("current", given["current"]),
     )
     if sizes.fingers % 2:
         raise GeneratorError(f"fingers: {sizes.fingers} per island leave a drain at one end of the row; give an even number")
@@ -75,24 +93,55 @@ class Exit:
     top: int
 
 
+@dataclasses.dataclass(frozen=True)
+class WireWidths:
+    """Widths that follow from the current: every source and drain exit, the outp and outn buses, and the d bus."""
+
+    exit: int
+    source_bus: int
+    drain_bus: int
+
+
+def wire_widths(sizes):
+    # one width for every source and drain exit
+    island = sizes.island_current
+    drain_cuts = -(-wiring.cuts_for("via2", 2 * island) // VIA2_ROWS)
+    exit = wiring.snap(max(wiring.width_for("metal2", island), wiring.span("via1", wiring.cuts_for("via1", island)),
+                           wiring.span("via2", drain_cuts)), 2 * rules.GRID)
+
+    # an exit meets its bus across the whole exit width, in as many rows of cuts as that needs
+    rows = -(-wiring.cuts_for("via1", island) // wiring.cuts_along("via1", exit))
+    source_bus = wiring.snap(max(wiring.width_for("metal1", sizes.current), wiring.span("via1", rows) + MARGIN), 2 * rules.GRID)
+    drain_bus = wiring.snap(max(wiring.width_for("metal3", sizes.islands * island), wiring.span("via2", VIA2_ROWS) + 2 * VIA2_INSET),
+                            2 * rules.GRID)
+    return WireWidths(exit, source_bus, drain_bus)
+
+
 class Island:
     """One p-well island in its own frame: the diffusion from (0, 0), gate contacts above it, the channel below."""
 
-    def __init__(self, sizes, gate_on_right, source_strip):
+    def __init__(self, sizes, gate_on_right, source_strip, exit_width):
         self.sizes = sizes
         self.layout = Layout("island")
+        self.legs = []
         self.diff = Box(0, 0, 2 * rules.DIFF_ENCLOSURE_OF_CONTACT + (sizes.strips - 1) * sizes.pitch + rules.CONTACT, sizes.width)
         self._fingers()
         self._gate_bar()
         self._dummy_ties()
+        source_span = self._span(sum(self.strip_metal(source_strip)) // 2, exit_width)
+        drain_span = self._span(self.diff.centre[0] // rules.GRID * rules.GRID, exit_width)
+
+        # the plate carries the sources to their exit from whichever side brings more
+        self.plate_current = wiring.beside(self.loads("source"), *source_span)
+        plate_height = max(VIA_REGION + 2 * VIA_SURROUND, wiring.width_for("metal1", self.plate_current))
         self.plate_top = -rules.METAL1_SPACING - 3 * MARGIN
-        plate = Box(self.diff.x0, self.plate_top - VIA_REGION - 2 * VIA_SURROUND, self.diff.x1, self.plate_top)
+        plate = Box(self.diff.x0, self.plate_top - plate_height, self.diff.x1, self.plate_top)
         self.interior = self._contents().union(plate)
-        self._sources_and_drains()
+        self._sources_and_drains(drain_span)
         self.ring = rings.ptap_ring(self.layout, self.interior, contents=self._contents())
         self.well = self.ring.grown(rules.PTAP_SPACING_TO_NWELL)
         self.layout.paint("pwell", self.well)
-        self.exits = [self._gate_exit(gate_on_right), self._drain_exit(), self._source_exit(source_strip)]
+        self.exits = [self._gate_exit(gate_on_right), self._drain_exit(drain_span), self._source_exit(source_span)]
 
     def contact_x(self, strip):
         return rules.DIFF_ENCLOSURE_OF_CONTACT + strip * self.sizes.pitch
@@ -109,6 +158,18 @@ class Island:
     def strip_metal(self, strip):
         middle = self.contact_x(strip) + rules.CONTACT // 2
         return middle - STRIP_METAL // 2, middle + STRIP_METAL // 2
+
+    def loads(self, role):
+        """(middle, current) of each strip of a role."""
+        return [(sum(self.strip_metal(strip)) // 2, self.sizes.strip_current(strip))
+                for strip in range(self.sizes.strips) if self.role(strip) == role]
+
+    def busiest(self, role):
+        return max((strip for strip in range(self.sizes.strips) if self.role(strip) == role), key=self.sizes.strip_current)
+
+    @staticmethod
+    def _span(middle, width):
+        return middle - width // 2, middle + width // 2
 
     def _fingers(self):
         s, paint = self.sizes, self.layout.paint
@@ -169,43 +230,59 @@ class Island:
                  .union(self.gate_bar.grown(rules.METAL1_SPACING)))
         return Box(-snap(-found.x0), -snap(-found.y0), snap(found.x1), snap(found.y1))
 
-    def _sources_and_drains(self):
+    def _sources_and_drains(self, drain_span):
         """Sources run down in li and metal1 into a plate on the ring; drains go up by via1 into a metal2 bar."""
         s, paint, w, inner = self.sizes, self.layout.paint, self.sizes.width, self.interior
         li_overhang = rules.LI_ENCLOSURE_OF_CONTACT - rules.DIFF_ENCLOSURE_OF_CONTACT
         paint("locali", Box(inner.x0, inner.y0, inner.x1, self.dummy_contact[1]))
-        paint("metal1", Box(inner.x0, inner.y0, inner.x1, self.plate_top))
-        bottom = (w - DRAIN_BAR) // 2 // rules.GRID * rules.GRID
+        plate = Box(inner.x0, inner.y0, inner.x1, self.plate_top)
+        paint("metal1", plate)
+        self.legs.append(Leg("source", "plate", "metal1", self.plate_current, plate, along_y=False))
+
+        # the bar carries the drains to their exit from whichever side brings more
+        bar_current = wiring.beside(self.loads("drain"), *drain_span)
+        busiest = {role: self.busiest(role) for role in ("source", "drain")}
+        strip_cuts = wiring.cuts_for("via1", s.strip_current(busiest["drain"]))
+        bar = max(DRAIN_BAR, wiring.width_for("metal2", bar_current), wiring.span("via1", strip_cuts))
+        bottom = (w - bar) // 2 // rules.GRID * rules.GRID
         vias = []
         for strip in range(s.strips):
             x = self.contact_x(strip)
             left, right = self.strip_metal(strip)
+            contact = Box(x, rules.DIFF_ENCLOSURE_OF_CONTACT, x + rules.CONTACT, w - rules.DIFF_ENCLOSURE_OF_CONTACT)
             if self.role(strip) == "drain":
                 paint("locali", Box(x, -li_overhang, x + rules.CONTACT, w + li_overhang))
-                paint("metal1", Box(left, 0, right, w))
-                via = Box(left, max(bottom, rules.DIFF_ENCLOSURE_OF_CONTACT), right, min(bottom + DRAIN_BAR, w - rules.DIFF_ENCLOSURE_OF_CONTACT))
+                metal = Box(left, 0, right, w)
+                via = Box(left, max(bottom, rules.DIFF_ENCLOSURE_OF_CONTACT), right, min(bottom + bar, w - rules.DIFF_ENCLOSURE_OF_CONTACT))
                 paint("via1", via)
                 vias.append(via)
             else:
                 paint("locali", Box(x, self.dummy_contact[1], x + rules.CONTACT, w + li_overhang))
-                paint("metal1", Box(left, self.plate_top, right, w))
-        self.drain_bar = Box(vias[0].x0 - VIA_SURROUND, bottom, vias[-1].x1 + VIA_SURROUND, bottom + DRAIN_BAR)
+                metal = Box(left, self.plate_top, right, w)
+            paint("metal1", metal)
+            if strip == busiest.get(self.role(strip)):
+                current = s.strip_current(strip)
+                self.legs += [Leg(self.role(strip), "strip mcon", "mcon", current, contact),
+                              Leg(self.role(strip), "strip", "metal1", current, metal)]
+                if self.role(strip) == "drain":
+                    self.legs.append(Leg("drain", "strip via", "via1", current, via))
+        self.drain_bar = Box(vias[0].x0 - VIA_SURROUND, bottom, vias[-1].x1 + VIA_SURROUND, bottom + bar)
         paint("metal2", self.drain_bar)
+        self.legs.append(Leg("drain", "bar", "metal2", bar_current, self.drain_bar, along_y=False))
 
     def _gate_exit(self, on_right):
         left, right = self.strip_metal(self.sizes.strips - 1 if on_right else 0)
         self.layout.paint("via1", Box(left, self.gate_bar.y0, right, self.gate_bar.y1))
         return Exit("gate", left, right, self.gate_bar.y1 + VIA_SURROUND)
 
-    def _drain_exit(self):
-        middle = self.diff.centre[0] // rules.GRID * rules.GRID
-        return Exit("drain", middle - VIA_REGION // 2, middle + VIA_REGION // 2, self.drain_bar.y1)
+    def _drain_exit(self, span):
+        return Exit("drain", *span, self.drain_bar.y1)
 
-    def _source_exit(self, strip):
-        left, right = self.strip_metal(strip)
-        via = Box(left, self.interior.y0 + VIA_SURROUND, right, self.interior.y0 + VIA_SURROUND + VIA_REGION)
+    def _source_exit(self, span):
+        via = Box(span[0], self.interior.y0 + VIA_SURROUND, span[1], self.interior.y0 + VIA_SURROUND + VIA_REGION)
         self.layout.paint("via1", via)
-        return Exit("source", left, right, via.y1 + VIA_SURROUND)
+        self.legs.append(Leg("source", "plate via", "via1", self.sizes.island_current, via))
+        return Exit("source", *span, via.y1 + VIA_SURROUND)
 
 
 def source_strips(sizes):
@@ -217,25 +294,45 @@ def source_strips(sizes):
     return quarter, last - quarter
 
 
+@dataclasses.dataclass(frozen=True)
+class Drawn:
+    """The cell and every leg of its wiring from the devices to the ports, in the cell's frame."""
+
+    layout: Layout
+    legs: list
+
+
 def pair_nr(overrides=None):
+    return drawn(overrides).layout
+
+
+def drawn(overrides=None):
     sizes = checked_sizes(overrides)
+    widths = wire_widths(sizes)
     upper_source, lower_source = source_strips(sizes)
-    kinds = {"upper": Island(sizes, False, upper_source), "lower": Island(sizes, True, lower_source)}
+    kinds = {"upper": Island(sizes, False, upper_source, widths.exit), "lower": Island(sizes, True, lower_source, widths.exit)}
+    _check_exits(sizes, widths, kinds)
     well = kinds["upper"].well
     columns = sizes.islands // 2
     edge = BUS_SPACING - rules.PTAP_SPACING_TO_NWELL
-    half = snap((2 * edge + len(BUSES) * BUS_WIDTH + (len(BUSES) - 1) * BUS_SPACING) // 2)
+    heights = {net: widths.source_bus if net in ("outp", "outn") else GATE_BUS for net in BUSES}
+    half = wiring.snap((2 * edge + sum(heights.values()) + (len(BUSES) - 1) * BUS_SPACING) // 2)
     pitch = well.width + COLUMN_GAP
     inside = Box(0, -half - well.height, columns * well.width + (columns - 1) * COLUMN_GAP, half + well.height)
 
     layout = Layout("pair_nr")
     layout.paint("nwell", inside)
-    buses = {}
-    for index, net in enumerate(BUSES):
-        top = half - edge - index * (BUS_WIDTH + BUS_SPACING)
-        buses[net] = Box(inside.x0, top - BUS_WIDTH, inside.x1, top)
-        layout.paint("metal1", buses[net])
-        layout.pin(net, "metal1", Box(inside.x0, top - BUS_WIDTH, inside.x0 + BUS_WIDTH, top))
+    buses, legs, reach = {}, [], {}
+    top = half - edge
+    for net in BUSES:
+        buses[net] = Box(inside.x0, top - heights[net], inside.x1, top)
+        top -= heights[net] + BUS_SPACING
+    buses["d"] = Box(inside.x0, -widths.drain_bus // 2, inside.x1, widths.drain_bus // 2)
+    for net, bus in buses.items():
+        layout.paint("metal3" if net == "d" else "metal1", bus)
+    for net in ("outp", "outn"):
+        legs.append(Leg("source", "bus", "metal1", sizes.current, buses[net], along_y=False, owner=f"the {net} bus"))
+    legs.append(Leg("drain", "bus", "metal3", sizes.islands * sizes.island_current, buses["d"], along_y=False, owner="the d bus"))
 
     # the right half mirrors the left, and both rows face the channel between them
     for column in range(columns):
@@ -249,9 +346,22 @@ def pair_nr(overrides=None):
             else:
                 place = Placement(dx, -half + well.y0, mirrored, True)
             layout.place(island.layout, place)
+            owner = f"the {row} island of column {column}"
+            legs += [leg.placed(place, owner) for leg in island.legs]
             nets = {"gate": gate, "drain": "d", "source": source}
             for exit in island.exits:
-                _route(layout, place, exit, buses[nets[exit.net]], row == "upper")
+                column_box, contact = _route(layout, place, exit, buses[nets[exit.net]], row == "upper")
+                reach.setdefault(nets[exit.net], []).append(column_box.x0 + column_box.x1)
+                if exit.net == "gate":
+                    continue
+                bus_current = 2 * sizes.island_current if exit.net == "drain" else sizes.island_current
+                legs += [Leg(exit.net, "exit", "metal2", sizes.island_current, column_box, owner=owner),
+                         Leg(exit.net, "bus via", "via2" if exit.net == "drain" else "via1", bus_current, contact, owner=owner)]
+
+    # each port sits midway between the exits that reach it, so that the islands of A and of B lie alike to theirs
+    for net, bus in buses.items():
+        middle = sum(reach[net]) // (2 * len(reach[net])) // rules.GRID * rules.GRID
+        layout.pin(net, "metal3" if net == "d" else "metal1", Box(middle - bus.height // 2, bus.y0, middle + bus.height // 2, bus.y1))
 
     _, taps = rings.dnw_ring(layout, inside)
     layout.pin("dnw", "metal1", rings.label_box(taps))
@@ -264,16 +374,38 @@ def pair_nr(overrides=None):
                         (rings.TAP_END_ENCLOSURE, taps.y1 - inside.y1))
         rings.tap_strip(layout, Box(left, taps.y0, left + track, -half), "nsubdiff", "nsubdiffcont",
                         (inside.y0 - taps.y0, rings.TAP_END_ENCLOSURE))
-    return layout
+
+    for leg in legs:
+        if leg.limit + 1e-9 < leg.current:
+            raise GeneratorError(f"current: {sizes.current:g} mA a device puts {leg.current:.3f} mA through the {leg.path} "
+                                 f"{leg.part} at {leg.owner}, where {leg.size} {leg.unit} of {leg.layer} carry {leg.limit:.3f} mA")
+    return Drawn(layout, legs)
+
+
+def _check_exits(sizes, widths, kinds):
+    """The metal2 columns of an upper and a lower island cross the channel side by side, so they must keep apart."""
+    spans = sorted({(exit.x0, exit.x1, exit.net) for island in kinds.values() for exit in island.exits})
+    for (_, first_end, first), (second_start, _, second) in zip(spans, spans[1:]):
+        if second_start - first_end < rules.METAL2_SPACING:
+            raise GeneratorError(f"current: {sizes.current:g} mA a device needs source and drain exits {widths.exit / 1000:g} um "
+                                 f"wide, and the {first} and {second} exits of an island column then come closer than "
+                                 f"{rules.METAL2_SPACING / 1000:g} um")
 
 
 def _route(layout, place, exit, bus, downward):
-    """A metal2 column from the island to the far edge of its bus, with via1 onto the bus."""
+    """A metal2 column from the island to the far edge of its bus, with via1 onto a metal1 bus or via2 onto the metal3 one.
+
+    Returns the column and the contact."""
     x0, x1 = sorted((place.x(exit.x0), place.x(exit.x1)))
     start = place.y(exit.top)
-    via = Box(x0, bus.y0 + MARGIN // 2, x1, bus.y1 - MARGIN // 2)
+    via, inset, beyond = ("via2", VIA2_INSET, VIA2_SURROUND) if exit.net == "drain" else ("via1", MARGIN // 2, VIA_SURROUND)
+    contact = Box(x0, bus.y0 + inset, x1, bus.y1 - inset)
     if downward:
-        layout.paint("metal2", Box(x0, via.y0 - VIA_SURROUND, x1, start))
+        column = Box(x0, contact.y0 - beyond, x1, start)
     else:
-        layout.paint("metal2", Box(x0, start, x1, via.y1 + VIA_SURROUND))
-    layout.paint("via1", via)
+        column = Box(x0, start, x1, contact.y1 + beyond)
+    layout.paint("metal2", column)
+    # the drain exits of both rows share their contact
+    if (via, contact) not in layout.shapes:
+        layout.paint(via, contact)
+    return column, contact

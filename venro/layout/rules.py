@@ -25,15 +25,30 @@ POLY_CONTACT_SPACING_TO_PTAP = 235
 # licon, li, mcon and metal1
 CONTACT = 170
 CONTACT_SPACING_TO_GATE = 55
+MCON_SPACING = 190
 LI_SPACING = 170
 LI_ENCLOSURE_OF_CONTACT = 80
 METAL1_SPACING = 140
 
-# via1
+# via1 and metal2
 VIA1 = 150
+VIA1_SPACING = 170
 METAL_ENCLOSURE_OF_VIA1 = 55
+METAL2_SPACING = 140
+
+# via2 and metal3
+VIA2 = 200
+VIA2_SPACING = 200
+METAL_ENCLOSURE_OF_VIA2 = 40
+METAL2_END_ENCLOSURE_OF_VIA2 = 85
+METAL3_ENCLOSURE_OF_VIA2 = 65
 
 # wells
 DNWELL_WIDTH = 3000
 NWELL_ENCLOSURE_OF_DNWELL = 400
 DNWELL_ENCLOSURE_OF_NWELL_HOLE = 1030
+
+# average DC current at Tj = 90 C, from the DCCURRENTDENSITY AVERAGE entries of the
+# sky130_fd_sc_hd technology LEF, nominal corner, in mA per um of width and in mA per cut
+CURRENT_PER_UM = {"metal1": 2.8, "metal2": 2.8, "metal3": 6.8}
+CURRENT_PER_CUT = {"mcon": 0.36, "via1": 0.29, "via2": 0.48}
