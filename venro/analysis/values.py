@@ -3,10 +3,11 @@ import numbers
 from collections.abc import Mapping
 
 KINDS = {"g": "transconductance", "C": "capacitance", "L": "inductance"}
+NAMED = {"gds": "output conductance"}
 
 
 def kind(name):
-    return KINDS.get(name[0], "value")
+    return NAMED.get(name) or KINDS.get(name[0], "value")
 
 
 def number(name, value, label=None):
