@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 VENV ?= .venv
 PY := $(VENV)/bin/python
-CELLS := ring_ptap ring_ntap ring_dnw pair_nr
+CELLS := ring_ptap ring_ntap ring_dnw pair_nr varactor_array cv_pair cb_varactor mim_bank coarse_bank cn_mim
+STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -33,7 +34,7 @@ build/gds/%.gds: cells/%.tcl
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/magic/$*.out; exit 1; }
 
 check: venv gds
-	$(PY) -m venro.check $(CELLS:%=build/gds/%.gds)
+	$(PY) -m venro.check $(STRUCTURED:%=build/gds/%.gds)
 
 pytest: venv views gds
 	$(PY) -m pytest -q; status=$$?; \

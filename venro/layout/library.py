@@ -1,9 +1,47 @@
 """Sizes of the library's cells, shared by the layout generators and the schematic templates. Lengths are in um, currents in mA."""
 
+import math
+import tomllib
+from pathlib import Path
+
 from .magic import GeneratorError
 
 # width of a guard ring's tap, li and metal1 track
 RING_TRACK = 0.29
+
+# the macro's sizing, per side, in SI units and whole varactor fingers
+SIZING = Path(__file__).resolve().parents[1] / "analysis" / "data" / "sizing.toml"
+# the kit's typical MIM model: fF per um2 and per um of edge, after each side shrinks by 0.025 um
+MIM_PER_AREA = 2.0
+MIM_PER_EDGE = 0.19
+MIM_SHRINK = 0.025
+# the Cb DC block is three equal units, a fixed bank of two bits
+BLOCK_BITS = 2
+
+
+def mim_side(farads):
+    """The side of the square MIM unit, to 0.01 um, that the typical model gives farads for."""
+    target = farads * 1e15
+    inner = (-4 * MIM_PER_EDGE + math.sqrt(16 * MIM_PER_EDGE ** 2 + 4 * MIM_PER_AREA * target)) / (2 * MIM_PER_AREA)
+    return round(inner + MIM_SHRINK, 2)
+
+
+def sizing(path=SIZING):
+    """The sized entries of the sizing study's table, or a GeneratorError that names what is wrong with it."""
+    try:
+        table = tomllib.loads(Path(path).read_text())["sizing"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise GeneratorError(f"sizing: {path} gives no [sizing] table ({error})") from None
+    found = {}
+    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cstep", "Cn"):
+        value = table.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise GeneratorError(f"sizing: {name} in {path} is {value!r}, not a positive number")
+        found[name] = value
+    return found
+
+
+_SIZED = sizing()
 
 CELLS = {
     "ring_ptap": {"width": 5.0, "height": 5.0},
@@ -11,6 +49,25 @@ CELLS = {
     "ring_dnw": {"width": 5.0, "height": 5.0},
     # current is the DC current of each device, which the wiring is sized for
     "pair_nr": {"width": 5.0, "length": 0.15, "fingers": 16, "islands": 4, "dummies": 1, "current": 2.35},
+    # varactors: finger width and length, fingers per half, dummy fingers at each end, and the net of each half's
+    # gate (c0) and well (c1); halves with one well net share an n-well
+    "varactor_array": {"width": 10.0, "length": 0.5, "fingers": 4, "dummies": 1,
+                       "c0a": "c0a", "c1a": "c1a", "c0b": "c0b", "c1b": "c1b"},
+    # MIM banks: unit size, bits, whether each branch has a switch, dummy rings, and the switch of the LSB branch
+    # (finger width and length, fingers), doubled for each bit above it
+    "mim_bank": {"unit_width": 10.0, "unit_length": 10.0, "bits": 2, "switched": 1, "dummies": 1,
+                 "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 28},
+    # the macro's varactors and MIMs, sized by the sizing study
+    "cv_pair": {"width": 10.0, "length": 0.5, "fingers": _SIZED["Cv_fingers"], "dummies": 1,
+                "c0a": "outp", "c1a": "vtune", "c0b": "outn", "c1b": "vtune"},
+    "cb_varactor": {"width": 10.0, "length": 0.5, "fingers": _SIZED["Cb_fingers"], "dummies": 1,
+                    "c0a": "cbp", "c1a": "band", "c0b": "cbn", "c1b": "band",
+                    "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
+                    "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
+    "coarse_bank": {"unit_width": mim_side(_SIZED["Cstep"]), "unit_length": mim_side(_SIZED["Cstep"]), "bits": 2, "switched": 1,
+                    "dummies": 1, "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 6},
+    "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
+               "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
 }
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import library, pair, rings
+from . import library, mim, pair, rings, varactor
 from .magic import GeneratorError
 
 PORTS = {
@@ -12,6 +12,12 @@ PORTS = {
     "ring_ntap": ["well"],
     "ring_dnw": ["dnw"],
     "pair_nr": ["d", "gp", "gn", "outp", "outn", "dnw"],
+    "varactor_array": varactor.ports(library.CELLS["varactor_array"]),
+    "cv_pair": varactor.ports(library.CELLS["cv_pair"]),
+    "cb_varactor": ["gp", "gn"] + varactor.ports(library.CELLS["cb_varactor"]),
+    "mim_bank": mim.ports(library.CELLS["mim_bank"]),
+    "coarse_bank": mim.ports(library.CELLS["coarse_bank"]),
+    "cn_mim": mim.ports(library.CELLS["cn_mim"]),
 }
 
 BUILDERS = {
@@ -19,6 +25,12 @@ BUILDERS = {
     "ring_ntap": (rings.GENERATOR, rings.ring_ntap),
     "ring_dnw": (rings.GENERATOR, rings.ring_dnw),
     "pair_nr": (pair.GENERATOR, pair.pair_nr),
+    "varactor_array": (varactor.GENERATOR, varactor.varactor_array),
+    "cv_pair": (varactor.GENERATOR, varactor.cv_pair),
+    "cb_varactor": (varactor.GENERATOR, varactor.cb_varactor),
+    "mim_bank": (mim.GENERATOR, mim.mim_bank),
+    "coarse_bank": (mim.GENERATOR, mim.coarse_bank),
+    "cn_mim": (mim.GENERATOR, mim.cn_mim),
 }
 
 
