@@ -422,3 +422,449 @@ Magic's full rules mark every varactor gate with licon.16, as a tap that holds n
 The extracted netlist of ``cn_mim`` holds 11.7 fF between the plates beside the 260 fF unit, and that of ``cb_varactor`` 83.7 fF beside each 1.9 pF DC block. This is close to what the 84 aF/um2 of metal4 over metal3 in Magic's extraction rules gives for the MIM's area, so Magic counts the metal4 over each MIM on top of the kit's model, by about 4 %. The extracted ``cv_pair`` also holds 35.6 fF from outp to outn and 118 fF from each output to ``vtune``, which lie in parallel with the varactors.
 
 The planted fault ``varactor_spacing`` patches the varactor generator to keep its well contacts 0.20 um from the gates. Built into ``cb_varactor``, it fails DRC with 870 markers of licon.10 in Magic's full rules.
+
+Capacitive cells: characterisation
+----------------------------------
+
+Each capacitive cell has a bench of its own, ``benches/caps_CELL.sp``, which ``signoff`` runs on the extracted netlist at the five corners. Every bench is an AC run. A capacitance is the imaginary part of the admittance at a port over the angular frequency at 10 MHz, the frequency of the device table, and a Q is the imaginary part over the real part, at 2 GHz for the varactors and at 2.6 GHz for the banks.
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Bias
+     - Figures
+   * - ``varactor_array``
+     - c0 of both halves at vdd with c1 at 0 V for Cmax, c0 at 0 V with c1 at vdd for Cmin
+     - ``cmax_ff``, ``cmin_ff``, ``ratio``, ``cmax_fingers``, ``cmin_fingers``, ``qmax``, ``qmin``, ``qmax_rel``, ``qmin_rel``
+   * - ``cv_pair``
+     - outputs at 1.0 V with vtune at 0 V and at vdd, and the two flat states as for ``varactor_array``
+     - ``vtune0_ff``, ``vtune18_ff``, ``cmax_ff``, ``cmin_ff``, ``ratio``, the same four capacitances in fingers, ``qmax``, ``qmin``, ``qmax_rel``, ``qmin_rel``
+   * - ``cb_varactor``
+     - gp and gn at vdd, cbp and cbn at vdd/2 through 1 Gohm, band at 0 V for the low band and at vdd for the high band
+     - ``low_ff``, ``high_ff``, ``ratio``, ``low_fingers``, ``high_fingers``, ``qlow``, ``qhigh``, ``qlow_rel``, ``qhigh_rel``
+   * - ``mim_bank``, ``coarse_bank``
+     - one bank at each code, top driven, vss at ground, each bit pin at 0 V or vdd
+     - ``c00_ff``, ``c01_ff``, ``c10_ff``, ``c11_ff``, ``step_min_ff``, ``step_max_ff``, ``q_on``
+   * - ``cn_mim``
+     - top driven, bot held at ground through a meter
+     - ``cn_ff``
+
+The two sides of a varactor cell are driven together in antiphase, as the tank drives them, so that a capacitance between the sides counts twice, as it does in the per-side model of the sizing study. Each figure is printed for the first side (half A, outp or gp) and then for the second under one name, and a row judges both values. The sides of every cell read alike within 0.3 %.
+
+Beside the cell, each varactor bench holds one kit finger of 10 um by 0.5 um at each bias, with c1 at the cell's well potential. A figure in ``fingers`` is the cell's capacitance over that finger's, and a ``_rel`` figure is the cell's Q over the finger's. The corner's own C-V and Q drop out of these figures, so that one limit serves every corner. In these units the sizing study assumed N fingers for ``cv_pair`` and ``varactor_array``, and N Cdc / (Cdc + N Cf) for ``cb_varactor``, where N fingers of capacitance Cf stand behind the DC block Cdc.
+
+In ``cb_varactor`` the 1 Gohm resistors stand in for Rg, which is not drawn yet. The Cb figures are the series values seen from the gates, with the band pin and the substrate at AC ground.
+
+In the banks, the steps are the differences between neighbouring codes, ``step_min_ff`` and ``step_max_ff`` are the least and the greatest of the three, and ``q_on`` is the Q at code 11. ``cn_ff`` is read from the current that returns through the bottom plate, which leaves out each plate's capacitance to the substrate.
+
+Figures
+~~~~~~~
+
+The tables give the first side of each varactor cell. These figures were printed by ``signoff sim signoff/primitives.toml varactor_array cv_pair cb_varactor mim_bank coarse_bank cn_mim --samples 0`` on the extracted netlists.
+
+.. list-table:: ``varactor_array``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``cmax_ff``
+     - 186.9
+     - 170.9
+     - 202.6
+     - 186.9
+     - 186.9
+     - fF
+   * - ``cmin_ff``
+     - 44.11
+     - 41.35
+     - 47.00
+     - 44.11
+     - 44.11
+     - fF
+   * - ``ratio``
+     - 4.237
+     - 4.134
+     - 4.311
+     - 4.237
+     - 4.237
+     -
+   * - ``cmax_fingers``, ``cmin_fingers``
+     - 4.320, 5.827
+     - 4.352, 6.010
+     - 4.293, 5.668
+     - 4.320, 5.827
+     - 4.320, 5.827
+     - fingers
+   * - ``qmax``, ``qmin``
+     - 6.765, 58.22
+     - 7.398, 65.51
+     - 6.237, 52.09
+     - 8.479, 73.03
+     - 5.759, 49.53
+     -
+   * - ``qmax_rel``, ``qmin_rel``
+     - 1.082, 1.457
+     - 1.090, 1.503
+     - 1.075, 1.417
+     - 1.081, 1.457
+     - 1.083, 1.457
+     -
+
+.. list-table:: ``cv_pair``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``vtune0_ff``, ``vtune18_ff``
+     - 4099, 891.4
+     - 3735, 829.4
+     - 4456, 956.6
+     - 4099, 891.4
+     - 4099, 891.4
+     - fF
+   * - ``cmax_ff``, ``cmin_ff``
+     - 4103, 891.3
+     - 3745, 829.3
+     - 4458, 956.4
+     - 4103, 891.3
+     - 4103, 891.3
+     - fF
+   * - ``ratio``
+     - 4.603
+     - 4.515
+     - 4.661
+     - 4.603
+     - 4.603
+     -
+   * - ``vtune0_fingers``, ``vtune18_fingers``
+     - 94.86, 117.8
+     - 95.36, 120.5
+     - 94.45, 115.3
+     - 94.86, 117.8
+     - 94.86, 117.8
+     - fingers
+   * - ``qmax``, ``qmin``
+     - 6.598, 52.29
+     - 7.200, 58.39
+     - 6.095, 47.11
+     - 8.273, 65.59
+     - 5.616, 44.48
+     -
+   * - ``qmax_rel``, ``qmin_rel``
+     - 1.055, 1.309
+     - 1.061, 1.340
+     - 1.051, 1.282
+     - 1.055, 1.309
+     - 1.056, 1.309
+     -
+
+In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie within 0.02 % of ``vtune0_fingers`` and ``vtune18_fingers``.
+
+.. list-table:: ``cb_varactor``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``low_ff``, ``high_ff``
+     - 199.7, 73.19
+     - 185.8, 70.57
+     - 212.9, 75.94
+     - 199.7, 73.19
+     - 199.7, 73.19
+     - fF
+   * - ``ratio``
+     - 2.729
+     - 2.634
+     - 2.804
+     - 2.729
+     - 2.729
+     -
+   * - ``low_fingers``, ``high_fingers``
+     - 4.628, 9.669
+     - 4.764, 10.26
+     - 4.516, 9.157
+     - 4.628, 9.669
+     - 4.628, 9.669
+     - fingers
+   * - ``qlow``, ``qhigh``
+     - 6.937, 101.5
+     - 7.026, 117.2
+     - 6.798, 88.72
+     - 8.677, 127.4
+     - 5.918, 86.39
+     -
+   * - ``qlow_rel``, ``qhigh_rel``
+     - 1.404, 2.541
+     - 1.424, 2.688
+     - 1.389, 2.414
+     - 1.400, 2.541
+     - 1.408, 2.542
+     -
+
+.. list-table:: MIM banks and ``cn_mim``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``coarse_bank`` ``c00_ff`` to ``c11_ff``
+     - 58.83, 77.20, 94.67, 111.2
+     - 61.12, 78.66, 95.35, 111.2
+     - 58.35, 76.89, 94.52, 111.2
+     - 58.90, 77.24, 94.69, 111.2
+     - 58.73, 77.14, 94.64, 111.2
+     - fF
+   * - ``coarse_bank`` ``step_min_ff``, ``step_max_ff``
+     - 16.55, 18.37
+     - 15.87, 17.53
+     - 16.69, 18.54
+     - 16.53, 18.34
+     - 16.58, 18.40
+     - fF
+   * - ``coarse_bank`` ``q_on``
+     - 85.76
+     - 78.69
+     - 95.19
+     - 111.0
+     - 73.04
+     -
+   * - ``mim_bank`` ``c00_ff`` to ``c11_ff``
+     - 282.8, 422.2, 563.6, 697.8
+     - 295.6, 432.0, 566.3, 697.8
+     - 272.3, 415.2, 560.5, 697.8
+     - 281.0, 422.5, 561.6, 697.8
+     - 285.6, 421.8, 566.8, 697.8
+     - fF
+   * - ``mim_bank`` ``step_min_ff``, ``step_max_ff``
+     - 134.2, 141.5
+     - 131.5, 136.5
+     - 137.3, 145.3
+     - 136.2, 141.5
+     - 131.0, 145.0
+     - fF
+   * - ``mim_bank`` ``q_on``
+     - 55.11
+     - 50.56
+     - 61.17
+     - 71.36
+     - 46.93
+     -
+   * - ``cn_mim`` ``cn_ff``
+     - 270.7
+     - 270.7
+     - 270.7
+     - 270.7
+     - 270.7
+     - fF
+
+The kit's C-V has no temperature term, so cold and hot repeat the capacitances of tt, and its five corners keep the MIM at its typical value. The cells are extracted with capacitance only. Their wiring adds capacitance in parallel but no resistance, so every extracted Q lies above that of the kit finger.
+
+Limits
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Reason
+   * - ``cv_vtune0``, ``cv_vtune18``, ``cv_cmax``, ``cv_cmin``
+     - Cv of each side in fingers
+     - 80.1 to 99.9
+     - 90 fingers of the sizing, +-11 %
+   * - ``cv_ratio``
+     - Cmax/Cmin of each side
+     - at least 4.59
+     - the least ratio that the Cv band leaves
+   * - ``cv_qmax``, ``cv_qmin``
+     - Q over the kit finger's
+     - at least 0.99
+     - half of the growth margin
+   * - ``cb_low``
+     - Cb of each side, band at 0 V, in fingers
+     - 3.15 to 4.18
+     - the sizing's Cb, +-15 %
+   * - ``cb_high``
+     - Cb of each side, band at vdd, in fingers
+     - 3.36 to 4.52
+     - the sizing's Cb, +-15 %
+   * - ``cb_ratio``
+     - Cb with band at 0 V over Cb with band at vdd
+     - at least 3.93
+     - the least ratio that the Cb band leaves
+   * - ``cb_qlow``, ``cb_qhigh``
+     - Q over the kit finger's
+     - at least 1.08, 1.00
+     - half of the growth margin, raised by the DC block
+   * - ``coarse_step_min``, ``coarse_step_max``
+     - least and greatest step
+     - 26.5 to 33.0 fF
+     - Cstep of 29.74 fF, +-11 %
+   * - ``coarse_q_on``
+     - Q at code 11
+     - at least 2.28
+     - half of the growth margin
+   * - ``cn_cap``
+     - ``cn_ff``
+     - 233.8 to 285.6 fF
+     - Cn of 259.7 fF, +-10 %
+   * - ``array_cmax``, ``array_cmin``
+     - each half in fingers
+     - 3.56 to 4.44
+     - 4 fingers, +-11 %, as for ``cv_pair``
+   * - ``array_ratio``, ``array_qmax``, ``array_qmin``
+     - as for ``cv_pair``
+     - at least 4.59, 0.99, 0.99
+     - as for ``cv_pair``
+   * - ``bank_step_min``, ``bank_step_max``
+     - least and greatest step
+     - 183.4 to 228.7 fF
+     - the kit's 10 um unit of 206.0 fF, +-11 %
+   * - ``bank_q_on``
+     - Q at code 11
+     - at least 2.28
+     - as for ``coarse_bank``
+
+The sizing study solves the macro with the kit's C-V at each corner and holds its rules at the kit's MIM sections ll and hh, so each band is centred on the value that the study assumed at the corner. The architecture names the spreads that a sizing must stand, gm +-20 %, C' +-10 %, Cb +-15 % and MIM +-11 %, and the gm limits of ``pair_nr`` already use the first of them. The steps of the banks are MIM and take +-11 %. Cn is the larger part of C' = Cgs + Cn, so Cn within +-10 % keeps C' within +-10 % whatever Cgs does. Cv lies across the tank beside C1, whose MIM takes +-11 %, and the sizing gives Cv no tolerance of its own, so Cv takes +-11 % as well. The library instances ``varactor_array`` and ``mim_bank`` are held to the kit's value of their own fingers and units with the bands of their macro counterparts. The band of ``cb_varactor`` in fingers differs slightly between corners through the block, and the rows take the band that lies inside that of every corner.
+
+The ratio rows take Cmax at the bottom of its band over Cmin at the top of its band. For Cv this is (1 - 0.11)/(1 + 0.11) times the kit's flat ratio, 4.59 from the 5.715 of tt. For Cb it is (1 - 0.15)/(1 + 0.15) times the sizing's series ratio, 3.93 from the 5.314 of ss. The band plan was solved with the sizing's Cb in both states, so the band switch needs at least this ratio. A lower limit must hold at every corner, so each row takes the greatest value over the corners.
+
+The sizing study gives no Q of its own, but its lossy model carries the series resistance of each varactor from the kit's Q at 2 GHz, and its growth margin bounds how far that Q may fall. ``tests/test_caps_bench_limits.py`` solves the roots of the lossy model with the Q of every varactor scaled by one factor, and with the loss of the switched bank added across the tank as a conductance of w n Cstep / Q at code n and 2.6 GHz, which overstates it in the low band. The varactors and the bank each take half of the margin above 40 per us. Each need is the value that brings the least growth of the corner down to 40 per us plus half its margin.
+
+.. list-table:: Q needs from the lossy model
+   :header-rows: 1
+
+   * - Corner
+     - Least growth at the kit's values
+     - Varactor Q over the kit's
+     - Bank Q
+   * - tt
+     - 226.8 per us
+     - 0.867
+     - 0.36
+   * - ss
+     - 350.6 per us
+     - 0.793
+     - 0.25
+   * - ff
+     - 125.0 per us
+     - 0.939
+     - 0.70
+   * - cold
+     - 437.1 per us
+     - 0.720
+     - 0.17
+   * - hot
+     - 63.5 per us
+     - 0.984
+     - 2.27
+
+The rows take hot, where the margin is least, rounded up to 0.99 and 2.28. With the varactors at 0.99 of the kit's Q and the bank at a Q of 2.28 together, the selected root still grows at 44.6 per us at hot and at 107 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.08 with band at 0 V and 1.00 with band at vdd. The bank needs little Q because its 89 fF at code 11 is small beside the 2.24 pF of C1 and the Cv on the same node. Its switches were sized for a Q of 40 at 2.6 GHz, which the growth margin does not ask for. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
+
+Missed rows
+~~~~~~~~~~~
+
+The extracted cells miss twelve rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Limit
+   * - ``cv_vtune18``, ``cv_cmin``
+     - 115.3 fingers at ff
+     - at most 99.9
+   * - ``cv_ratio``
+     - 4.515 at ss, met at the other corners
+     - at least 4.59
+   * - ``cb_low``
+     - 4.514 fingers at ff
+     - at most 4.18
+   * - ``cb_high``
+     - 9.150 fingers at ff
+     - at most 4.52
+   * - ``cb_ratio``
+     - 2.805 at ff
+     - at least 3.93
+   * - ``coarse_step_min``, ``coarse_step_max``
+     - 16.69 fF and 18.54 fF at ff
+     - at least 26.5 fF
+   * - ``array_cmin``
+     - 5.653 fingers at ff
+     - at most 4.44
+   * - ``array_ratio``
+     - 4.320 at ff
+     - at least 4.59
+   * - ``bank_step_min``, ``bank_step_max``
+     - 137.3 fF and 145.3 fF at ff
+     - at least 183.4 fF
+
+The varactor rows are missed through wiring capacitance that does not change with the bias. ``cv_pair`` carries about 210 fF a side beside its 90 fingers, most of it the 118 fF from each output to ``vtune`` and twice the 35.6 fF between the outputs. That is 5 % at Cmax but 31 % at Cmin. ``varactor_array`` carries about 14 fF a half beside 30 fF of fingers at Cmin.
+
+``cb_varactor`` holds only 4 fingers a side, 30 fF at its high-band state, and the fixed capacitance around them is as large. Behind the block, cbp carries 9.4 fF to the substrate, 6.1 fF to ``band`` and 2.0 fF to cbn, which counts twice. On the gate side, the bottom plate of the block carries 24.6 fF to the substrate, in parallel with the whole series value. Cb therefore reads 73.2 fF against the 29.8 fF of the sizing with band at vdd, and 199.7 fF against 158.2 fF with band at 0 V.
+
+The steps of the banks are missed through the switches that are off. An off branch still holds its units in series with the drain capacitance of its switch, so ``coarse_bank`` holds 58.8 fF at code 00 and steps of 16.5 fF to 18.5 fF against the Cstep of 29.74 fF. Its schematic alone gives 29.5 fF at code 00 and steps of 18.4 fF to 20.5 fF at tt (``signoff sim signoff/primitives.toml coarse_bank --schematic --samples 0 --corner tt``), so most of the loss comes from the switch's own junction and the rest from the wiring. ``mim_bank`` loses a quarter of its 206 fF step in the same way, 158.5 fF on its schematic. The capacitance at code 00 is also fixed capacitance on the tank node, which the sizing's C1_mim does not hold yet.
+
+Checks against the kit
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_caps_bench.py`` runs each bench at tt on the cell's schematic and compares it with a plain AC run on one kit finger, with c1 and b at ground, and with the kit's MIM model, 2.0 fF/um2 on the drawn sides each grown by 0.15 um, as read from the kit's nominal parameters. The model has no separate edge term. The schematic and the hand figures agree within 0.1 %, so a factor of two fails.
+
+.. list-table:: Bench against the kit at tt
+   :header-rows: 1
+
+   * - Quantity
+     - Bench
+     - Kit
+     - Netlist
+   * - ``cv_pair`` ``vtune0_ff``
+     - 3889.32 fF
+     - 3889.32 fF, 90 fingers at +1.0 V
+     - schematic
+   * - ``cb_varactor`` ``low_ff``, ``high_ff``
+     - 158.180 fF, 29.801 fF
+     - 158.180 fF, 29.801 fF, 4 fingers at +-0.9 V behind 3 units of 17.61 um
+     - schematic
+   * - ``cn_mim`` ``cn_ff``
+     - 259.009 fF
+     - 259.009 fF, 11.38 um by 11.38 um
+     - schematic
+   * - ``mim_bank``, ``coarse_bank`` ``c11_ff``
+     - 618.135 fF, 88.935 fF
+     - 618.135 fF, 88.935 fF, 3 units each
+     - schematic
+   * - ``varactor_array`` ``cmax_ff``
+     - 186.86 fF
+     - 173.03 fF, 4 fingers at +1.8 V
+     - extracted
+   * - ``cn_mim`` ``cn_ff``
+     - 270.75 fF
+     - 259.01 fF
+     - extracted
+
+The test also extracts ``varactor_array`` and ``cn_mim`` from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim`` is the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.
