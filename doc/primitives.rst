@@ -334,7 +334,7 @@ A unit must be at least 2 um on a side, the minimum of Magic's device generator 
 Sizes
 ~~~~~
 
-The macro's cells take their sizes from the sizing study's table, which ``library.py`` reads. The figures below were made from a table marked provisional. ``library.mim_side`` turns each capacitance into the side of a square unit with the kit's typical model, 2.0 fF/um2 and 0.19 fF/um of edge after each side shrinks by 0.025 um. ``tests/test_layout_caps_sizing.py`` compares the cells with the table, and the kit's model in ngspice with each part, within 1 %.
+The macro's cells take their sizes from the sizing study's table, which ``library.py`` reads. The figures below were made from a table marked provisional. ``library.mim_side`` turns each capacitance into the side of a square unit with the kit's typical model, 2.0 fF/um2 on the drawn sides each grown by 0.15 um. ``tests/test_layout_caps_sizing.py`` compares the cells with the table, and the kit's model in ngspice with each part, within 1 %.
 
 .. list-table::
    :header-rows: 1

@@ -91,10 +91,11 @@ def test_a_missing_or_garbled_sizing_is_refused(tmp_path, text, says):
 
 
 def test_unit_sides_follow_the_model_formula():
+    # a 10 um square is 2.0 fF/um2 times 10.15 um squared, 206.045 fF
+    assert library.mim_side(206.045e-15) == 10.0
     for side in (2.0, 3.7, 11.23, 17.61, 30.0):
-        inner = side - library.MIM_SHRINK
-        farads = (library.MIM_PER_AREA * inner ** 2 + 4 * library.MIM_PER_EDGE * inner) * 1e-15
-        assert library.mim_side(farads) == side
+        grown = side + library.MIM_GROWTH
+        assert library.mim_side(library.MIM_PER_AREA * grown ** 2 * 1e-15) == side
         for step in (-0.01, 0.01):
-            inner = side + step - library.MIM_SHRINK
-            assert library.mim_side((library.MIM_PER_AREA * inner ** 2 + 4 * library.MIM_PER_EDGE * inner) * 1e-15) == round(side + step, 2)
+            grown = side + step + library.MIM_GROWTH
+            assert library.mim_side(library.MIM_PER_AREA * grown ** 2 * 1e-15) == round(side + step, 2)

@@ -11,19 +11,16 @@ RING_TRACK = 0.29
 
 # the macro's sizing, per side, in SI units and whole varactor fingers
 SIZING = Path(__file__).resolve().parents[1] / "analysis" / "data" / "sizing.toml"
-# the kit's typical MIM model: fF per um2 and per um of edge, after each side shrinks by 0.025 um
+# the kit's typical MIM model: fF per um2 on the drawn sides, each grown by 0.15 um
 MIM_PER_AREA = 2.0
-MIM_PER_EDGE = 0.19
-MIM_SHRINK = 0.025
+MIM_GROWTH = 0.15
 # the Cb DC block is three equal units, a fixed bank of two bits
 BLOCK_BITS = 2
 
 
 def mim_side(farads):
     """The side of the square MIM unit, to 0.01 um, that the typical model gives farads for."""
-    target = farads * 1e15
-    inner = (-4 * MIM_PER_EDGE + math.sqrt(16 * MIM_PER_EDGE ** 2 + 4 * MIM_PER_AREA * target)) / (2 * MIM_PER_AREA)
-    return round(inner + MIM_SHRINK, 2)
+    return round(math.sqrt(farads * 1e15 / MIM_PER_AREA) - MIM_GROWTH, 2)
 
 
 def sizing(path=SIZING):
