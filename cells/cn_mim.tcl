@@ -6,26 +6,26 @@ cellname rename (UNNAMED) cn_mim
 proc rect {layer x0 y0 x1 y1} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint $layer}
 proc pin {name index layer x0 y0 x1 y1} {box ${x0}um ${y0}um ${x1}um ${y1}um; label $name c $layer; port make $index}
 
-rect metal1 1.175 12.670 1.495 12.990
+rect metal1 1.175 10.500 1.495 10.820
 rect metal1 0.030 -1.760 0.290 -1.440
-rect metal2 0.665 12.700 1.510 12.980
-rect metal2 0.000 -1.800 13.070 -1.400
-rect metal3 -0.200 -0.200 11.450 11.450
-rect metal3 0.125 12.660 0.525 13.060
-rect metal3 0.165 12.675 1.015 13.020
-rect metal3 12.650 -1.800 13.050 0.200
-rect metal3 11.250 -0.200 13.050 0.200
-rect via1 1.205 12.700 1.465 12.960
+rect metal2 0.665 10.530 1.510 10.810
+rect metal2 0.000 -1.800 10.900 -1.400
+rect metal3 -0.200 -0.200 9.280 9.280
+rect metal3 0.125 10.490 0.525 10.890
+rect metal3 0.165 10.505 1.015 10.850
+rect metal3 10.480 -1.800 10.880 0.200
+rect metal3 9.080 -0.200 10.880 0.200
+rect via1 1.205 10.530 1.465 10.790
 rect via1 0.030 -1.730 0.290 -1.470
-rect via2 0.710 12.700 0.990 12.980
-rect via2 12.675 -1.740 13.025 -1.460
-rect metal4 0.100 11.150 11.150 13.085
-rect metal4 0.100 -0.200 11.150 13.085
-rect mimcap 0.000 0.000 11.250 11.250
-rect via3 0.165 12.700 0.485 13.020
-rect mimcapcontact 0.200 0.200 11.050 11.050
+rect via2 0.710 10.530 0.990 10.810
+rect via2 10.505 -1.740 10.855 -1.460
+rect metal4 0.100 8.980 8.980 10.915
+rect metal4 0.100 -0.200 8.980 10.915
+rect mimcap 0.000 0.000 9.080 9.080
+rect via3 0.165 10.530 0.485 10.850
+rect mimcapcontact 0.200 0.200 8.880 8.880
 
-pin top 1 metal1 1.175 12.670 1.495 12.990
+pin top 1 metal1 1.175 10.500 1.495 10.820
 pin bot 2 metal1 0.030 -1.760 0.290 -1.440
 
 select top cell

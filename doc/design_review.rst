@@ -19,17 +19,17 @@ Findings against the plan
      - With the first sizes the low band settles near 2.0 GHz, because the gate network adds about -26 mS of inductive susceptance at each source beside the 35 mS of the tank.
      - high
      - The band plan is set by the roots of Yt + Ya = 0 with Cgd, gds and the inductor losses, not by the negative-resistance window. The first sizes were withdrawn.
-     - Not built yet. The sizing study (``venro:analysis:sizing``) and the tune rows at tt (``vco:spec:*``) are open.
+     - The sizing study in ``doc/sizing.rst`` solves the roots with the active network, and shows the bands pulled by +23.8 % and -18.5 % from the bare tank. No sizing meets every rule yet, so ``venro:analysis:sizing`` and the tune rows at tt (``vco:spec:*``) stay open.
    * - 2
      - With 240 fF of Cb and Cgd the high-band state has a second growing root near 2.26 GHz, and transients settle there with 0.4 dB of rejection.
      - high
      - Exactly one growing root in each band state, at every corner, both MIM corners and across the fine-tune span, with every other root decaying. The decay bound is raised from 10 to 15 per us by case R4 below. The band-switch rows catch a state that depends on history.
-     - Not built yet. The sizing study and the rows ``band_switch_to_low`` and ``band_switch_to_high`` are open.
+     - The sizing study scores exactly one growing root and the decay of every other root at every corner, MIM corner, coarse code and vtune point (``doc/sizing.rst``). The transistor-level runs of the provisional sizing settle in the low window in the high-band state, the failure of this finding. The study and the band-switch rows stay open.
    * - 3
      - In the low band d ln f / d ln C1 falls to -0.10 with the active network, so a 5 % range needs C1 to swing by about 48 %, and below 2.4 pF a side the low-band root stops growing.
      - high
      - Start-up growth is required at both ends of vtune at every corner, with 6 % of range from the root as Cv moves. The growth bound is raised from 25 to 40 per us by case R5 below.
-     - Not built yet. The sizing study is open.
+     - The sizing study requires the growth and 6 % of range from the root at every corner and records the conflict, with d ln f / d ln C falling from -0.43 to -0.15 as the bands are pulled apart (``doc/sizing.rst``). It stays open.
    * - 4
      - One isolated p-well under both interleaved VCO devices joins outp and outn through the well, so LVS of the pair fails and the planted output short cannot be caught.
      - high

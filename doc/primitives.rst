@@ -334,7 +334,7 @@ A unit must be at least 2 um on a side, the minimum of Magic's device generator 
 Sizes
 ~~~~~
 
-The macro's cells take their sizes from the sizing study's table, which ``library.py`` reads. The figures below were made from a table marked provisional. ``library.mim_side`` turns each capacitance into the side of a square unit with the kit's typical model, 2.0 fF/um2 on the drawn sides each grown by 0.15 um. ``tests/test_layout_caps_sizing.py`` compares the cells with the table, and the kit's model in ngspice with each part, within 1 %.
+The macro's cells take their sizes from the sizing study's table, which ``library.py`` reads. The cells are now drawn from the chosen sizing of ``doc/sizing.rst``, while the figures below were made from an earlier table marked provisional. ``library.mim_side`` turns each capacitance into the side of a square unit with the kit's typical model, 2.0 fF/um2 on the drawn sides each grown by 0.15 um. ``tests/test_layout_caps_sizing.py`` compares the cells with the table, and the kit's model in ngspice with each part, within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +425,8 @@ The planted fault ``varactor_spacing`` patches the varactor generator to keep it
 
 Capacitive cells: characterisation
 ----------------------------------
+
+The figures and limits on this page were made for the cells of the provisional sizing table. The cells were then redrawn from the chosen sizing, and the limits in ``signoff/primitives.toml`` were derived again from it by the same rules, as ``tests/test_caps_bench_limits.py`` requires. The figures of the redrawn cells against those limits are the ones printed by ``signoff run signoff/primitives.toml``, and each missed row stands in ``signoff/pending`` with its worst figure.
 
 Each capacitive cell has a bench of its own, ``benches/caps_CELL.sp``, which ``signoff`` runs on the extracted netlist at the five corners. Every bench is an AC run. A capacitance is the imaginary part of the admittance at a port over the angular frequency at 10 MHz, the frequency of the device table, and a Q is the imaginary part over the real part, at 2 GHz for the varactors and at 2.6 GHz for the banks.
 

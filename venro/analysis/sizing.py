@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from venro.analysis import devices, roots, taps
-from venro.analysis.roots import FARADS, INDUCTOR, NEAR, RADIANS, WINDOWS
+from venro.analysis import devices, roots, tank, taps
+from venro.analysis.roots import INDUCTOR, NEAR, RADIANS, WINDOWS
 from venro.analysis.values import number
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,8 +28,8 @@ SUPPLY = 5e-3
 TARGETS = {"low": 1.8, "high": 2.6}
 TOLERANCE = 1e-3
 
-# The DAC reference is the plan's 4.70 mA from the supply less its 4.65 mA full scale. Both devices
-# carry the full tail current at code 31.
+# The DAC reference is the first estimate's 4.70 mA at code 31 less its 4.65 mA full scale. Both
+# devices carry the whole tail current at code 31.
 REFERENCE = 50e-6
 
 # conditions
@@ -310,7 +310,9 @@ def jumps(found, kept, picked):
 def tuning(gigahertz):
     """Fine-tune range in percent over the last axis, (fmax - fmin) / ((fmax + fmin) / 2)."""
     highest, lowest = np.max(gigahertz, axis=-1), np.min(gigahertz, axis=-1)
-    return (highest - lowest) / ((highest + lowest) / 2) * 100
+    middle = (highest + lowest) / 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(middle > 0, (highest - lowest) / np.where(middle > 0, middle, 1) * 100, 0.0)
 
 
 def margins(found, upper, kept, where):
@@ -499,6 +501,7 @@ def summarise(results, span, target, where, reading, current, variant="plain"):
                 worst = (margin, model, index if name in result["points"] else index + (-1,))
         margin, model, index = worst
         if not math.isfinite(margin):
+            rules[name] = {"margin": margin, "where": "every condition", "figure": None, "message": "holds"}
             continue
         text = f"{where.where(index)}, {model} model"
         figure = figure_of(name, results[model]["picked"], index[:6] if index[5] >= 0 else index[:5], where, text)
@@ -579,10 +582,11 @@ def sample(rng, variant, parts=None):
     sizing["L2"], total, sizing["C2"] = tank_from_poles(drawn(rng, "pole"), ratio, capacitance_ratio, family,
                                                         sizing["L1"])
 
-    # the MIM part of C1 is what the tank needs at tt, vtune 0.9 V, less the varactor and the junction
     device = parts.device("tt", sizing["width"], sizing["current"])
     if rng.uniform() < 0.5 and not gate_from_windows(rng, sizing, device, parts):
         return None
+
+    # the MIM part of C1 is what the tank needs at tt, vtune 0.9 V, less the varactor and the junction
     middle = float(parts.varactor("tt", parts.vdd["tt"] - device["vgs"] - 0.9)) * sizing["Cv_fingers"]
     junction = device["Cdb"]
     if variant == "inductive":
@@ -629,13 +633,19 @@ def drawable(sizing):
     return True
 
 
-def perturbed(rng, sizing, variant, spread):
-    """A neighbour of a sizing for the local search, one to four entries moved, kept inside the ranges."""
+def perturbed(rng, sizing, variant, spread, even=False):
+    """A neighbour of a sizing for the local search, one to four entries moved, kept inside the ranges.
+
+    even keeps the finger counts even, which the varactor arrays need to split each side A B B A.
+    """
     moved = dict(sizing)
     names = [name for name in PARAMETERS + TAPS[variant]]
     for name in rng.choice(names, size=int(rng.integers(1, 5)), replace=False):
         if name == "width":
             moved["width"] = sizing["width"] + float(rng.choice((-10e-6, 10e-6)))
+        elif name.endswith("fingers") and even:
+            step = max(1, int(round(sizing[name] * spread / 2)))
+            moved[name] = max(2, sizing[name] + 2 * int(rng.integers(-step, step + 1)))
         elif name.endswith("fingers"):
             step = max(1, int(round(sizing[name] * spread)))
             moved[name] = max(1, sizing[name] + int(rng.integers(-step, step + 1)))
@@ -653,22 +663,22 @@ def perturbed(rng, sizing, variant, spread):
 
 
 def rated(task):
-    sizing, variant, reading, nominal = task
+    sizing, variant, reading, nominal, models = task
     try:
-        return score(sizing, variant, reading, nominal=nominal), sizing
-    except (SizingError, ArithmeticError):
+        return score(sizing, variant, reading, models, nominal=nominal), sizing
+    except (SizingError, ArithmeticError, np.linalg.LinAlgError):
         return -math.inf, sizing
 
 
 def refined(task):
     """Hill climbing from one start, a fixed number of steps, with a spread that narrows on failure."""
-    sizing, variant, reading, nominal, seed, steps = task
+    sizing, variant, reading, nominal, models, seed, steps, *even = task
     rng = np.random.default_rng(seed)
-    best, _ = rated((sizing, variant, reading, nominal))
+    best, _ = rated((sizing, variant, reading, nominal, models))
     spread, misses = 0.15, 0
     for _ in range(steps):
-        candidate = perturbed(rng, sizing, variant, spread)
-        value, _ = rated((candidate, variant, reading, nominal))
+        candidate = perturbed(rng, sizing, variant, spread, bool(even and even[0]))
+        value, _ = rated((candidate, variant, reading, nominal, models))
         if value > best:
             best, sizing, misses = value, candidate, 0
             continue
@@ -683,7 +693,8 @@ def warm():
     taps.coefficient_function()
 
 
-def sweep(variant, reading="fixed", seed=1, count=20000, keep=8, steps=300, jobs=JOBS, nominal=False, report=print):
+def sweep(variant, reading="fixed", seed=1, count=20000, keep=8, steps=300, jobs=JOBS, nominal=False, models=MODELS,
+          report=print):
     """Random search over the sizing and a local search from the best distinct candidates.
 
     The candidates are drawn in this process from one seeded generator, and each local search has a
@@ -700,15 +711,38 @@ def sweep(variant, reading="fixed", seed=1, count=20000, keep=8, steps=300, jobs
 
     warm()
     with Pool(jobs, initializer=warm) as pool:
-        results = pool.map(rated, [(candidate, variant, reading, nominal) for candidate in drawn_sizings], chunksize=32)
+        results = pool.map(rated, [(candidate, variant, reading, nominal, models) for candidate in drawn_sizings],
+                           chunksize=32)
         results.sort(key=lambda result: -result[0])
         report(f"random search of {count} sizings, seed {seed}: best {results[0][0]:+.4f}, "
                f"tenth {results[min(9, count - 1)][0]:+.4f}, passing {sum(value >= 0 for value, _ in results)}")
         starts = [sizing for _, sizing in results[:keep]]
-        finals = pool.map(refined, [(sizing, variant, reading, nominal, seed * 1000 + index, steps)
+        finals = pool.map(refined, [(sizing, variant, reading, nominal, models, seed * 1000 + index, steps)
                                     for index, sizing in enumerate(starts)], chunksize=1)
     finals.sort(key=lambda result: -result[0])
     report(f"local search of {keep} starts, {steps} steps each: best {finals[0][0]:+.4f}")
+    return finals
+
+
+def polish(choice, seed=1, starts=4, steps=300, jobs=JOBS, report=print):
+    """Local searches from an attempt with even finger counts, the best of the starts first.
+
+    The start takes the even neighbours of its finger counts that score best.
+    """
+    if not 1 <= jobs <= JOBS:
+        raise SizingError(f"jobs must be 1 to {JOBS}, got {jobs}")
+    variant, reading, models = choice["variant"], choice["reading"], choice.get("models") or MODELS
+    start = dict(choice["sizing"])
+    for name in ("Cb_fingers", "Cv_fingers"):
+        options = sorted({max(2, start[name] - start[name] % 2), start[name] + start[name] % 2})
+        start[name] = max(options, key=lambda count: rated((dict(start, **{name: count}), variant, reading, False,
+                                                             models))[0])
+    warm()
+    with Pool(jobs, initializer=warm) as pool:
+        finals = pool.map(refined, [(start, variant, reading, False, models, seed * 1000 + index, steps, True)
+                                    for index in range(starts)], chunksize=1)
+    finals.sort(key=lambda result: -result[0])
+    report(f"{starts} local searches of {steps} steps with even fingers, seed {seed}: best {finals[0][0]:+.4f}")
     return finals
 
 
@@ -717,15 +751,63 @@ def rounded(sizing):
     return {name: (value if isinstance(value, int) else float(f"{value:.4g}")) for name, value in sizing.items()}
 
 
-# the best sizing of each attempt, from the sweep named beside it, rounded
+# the best sizing of each attempt, from the sweep named beside it, rounded to four digits
+SWEEP = f"{COMMAND} sweep"
 ATTEMPTS = {
-    "plain": {"variant": "plain", "reading": "fixed", "status": "provisional",
-              "command": f"{COMMAND} sweep --variant plain --count 8000 --steps 300 --seed 1",
-              "sizing": {"L1": 2.97e-09, "C1_mim": 2.242e-12, "L2": 1.535e-08, "C2": 1.677e-13, "Lg": 1.503e-08,
-                         "Cn": 2.597e-13, "Cdc": 1.896e-12, "Cstep": 2.974e-14, "Cb_fingers": 4, "Cv_fingers": 90,
-                         "width": 0.00012, "current": 0.00219}},
+    "plain": {
+        "title": "plain topology", "variant": "plain", "reading": "fixed", "status": "attempt",
+        "command": f"{SWEEP} --variant plain --count 8000 --keep 8 --steps 300 --seed 2",
+        "sizing": {"L1": 3.104e-09, "C1_mim": 1.492e-12, "L2": 1.665e-08, "C2": 1.86e-13, "Lg": 1.438e-08,
+                   "Cn": 1.722e-13, "Cdc": 4.299e-13, "Cstep": 1.152e-13, "Cb_fingers": 15, "Cv_fingers": 88,
+                   "width": 0.00015, "current": 0.002443}},
+    "chosen": {
+        "title": "plain topology, even fingers", "variant": "plain", "reading": "fixed", "status": "chosen",
+        "command": f"{COMMAND} polish --attempt plain --seed 1 --starts 4 --steps 600",
+        "sizing": {"L1": 3.016e-09, "C1_mim": 1.546e-12, "L2": 1.671e-08, "C2": 1.85e-13, "Lg": 1.444e-08,
+                   "Cn": 1.705e-13, "Cdc": 4.323e-13, "Cstep": 7.251e-14, "Cb_fingers": 14, "Cv_fingers": 94,
+                   "width": 0.00015, "current": 0.002422}},
+    "plan-model": {
+        "title": "plain topology, plan model only", "variant": "plain", "reading": "fixed", "status": "attempt", "models": ("plan",),
+        "command": f"{SWEEP} --variant plain --model plan --count 20000 --keep 8 --steps 1000 --seed 1",
+        "sizing": {"L1": 1.282e-08, "C1_mim": 6.23e-13, "L2": 1.542e-08, "C2": 1.227e-13, "Lg": 8.781e-09,
+                   "Cn": 3.475e-13, "Cdc": 1.532e-12, "Cstep": 1e-14, "Cb_fingers": 26, "Cv_fingers": 57,
+                   "width": 8e-05, "current": 0.002242}},
+    "plan-model-lossy": {
+        "title": "the same sizing, both models", "variant": "plain", "reading": "fixed", "status": "attempt",
+        "command": f"{SWEEP} --variant plain --model plan --count 20000 --keep 8 --steps 1000 --seed 1",
+        "sizing": {"L1": 1.282e-08, "C1_mim": 6.23e-13, "L2": 1.542e-08, "C2": 1.227e-13, "Lg": 8.781e-09,
+                   "Cn": 3.475e-13, "Cdc": 1.532e-12, "Cstep": 1e-14, "Cb_fingers": 26, "Cv_fingers": 57,
+                   "width": 8e-05, "current": 0.002242}},
+    "calibration-bias": {
+        "title": "(1) calibration of the Cb bias, every code", "variant": "plain", "reading": "bias", "status": "attempt",
+        "command": f"{SWEEP} --variant plain --reading bias --count 2500 --keep 8 --steps 150 --seed 1",
+        "sizing": {"L1": 8.615e-09, "C1_mim": 5.436e-13, "L2": 9.088e-09, "C2": 2.109e-13, "Lg": 1.478e-08,
+                   "Cn": 8.55e-14, "Cdc": 3.181e-13, "Cstep": 1.964e-14, "Cb_fingers": 25, "Cv_fingers": 46,
+                   "width": 0.00024, "current": 0.001573}},
+    "calibration-code": {
+        "title": "(1) calibration of the Cb bias and the code", "variant": "plain", "reading": "code", "status": "attempt",
+        "command": f"{SWEEP} --variant plain --reading code --count 2500 --keep 8 --steps 150 --seed 1",
+        "sizing": {"L1": 3.757e-09, "C1_mim": 1.516e-12, "L2": 9.643e-09, "C2": 1.294e-13, "Lg": 2e-08,
+                   "Cn": 1.686e-13, "Cdc": 9.047e-12, "Cstep": 3.361e-13, "Cb_fingers": 4, "Cv_fingers": 43,
+                   "width": 0.00012, "current": 0.001745}},
+    "inductive-tap": {
+        "title": "(2) sources tapped onto L1", "variant": "inductive", "reading": "fixed", "status": "attempt",
+        "command": f"{SWEEP} --variant inductive --count 30000 --keep 8 --steps 600 --seed 1",
+        "sizing": {"L1": 4.472e-09, "C1_mim": 1.494e-12, "L2": 8.886e-09, "C2": 2.098e-13, "Lg": 1.798e-08,
+                   "Cn": 2.087e-13, "Cdc": 2.631e-13, "Cstep": 1.431e-13, "Cb_fingers": 10, "Cv_fingers": 36,
+                   "width": 0.00012, "current": 0.001947, "tap_ratio": 1.036}},
+    "capacitive-tap": {
+        "title": "(3) capacitive tap of C1", "variant": "capacitive", "reading": "fixed", "status": "attempt",
+        "command": f"{SWEEP} --variant capacitive --count 20000 --keep 8 --steps 400 --seed 1",
+        "sizing": {"L1": 2.403e-09, "C1_mim": 3.385e-13, "L2": 3.624e-09, "C2": 6.023e-13, "Lg": 1.167e-08,
+                   "Cn": 4.228e-13, "Cdc": 4.376e-13, "Cstep": 3.856e-14, "Cb_fingers": 18, "Cv_fingers": 111,
+                   "width": 8e-05, "current": 0.002413, "Ctop": 3.246e-12, "Cbottom": 6.179e-13}},
 }
-CHOSEN = ATTEMPTS["plain"]
+CHOSEN = ATTEMPTS["chosen"]
+
+
+def assessed(choice):
+    return assess(choice["sizing"], choice["variant"], choice["reading"], choice.get("models"))
 
 
 def single(corner, mim, code, band, bias, vtune):
@@ -739,14 +821,71 @@ def condition(sizing, variant, model, corner, mim, code, band, bias, vtune, part
     return {name: float(value.reshape(-1)[0]) for name, value in values.items()}
 
 
-def solve_condition(sizing, variant, model, *where, parts=None):
-    """Roots of one condition from the one-at-a-time solvers, roots.solve where the plan's network holds."""
-    values = condition(sizing, variant, model, *where, parts=parts)
+def solve_values(values, sizing, variant, model):
+    """Roots of one condition's elements from the one-at-a-time solvers, roots.solve where the plan's network holds."""
     if variant == "inductive":
         values = taps.transform(values, sizing["tap_ratio"])
     if model == "plan" and variant != "capacitive":
         return roots.solve(values)
     return taps.solve(values)
+
+
+def solve_condition(sizing, variant, model, *where, parts=None):
+    return solve_values(condition(sizing, variant, model, *where, parts=parts), sizing, variant, model)
+
+
+def pulling(choice, step=0.01):
+    """The pull of the active network and its cost in tuning, at tt, nominal MIM, code 0 and vtune 0.9 V.
+
+    For each band and model, the selected root beside the poles of the bare tank (L1, L2, C2 and all
+    of the capacitance at out), and d ln f / d ln C of both, from C at out scaled by 1 +- step.
+    """
+    sizing, variant = choice["sizing"], choice["variant"]
+    rows = []
+    for band in BANDS:
+        for model in choice.get("models") or MODELS:
+            where = ("tt", "typ", 0, band, FLAT[band][0], 0.9)
+            values = condition(sizing, variant, model, *where)
+            selected = solve_values(values, sizing, variant, model).roots[0]
+
+            def scaled(factor):
+                changed = dict(values, C1=values["C1"] * factor)
+                if "Cv" in values:
+                    changed |= {"Cv": values["Cv"] * factor, "Rv": values["Rv"] / factor}
+                found = solve_values(changed, sizing, variant, model).roots
+                return min(found, key=lambda root: abs(root.gigahertz - selected.gigahertz)).gigahertz
+
+            capacitance = values["C1"] + values.get("Cv", 0.0)
+            index = BANDS.index(band)
+
+            def pole(factor):
+                return tank.resonances(L1=sizing["L1"], L2=sizing["L2"], C1=capacitance * factor, C2=values["C2"])[index]
+
+            span = 2 * math.log(1 + step)
+            rows.append({"band": band, "model": model, "root": selected.gigahertz, "growth": selected.growth,
+                         "pole": pole(1.0) / 1e9,
+                         "root_slope": math.log(scaled(1 + step) / scaled(1 / (1 + step))) / span,
+                         "pole_slope": math.log(pole(1 + step) / pole(1 / (1 + step))) / span})
+    return rows
+
+
+def varactor_loss(choice):
+    """Shunt conductance of the fine-tune varactor against that of L1 at the selected root, tt, code 0.
+
+    L1's own loss is taken as 1 / (Q w L1) with the inductor model's Q of 10.
+    """
+    sizing, variant = choice["sizing"], choice["variant"]
+    rows = []
+    for band in BANDS:
+        for vtune in STORED:
+            where = ("tt", "typ", 0, band, FLAT[band][0], vtune)
+            values = condition(sizing, variant, "lossy", *where)
+            omega = 2 * math.pi * solve_values(values, sizing, variant, "lossy").roots[0].gigahertz * 1e9
+            reactance = omega * values["Cv"] * values["Rv"]
+            rows.append({"band": band, "vtune": vtune, "Cv": values["Cv"], "quality": 1 / reactance,
+                         "varactor": omega * values["Cv"] * reactance / (1 + reactance**2),
+                         "inductor": 1 / (10 * omega * sizing["L1"])})
+    return rows
 
 
 def stored_conditions(assessment):
@@ -841,7 +980,7 @@ def render(choice, assessment):
 
 
 def write(choice, path=TABLE):
-    assessment = assess(choice["sizing"], choice["variant"], choice["reading"])
+    assessment = assessed(choice)
     path = Path(path)
     path.write_text(render(choice, assessment))
     return assessment
@@ -896,13 +1035,24 @@ def differences(table, parts=None):
     return found
 
 
-def table_rows(header, rows):
+def table_rows(header, rows, title=""):
     """A reST list-table."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines)
+
+
+def simple_rows(header, rows):
+    """A reST simple table."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
 
 
 def shown(name, value):
@@ -916,6 +1066,8 @@ def shown(name, value):
 
 def figure_text(name, rule):
     figure = rule["figure"]
+    if not math.isfinite(rule["margin"]):
+        return "holds"
     if name in ("growth", "decay"):
         return f"{figure:.1f} per us"
     if name == "window":
@@ -931,16 +1083,19 @@ def figure_text(name, rule):
     return "not judged"
 
 
-def report(choice):
+def report(choice, key=None):
     """reST tables of a sizing: its values, its margins and the roots at every corner."""
     sizing, variant, reading = choice["sizing"], choice["variant"], choice["reading"]
-    assessment = assess(sizing, variant, reading)
+    assessment = assessed(choice)
     parts = [f"Sizing of the {variant} variant, {reading} reading: worst margin {assessment.worst:+.4f}, "
              f"binding rule {assessment.binding}", ""]
-    parts.append(table_rows(("Element", "Value", "Unit"), [(name, *shown(name, value)) for name, value in sizing.items()]))
+    printed = f"printed by ``{COMMAND} report{' --attempt ' + key if key else ''}``"
+    parts.append(table_rows(("Element", "Value", "Unit"), [(name, *shown(name, value)) for name, value in sizing.items()],
+                            f"Sizing per side, {printed}"))
     parts += ["", table_rows(("Rule", "Margin", "Worst figure", "Where"),
-                             [(name, f"{rule['margin']:+.4f}", figure_text(name, rule), rule["where"])
-                              for name, rule in assessment.rules.items()])]
+                             [(name, f"{rule['margin']:+.4f}" if math.isfinite(rule["margin"]) else "none",
+                               figure_text(name, rule), rule["where"])
+                              for name, rule in assessment.rules.items()], f"Margins, {printed}")]
     rows = []
     stored = stored_conditions(assessment)
     for model, result in assessment.results.items():
@@ -954,19 +1109,33 @@ def report(choice):
                          f"{min(tuning(row) for row in gigahertz):.2f}",
                          f"{min(picked['growth'][index].min() for index in indices):.1f}",
                          f"{min(picked['decay'][index].min() for index in indices):.1f}"))
-    parts += ["", table_rows(("Model", "Corner", "MIM", "Band", "fmin (GHz)", "fmax (GHz)", "Least range (%)",
-                              "Least growth (per us)", "Least decay (per us)"), rows)]
+    parts += ["", simple_rows(("Model", "Corner", "MIM", "Band", "fmin (GHz)", "fmax (GHz)", "Least range (%)",
+                               "Least growth (per us)", "Least decay (per us)"), rows)]
+    parts += ["", table_rows(("Band", "Model", "Root (GHz)", "Growth (per us)", "Bare tank pole (GHz)", "Pull",
+                              "d ln f / d ln C, root", "d ln f / d ln C, tank"),
+                             [(row["band"], row["model"], f"{row['root']:.4f}", f"{row['growth']:.1f}",
+                               f"{row['pole']:.4f}", f"{row['root'] / row['pole'] - 1:+.1%}",
+                               f"{row['root_slope']:.3f}", f"{row['pole_slope']:.3f}") for row in pulling(choice)],
+                             f"Pull of the active network at tt, nominal MIM, code 0 and vtune 0.9 V, {printed}")]
+    if choice["variant"] != "capacitive":
+        parts += ["", table_rows(("Band", "vtune (V)", "Cv (pF)", "Q of Cv", "G of Cv (mS)", "G of L1 (mS)"),
+                                 [(row["band"], f"{row['vtune']:.1f}", f"{row['Cv'] * 1e12:.3f}",
+                                   f"{row['quality']:.1f}", f"{row['varactor'] * 1e3:.2f}",
+                                   f"{row['inductor'] * 1e3:.2f}") for row in varactor_loss(choice)],
+                                 f"Loss of the fine-tune varactor at tt, nominal MIM and code 0, {printed}")]
     return "\n".join(parts), assessment
 
 
 def attempts_table():
     rows = []
-    for name, choice in ATTEMPTS.items():
-        assessment = assess(choice["sizing"], choice["variant"], choice["reading"])
+    for choice in ATTEMPTS.values():
+        assessment = assessed(choice)
         rule = assessment.rules[assessment.binding]
-        rows.append((name, choice["variant"], choice["reading"], f"{assessment.worst:+.4f}", assessment.binding,
-                     figure_text(assessment.binding, rule), rule["where"]))
-    return table_rows(("Attempt", "Variant", "Reading", "Worst margin", "Binding rule", "Figure", "Where"), rows)
+        rows.append((choice["title"], choice["reading"], ", ".join(choice.get("models") or MODELS),
+                     f"{assessment.worst:+.4f}", assessment.binding, figure_text(assessment.binding, rule),
+                     rule["where"]))
+    return table_rows(("Attempt", "Reading", "Models", "Worst margin", "Binding rule", "Figure", "Where"), rows,
+                      f"Best sizing of each attempt, printed by ``{COMMAND} report``")
 
 
 def main(argv=None):
@@ -982,7 +1151,14 @@ def main(argv=None):
     sweeping.add_argument("--steps", type=int, default=300, help="steps of each local search")
     sweeping.add_argument("--jobs", type=int, default=JOBS)
     sweeping.add_argument("--nominal", action="store_true", help="judge at tt, nominal MIM and code 0 only")
+    sweeping.add_argument("--model", choices=MODELS, help="judge one model only, where both are judged by default")
     sweeping.add_argument("--out", help="JSON file for the final candidates")
+    polishing = commands.add_parser("polish", help="local searches from an attempt with even finger counts")
+    polishing.add_argument("--attempt", choices=tuple(ATTEMPTS), required=True)
+    polishing.add_argument("--seed", type=int, default=1)
+    polishing.add_argument("--starts", type=int, default=4)
+    polishing.add_argument("--steps", type=int, default=300)
+    polishing.add_argument("--jobs", type=int, default=JOBS)
     showing = commands.add_parser("report", help="reST tables of the chosen sizing, or of one attempt")
     showing.add_argument("--attempt", choices=tuple(ATTEMPTS), help="an attempt instead of the chosen sizing")
     commands.add_parser("write", help=f"write {TABLE.relative_to(ROOT)} for the chosen sizing")
@@ -991,15 +1167,23 @@ def main(argv=None):
 
     if arguments.command == "sweep":
         finals = sweep(arguments.variant, arguments.reading, arguments.seed, arguments.count, arguments.keep,
-                       arguments.steps, arguments.jobs, arguments.nominal)
+                       arguments.steps, arguments.jobs, arguments.nominal,
+                       (arguments.model,) if arguments.model else MODELS)
         for value, sizing in finals:
             print(f"{value:+.4f} {rounded(sizing)}")
         if arguments.out:
             Path(arguments.out).write_text(json.dumps([[value, sizing] for value, sizing in finals], indent=1))
         return 0
+    if arguments.command == "polish":
+        choice = ATTEMPTS[arguments.attempt]
+        finals = polish(choice, arguments.seed, arguments.starts, arguments.steps, arguments.jobs)
+        for value, sizing in finals:
+            growth = assess(sizing, choice["variant"], choice["reading"], choice.get("models")).rules["growth"]
+            print(f"{value:+.4f}, growth {growth['figure']:.1f} per us, {rounded(sizing)}")
+        return 0
     if arguments.command == "report":
         choice = ATTEMPTS[arguments.attempt] if arguments.attempt else CHOSEN
-        text, assessment = report(choice)
+        text, assessment = report(choice, arguments.attempt)
         print(text)
         if not arguments.attempt:
             print()

@@ -7,8 +7,10 @@ from venro.analysis import roots
 from venro.analysis.roots import FARADS, HENRIES, INDUCTOR, RADIANS, RESIDUAL, SIEMENS, Root, Solution
 from venro.analysis.values import number, read
 
-# the active network and the device, which move to the tap; Rb is the series resistance of the Cb varactor
+# the active network and the device, which move to the tap
 ACTIVE = ("Cgs", "Cn", "Cgd", "Cb", "gm", "gds")
+
+# optional elements of the general network, the varactors' series resistances and the divider
 OPTIONAL = ("Cv", "Rv", "Rb", "Ctop", "Cbottom")
 
 # shift of the eigenvalue problem, in normalised units, well to the right of every root
@@ -121,8 +123,8 @@ def matrices(values, model=INDUCTOR):
     names = set(values)
     where = layout(names)
     arrays = {name: np.atleast_1d(np.asarray(value, dtype=float)) for name, value in values.items()}
-    count = np.broadcast_shapes(*[array.shape for array in arrays.values()])
-    arrays = {name: np.broadcast_to(array, count).reshape(-1) for name, array in arrays.items()}
+    shape = np.broadcast_shapes(*[array.shape for array in arrays.values()])
+    arrays = {name: np.broadcast_to(array, shape).reshape(-1) for name, array in arrays.items()}
     size = len(where)
     conductance = np.zeros((arrays["L1"].size, size, size))
     capacitance = np.zeros_like(conductance)
@@ -176,7 +178,7 @@ def matrices(values, model=INDUCTOR):
     transconductance = arrays["gm"] / SIEMENS
     conductance[:, where[source], where[source]] += transconductance
     conductance[:, where[source], where["gate"]] -= transconductance
-    return conductance, capacitance, count
+    return conductance, capacitance, shape
 
 
 def degree(names):

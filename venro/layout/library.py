@@ -62,7 +62,7 @@ CELLS = {
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
     "coarse_bank": {"unit_width": mim_side(_SIZED["Cstep"]), "unit_length": mim_side(_SIZED["Cstep"]), "bits": 2, "switched": 1,
-                    "dummies": 1, "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 6},
+                    "dummies": 1, "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 10},
     "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
                "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
 }
