@@ -1,20 +1,14 @@
 import math
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
-from venro.analysis import active
+from venro.analysis import active, spice
 from venro.analysis.values import number, read
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "fig3b_ac.sp"
 VALUES = {"gm": 30e-3, "Cgs": 600e-15, "Lg": 8e-9, "Cb": 500e-15}
 FREQUENCIES = (1.0e9, 2.0e9, 2.4e9, 2.7e9, 4.0e9)
 TOLERANCE = 1e-3
-SPICEINIT = "set num_threads=1\n"
-ERROR = re.compile(r"(?im)^.*\b(error|fatal|warning)\b.*$|no such (variable|vector)|unable to open|could not find")
 FIGURES = ("hz", "za_re", "za_im")
 
 
@@ -48,25 +42,8 @@ def simulate(values=None, frequencies=FREQUENCIES, folder=None, deck=BENCH, **ke
         raise ValueError(f"the Fig. 3b deck runs five frequencies, got {len(frequencies)}")
     for hertz in frequencies:
         number("frequency", hertz, "frequency")
-    program = shutil.which("ngspice")
-    if not program:
-        raise RuntimeError("ngspice is not on PATH, so the AC check cannot run")
-    deck = Path(deck)
-    if not deck.is_file():
-        raise RuntimeError(f"no AC deck at {deck}")
-
-    with tempfile.TemporaryDirectory(prefix="fig3b_", dir=folder) as run:
-        run = Path(run)
-        (run / ".spiceinit").write_text(SPICEINIT)
-        (run / "run.inc").write_text(parameters(elements, frequencies))
-        shutil.copy(deck, run / "fig3b_ac.sp")
-        done = subprocess.run([program, "-b", "fig3b_ac.sp"], cwd=run, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(run)})
-    text = done.stdout + done.stderr
-    errors = [match.group(0).strip() for match in ERROR.finditer(text)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed on the Fig. 3b deck (exit {done.returncode}): {errors[:3]}")
-    return parse(done.stdout, frequencies)
+    with spice.batch(deck, parameters(elements, frequencies), "AC check", "AC", "Fig. 3b", folder) as (_, output):
+        return parse(output, frequencies)
 
 
 def error(simulated, expected):

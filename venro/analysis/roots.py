@@ -1,8 +1,4 @@
 import math
-import os
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -11,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 import sympy as sp
 
-from venro.analysis.fig3b import ERROR, SPICEINIT
+from venro.analysis import spice
 from venro.analysis.values import read
 
 NAMES = ("L1", "C1", "L2", "C2", "Lg", "Cgs", "Cn", "Cgd", "Cb", "gm", "gds")
@@ -259,24 +255,8 @@ def simulate(values, step, stop, folder=None, deck=BENCH):
             raise ValueError(f"the {label} must be a positive number of seconds, got {value!r}")
     if stop / step > 2e6:
         raise ValueError(f"a stop time of {stop:g} s at a {step:g} s step asks for over 2e6 points")
-    program = shutil.which("ngspice")
-    if not program:
-        raise RuntimeError("ngspice is not on PATH, so the transient comparison cannot run")
-    deck = Path(deck)
-    if not deck.is_file():
-        raise RuntimeError(f"no transient deck at {deck}")
-
-    with tempfile.TemporaryDirectory(prefix="roots_", dir=folder) as run:
-        run = Path(run)
-        (run / ".spiceinit").write_text(SPICEINIT)
-        (run / "run.inc").write_text(deck_parameters(elements, step, stop))
-        shutil.copy(deck, run / "roots_tran.sp")
-        done = subprocess.run([program, "-b", "roots_tran.sp"], cwd=run, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(run)})
-        text = done.stdout + done.stderr
-        errors = [match.group(0).strip() for match in ERROR.finditer(text)]
-        if done.returncode != 0 or errors:
-            raise RuntimeError(f"ngspice failed on the transient deck (exit {done.returncode}): {errors[:3]}")
+    with spice.batch(deck, deck_parameters(elements, step, stop), "transient comparison", "transient", "transient",
+                     folder) as (run, _):
         wave = run / "out.txt"
         if not wave.is_file():
             raise RuntimeError("ngspice wrote no waveform out.txt")

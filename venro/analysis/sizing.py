@@ -753,6 +753,10 @@ def rounded(sizing):
 
 # the best sizing of each attempt, from the sweep named beside it, rounded to four digits
 SWEEP = f"{COMMAND} sweep"
+# the best sizing under the plan's model alone, scored once in that model and once in both
+PLAN_MODEL_BEST = {"L1": 1.282e-08, "C1_mim": 6.23e-13, "L2": 1.542e-08, "C2": 1.227e-13, "Lg": 8.781e-09,
+                   "Cn": 3.475e-13, "Cdc": 1.532e-12, "Cstep": 1e-14, "Cb_fingers": 26, "Cv_fingers": 57,
+                   "width": 8e-05, "current": 0.002242}
 ATTEMPTS = {
     "plain": {
         "title": "plain topology", "variant": "plain", "reading": "fixed", "status": "attempt",
@@ -769,15 +773,11 @@ ATTEMPTS = {
     "plan-model": {
         "title": "plain topology, plan model only", "variant": "plain", "reading": "fixed", "status": "attempt", "models": ("plan",),
         "command": f"{SWEEP} --variant plain --model plan --count 20000 --keep 8 --steps 1000 --seed 1",
-        "sizing": {"L1": 1.282e-08, "C1_mim": 6.23e-13, "L2": 1.542e-08, "C2": 1.227e-13, "Lg": 8.781e-09,
-                   "Cn": 3.475e-13, "Cdc": 1.532e-12, "Cstep": 1e-14, "Cb_fingers": 26, "Cv_fingers": 57,
-                   "width": 8e-05, "current": 0.002242}},
+        "sizing": PLAN_MODEL_BEST},
     "plan-model-lossy": {
         "title": "the same sizing, both models", "variant": "plain", "reading": "fixed", "status": "attempt",
         "command": f"{SWEEP} --variant plain --model plan --count 20000 --keep 8 --steps 1000 --seed 1",
-        "sizing": {"L1": 1.282e-08, "C1_mim": 6.23e-13, "L2": 1.542e-08, "C2": 1.227e-13, "Lg": 8.781e-09,
-                   "Cn": 3.475e-13, "Cdc": 1.532e-12, "Cstep": 1e-14, "Cb_fingers": 26, "Cv_fingers": 57,
-                   "width": 8e-05, "current": 0.002242}},
+        "sizing": PLAN_MODEL_BEST},
     "calibration-bias": {
         "title": "(1) calibration of the Cb bias, every code", "variant": "plain", "reading": "bias", "status": "attempt",
         "command": f"{SWEEP} --variant plain --reading bias --count 2500 --keep 8 --steps 150 --seed 1",
