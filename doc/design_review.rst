@@ -19,12 +19,12 @@ Findings against the plan
      - With the first sizes the low band settles near 2.0 GHz, because the gate network adds about -26 mS of inductive susceptance at each source beside the 35 mS of the tank.
      - high
      - The band plan is set by the roots of Yt + Ya = 0 with Cgd, gds and the inductor losses, not by the negative-resistance window. The first sizes were withdrawn.
-     - The sizing study in ``doc/sizing.rst`` solves the roots with the active network, and shows the bands pulled by +23.8 % and -18.5 % from the bare tank. No sizing meets every rule yet, so ``venro:analysis:sizing`` and the tune rows at tt (``vco:spec:*``) stay open.
+     - The sizing study in ``doc/sizing.rst`` solves the roots with the active network, and shows the bands pulled by +23.8 % and -18.5 % from the bare tank. The chosen sizing with the band switch meets every rule, and at transistor level it reaches down to 1.8013 GHz at tt, so ``tune_low_reaches_down`` stays open with the tune bench.
    * - 2
      - With 240 fF of Cb and Cgd the high-band state has a second growing root near 2.26 GHz, and transients settle there with 0.4 dB of rejection.
      - high
      - Exactly one growing root in each band state, at every corner, both MIM corners and across the fine-tune span, with every other root decaying. The decay bound is raised from 10 to 15 per us by case R4 below. The band-switch rows catch a state that depends on history.
-     - The sizing study scores exactly one growing root and the decay of every other root at every corner, MIM corner, coarse code and vtune point (``doc/sizing.rst``). The transistor-level runs of the provisional sizing settle in the low window in the high-band state, the failure of this finding. The study and the band-switch rows stay open.
+     - The sizing study scores exactly one growing root and the decay of every other root at every corner, MIM corner and vtune point (``doc/sizing.rst``). The transistor-level runs of the provisional sizing settled in the low window in the high-band state, the failure of this finding. Those of the chosen sizing settle in their own window with 53.8 dB of rejection or more at all five corners. The band-switch rows of the macro stay open.
    * - 3
      - In the low band d ln f / d ln C1 falls to -0.10 with the active network, so a 5 % range needs C1 to swing by about 48 %, and below 2.4 pF a side the low-band root stops growing.
      - high
@@ -83,8 +83,8 @@ These cases were found by reading the plan. Each holds for the plan as written. 
    * - R3
      - No sizing rule or bench sets coarse[1:0], so three of the four coarse states are never designed for, although a 10 % change of tank capacitance can stop the selected root or start the other.
      - high
-     - The root conditions hold at all four coarse codes, and the osc, tune and switch benches run at each code and report the worst. The rows that place 1.8 GHz and 2.6 GHz name one stated code.
-     - Not built yet. The sizing study and the macro rows are open.
+     - Answered by removal. The coarse bank and coarse[1:0] left the macro with the band switch, so no coarse state remains. The sizing rules, the scoring and the pending rows no longer hold a code axis.
+     - The switched variant of the sizing study is judged at code 0 alone (``tests/test_sizing_switched.py``, ``test_the_switched_variant_has_no_code_axis``). The earlier attempts keep the four codes, so that their recorded figures reproduce.
    * - R4
      - A root that decays at 10 per us falls by only 26 dB in 300 ns, so a band change can miss 30 dB of rejection while an FFT window that starts at 300 ns still reads about 30 dB.
      - high
@@ -95,3 +95,38 @@ These cases were found by reading the plan. Each holds for the plan as written. 
      - high
      - The osc bench kicks at the tank's kT/C noise level, and the selected root grows at 40 per us or more (31.7 per us is the bare minimum to grow from 37 uV to 0.5 V in 300 ns).
      - Not built yet. The sizing study and rows ``startup_low`` and ``startup_high`` are open.
+
+Review of the band switch
+-------------------------
+
+These findings were raised against the band switch that the plan added after the first sizing study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With the switch's drain and source held at 0 V when it is off, each terminal follows its output through Cband below ground, and the channel and junctions load each side near 450 Ohm at 0.7 V of swing.
+     - high
+     - Drain and source return to the band pin, so they sit at 1.8 V when the switch is off. The sizing takes the off-state loss at 0.9 V of swing from a large-signal run.
+     - The ``[switch_loss]`` rows of the device table (``.venv/bin/python -m venro.analysis.devices``) at both returns. At tt with 200 um the loss is 45 uW, 1.01 mW and 3.22 mW at 0.5, 0.7 and 0.9 V with a 0 V return, and 14.7, 29.0 and 48.1 uW with the 1.8 V return, of which the 20 kOhm returns take 11.6, 22.8 and 37.6 uW. The review's figure of under 0.2 uW is not reproduced, since the returns themselves load each side with about 50 uS.
+   * - B2
+     - A code step pulls both outputs down, couples through Cband onto the switch terminals and drives them below ground, which loads the high band until the bias resistors recover them.
+     - high
+     - The 1.8 V return of B1 keeps the terminals reverse-biased through the step.
+     - The code-step run of the chosen sizing at ff and 85 C in the high band (``doc/sizing.rst``, Transistor-level confirmation). The terminals fall from 1.800 V to a DC level of 0.17 V and to 0.107 V at their lowest, and return to 1.800 V. The high band did not start within 1 us at that corner, which lies outside the five corners of the specification.
+   * - B3
+     - Inverting only the Cb varactor's control leaves Cband switched in, and Cb alone moves the mode too little to leave the low window, so ``band_low_reject`` would pass.
+     - medium
+     - The sizing study solves both faulted states. ``band_sense_inverted`` stays on the varactor's control and is planted against the row that its state fails. ``band_input_inverted`` inverts the band input ahead of both and must fail ``band_low_reject``.
+     - ``.venv/bin/python -m venro.analysis.sizing faults`` and ``tests/test_sizing_switched.py``. With ``band_sense_inverted`` the high band does not oscillate at tt, ss, ff and hot, so it fails ``band_high_oscillates``. With ``band_input_inverted`` the low band oscillates at 2.44 to 3.05 GHz in the high window and fails ``band_low_reject``. Neither fault is planted yet.
+   * - B4
+     - At 0.2 s per simulated ns the macro benches need 216 to 331 core-minutes, twice the plan's estimate.
+     - medium
+     - Osc runs end once t90 and both settling windows are read, tune runs start settled, each macro fault runs only where it fails, and the run is timed on 8 and on 2 cores in ``doc/ci_budget.rst``.
+     - Not built yet for the macro benches. The core bench of the sizing study runs at 0.02 to 0.06 s per simulated ns with the lumped inductors and an ideal tail (``doc/sizing.rst``, Transistor-level confirmation), which is not the figure of the extracted macro.

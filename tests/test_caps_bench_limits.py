@@ -200,7 +200,7 @@ def mismatches(rows, wanted):
 
 @pytest.fixture(scope="module")
 def table():
-    return sizing.load()
+    return sizing.load(sizing.PLAIN_TABLE)
 
 
 @pytest.fixture(scope="module")

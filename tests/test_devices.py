@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from venro.analysis import devices
+from venro.layout import library, rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "pair_nr.spice"
@@ -315,3 +316,334 @@ def test_limits_without_vdd_fail(tmp_path):
     path.write_text('kind = "analog"\n')
     with pytest.raises(ValueError, match="no corner"):
         devices.corners(path)
+
+
+# band switch
+
+SWITCH_ROW = '  {corner = "tt", width_um = 200, ron_ohm = '
+LOSS_ROW = '  {corner = "tt", width_um = 200, amplitude_v = 0.7, return_v = 0.0, '
+
+
+def switch_table(widths, rons, caps, corner="tt"):
+    rows = [{"corner": corner, "width_um": width, "ron_ohm": ron, "cterm_ff": cap, "cdiff_ff": 2 * cap}
+            for width, ron, cap in zip(widths, rons, caps)]
+    return {"switch": {"rows": rows}}
+
+
+def loss_table(grid, return_v=1.8):
+    rows = [{"corner": "ff", "width_um": width, "amplitude_v": amplitude, "return_v": return_v, "g_side_us": value}
+            for (width, amplitude), value in grid.items()]
+    return {"switch_loss": {"rows": rows}}
+
+
+def test_switch_rows_read_back(table, corners):
+    rows = table["switch"]["rows"]
+    assert len(rows) == len(corners) * len(devices.SWITCH_WIDTHS_UM)
+    for row in rows:
+        values = devices.switch(table, row["corner"], row["width_um"])
+        assert values["ron"] == pytest.approx(row["ron_ohm"], rel=1e-12)
+        assert values["cterm"] == pytest.approx(row["cterm_ff"] * 1e-15, rel=1e-12)
+        assert values["cdiff"] == pytest.approx(row["cdiff_ff"] * 1e-15, rel=1e-12)
+
+        # the off capacitance is the junction and overlap, and the diffusion adds to the model's ron
+        assert row["cterm_ff"] == pytest.approx(row["capbd_ff"] + row["cgdo_ff"], rel=1e-3)
+        assert row["cdiff_ff"] >= row["cterm_ff"]
+        assert row["ron_ohm"] > row["ron_model_ohm"]
+    tt = devices.switch(table, "tt", 200)
+    assert devices.switch(table, "ss", 200)["ron"] > tt["ron"] > devices.switch(table, "ff", 200)["ron"]
+    assert devices.switch(table, "tt", 800)["ron"] == pytest.approx(tt["ron"] / 4, rel=1e-3)
+
+
+def test_switch_ron_by_hand(table):
+    """Ron W of the model at tt is of the order of L / (mu Cox (Vgs - Vth)) with mu Cox of 250 uA/V2."""
+    row = next(row for row in table["switch"]["rows"] if (row["corner"], row["width_um"]) == ("tt", 200))
+    oxide = 8.854e-12 * 3.9 / 4.148e-9
+    by_hand = 0.126e-6 / (0.03 * oxide * (1.8 - 0.5)) / 200e-6
+    assert 0.5 < row["ron_model_ohm"] / by_hand < 2
+
+
+@pytest.mark.parametrize("width", [49.9, 1600.1])
+def test_switch_width_outside_the_table_fails(table, width):
+    with pytest.raises(devices.TableError, match=rf"{width:g} um is outside the table's 50 to 1600 um"):
+        devices.switch(table, "tt", width)
+
+
+@pytest.mark.parametrize("width, amplitude, match", [(199.9, 0.7, "199.9 um"), (800.1, 0.7, "800.1 um"),
+                                                     (400, 0.49, "0.49 V"), (400, 0.91, "0.91 V")])
+def test_switch_loss_outside_the_rows_fails(table, width, amplitude, match):
+    with pytest.raises(devices.TableError, match=f"{match} is outside the table's"):
+        devices.switch_loss(table, "ff", width, amplitude)
+
+
+def test_switch_unknown_corner_fails(table):
+    with pytest.raises(devices.TableError, match="no rows for nokit"):
+        devices.switch(table, "nokit", 200)
+    with pytest.raises(devices.TableError, match="no rows for tt with a return of 0.9 V"):
+        devices.switch_loss(table, "tt", 200, 0.7, 0.9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rons", [(8.0, 4.0, 1.0), (1.0, 2.0, 8.0)])
+def test_switch_interpolation(order, rons):
+    widths, caps = (50, 100, 200), (10.0, 30.0, 20.0)
+    table = switch_table(widths[::order], rons[::order], caps[::order])
+    for width, ron, cap in zip(widths, rons, caps):
+        assert devices.switch(table, "tt", width) == pytest.approx({"ron": ron, "cterm": cap * 1e-15, "cdiff": 2 * cap * 1e-15})
+    middle = devices.switch(table, "tt", 150)
+    assert 1 / middle["ron"] == pytest.approx((1 / rons[1] + 1 / rons[2]) / 2)
+    assert middle["cterm"] == pytest.approx(25e-15)
+    quarter = devices.switch(table, "tt", 62.5)
+    assert 1 / quarter["ron"] == pytest.approx(0.75 / rons[0] + 0.25 / rons[1])
+    assert quarter["cdiff"] == pytest.approx(2 * 15e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_loss_interpolation(order):
+    grid = {(200, 0.5): 10.0, (200, 0.7): 30.0, (200, 0.9): 20.0, (400, 0.5): 50.0, (400, 0.7): 40.0, (400, 0.9): 90.0}
+    items = list(grid.items())[::order]
+    table = loss_table(dict(items))
+    table["switch_loss"]["rows"] += loss_table({key: 1e3 * value for key, value in items}, 0.0)["switch_loss"]["rows"]
+    for (width, amplitude), value in grid.items():
+        assert devices.switch_loss(table, "ff", width, amplitude) == pytest.approx(value * 1e-6)
+        assert devices.switch_loss(table, "ff", width, amplitude, 0.0) == pytest.approx(value * 1e-3)
+    assert devices.switch_loss(table, "ff", 300, 0.6) == pytest.approx((10 + 30 + 50 + 40) / 4 * 1e-6)
+    assert devices.switch_loss(table, "ff", 250, 0.85) == pytest.approx(
+        0.75 * (0.25 * 30 + 0.75 * 20) * 1e-6 + 0.25 * (0.25 * 40 + 0.75 * 90) * 1e-6)
+
+
+def test_switch_loss_with_a_missing_neighbour_fails():
+    table = loss_table({(200, 0.5): 1.0, (200, 0.7): 2.0, (400, 0.5): 3.0})
+    with pytest.raises(devices.TableError, match="no row for ff at 400 um and 0.7 V"):
+        devices.switch_loss(table, "ff", 300, 0.6)
+
+
+def test_loss_rows_read_back(table, corners):
+    rows = table["switch_loss"]["rows"]
+    assert len(rows) == (len(corners) * len(devices.LOSS_WIDTHS_UM) * len(devices.AMPLITUDES_V)
+                         * len(devices.RETURNS_V))
+    for row in rows:
+        value = devices.switch_loss(table, row["corner"], row["width_um"], row["amplitude_v"], row["return_v"])
+        assert value == pytest.approx(row["g_side_us"] * 1e-6, rel=1e-12)
+        assert row["g_side_us"] == pytest.approx(row["loss_uw"] / row["amplitude_v"]**2, rel=1e-6)
+        assert row["loss_uw"] == pytest.approx(row["switch_uw"] + row["returns_uw"], rel=devices.BALANCE_TOLERANCE)
+    by_key = {(row["corner"], row["width_um"], row["amplitude_v"], row["return_v"]): row for row in rows}
+    for corner in corners:
+        for width in devices.LOSS_WIDTHS_UM:
+            for amplitude in devices.AMPLITUDES_V:
+                assert by_key[(corner, width, amplitude, 1.8)]["switch_uw"] < by_key[(corner, width, amplitude, 0.0)]["switch_uw"]
+            assert by_key[(corner, width, 0.9, 1.8)]["level_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_missing_switch_row_fails(tmp_path):
+    def change(text):
+        return "\n".join(line for line in text.splitlines() if not line.startswith(SWITCH_ROW)) + "\n"
+
+    with pytest.raises(devices.TableError, match=r"\[switch\] has no row for tt at 200 um"):
+        devices.load(edited(tmp_path, change))
+
+
+def test_missing_loss_row_fails(tmp_path):
+    def change(text):
+        return "\n".join(line for line in text.splitlines() if not line.startswith(LOSS_ROW)) + "\n"
+
+    with pytest.raises(devices.TableError, match=r"\[switch_loss\] has no row for tt at 200 um, 0.7 V, return 0 V"):
+        devices.load(edited(tmp_path, change))
+
+
+@pytest.mark.parametrize("prefix, change, match", [
+    (SWITCH_ROW, lambda line: re.sub(r"ron_ohm = \S+,", 'ron_ohm = "3.8",', line), r"\[switch\] tt 200 um: ron_ohm"),
+    (SWITCH_ROW, lambda line: re.sub(r"ron_ohm = \S+,", "ron_ohm = -3.8,", line), r"\[switch\] tt 200 um: ron_ohm"),
+    (SWITCH_ROW, lambda line: re.sub(r"ron_ohm = \S+,", "ron_ohm = 0.0,", line), r"\[switch\] tt 200 um: ron_ohm"),
+    (SWITCH_ROW, lambda line: re.sub(r"cdiff_ff = \S+, ", "", line), r"\[switch\] tt 200 um: cdiff_ff is None"),
+    (LOSS_ROW, lambda line: re.sub(r"loss_uw = \S+,", "loss_uw = -1.0,", line),
+     r"\[switch_loss\] tt at 200 um, 0.7 V, return 0 V: loss_uw"),
+    (LOSS_ROW, lambda line: re.sub(r"g_side_us = \S+,", "g_side_us = inf,", line),
+     r"\[switch_loss\] tt at 200 um, 0.7 V, return 0 V: g_side_us"),
+    (LOSS_ROW, lambda line: re.sub(r"switch_uw = \S+,", 'switch_uw = "small",', line),
+     r"\[switch_loss\] tt at 200 um, 0.7 V, return 0 V: switch_uw"),
+], ids=["string", "negative", "zero", "column", "negative_loss", "infinite_loss", "string_loss"])
+def test_garbled_switch_row_fails(tmp_path, prefix, change, match):
+    def edit(text):
+        return "\n".join(change(line) if line.startswith(prefix) else line for line in text.splitlines()) + "\n"
+
+    path = edited(tmp_path, edit)
+    assert path.read_text() != devices.TABLE.read_text()
+    with pytest.raises(devices.TableError, match=match):
+        devices.load(path)
+
+
+def test_zero_loss_is_accepted(tmp_path):
+    def edit(text):
+        return "\n".join(re.sub(r"switch_uw = \S+,", "switch_uw = 0.0,", line) if line.startswith(LOSS_ROW) else line
+                         for line in text.splitlines()) + "\n"
+
+    devices.load(edited(tmp_path, edit))
+
+
+def test_missing_switch_section_fails(tmp_path):
+    with pytest.raises(devices.TableError, match=r"no \[switch_loss\] section"):
+        devices.load(edited(tmp_path, lambda text: text.replace("[switch_loss]", "[switch_losses]", 1)))
+
+
+def test_switch_fingers():
+    assert [devices.switch_fingers(width) for width in devices.SWITCH_WIDTHS_UM] == [10, 20, 40, 80, 160, 320]
+    assert devices.switch_line("s", "d", "g", "s", 200).endswith("w=200 l=0.15 nf=40 ad=28 pd=211.2 as=29.45 ps=221.78")
+    for width in (52, 2.5, 0):
+        with pytest.raises(ValueError):
+            devices.switch_fingers(width)
+
+
+# drawn diffusion of the band switch
+
+DIFFUSION_BY_HAND = {
+    1: {"ad": 1.425, "pd": 10.57, "as": 1.425, "ps": 10.57},
+    40: {"ad": 40 * 0.7, "pd": 40 * 5.28, "as": 38 * 0.7 + 2 * 1.425, "ps": 38 * 5.28 + 2 * 10.57},
+}
+
+
+def diffusion_of(deck, width_um):
+    found = []
+    for card in deck.splitlines():
+        words = card.split()
+        if devices.NFET in words and f"w={width_um:g}" in words:
+            found.append({key: float(value) for key, value in (word.split("=") for word in words[words.index(devices.NFET) + 1:])
+                          if key in ("ad", "pd", "as", "ps")})
+    assert found, f"no switch of {width_um} um in the deck"
+    return found
+
+
+@pytest.mark.parametrize("width, count", [(5, 1), (200, 40)])
+def test_switch_diffusion_in_the_decks(corners, width, count):
+    assert devices.switch_fingers(width) == count
+    decks = [devices.switch_check_deck(corners["tt"], width)[0],
+             devices.loss_deck("form", corners["tt"], [(0.7, 1.8, devices.switch_element(width))])[0]]
+    if width in devices.SWITCH_WIDTHS_UM:
+        decks.append(devices.switch_deck("tt", corners["tt"])[0])
+    for deck in decks:
+        for found in diffusion_of(deck, width):
+            assert found == pytest.approx(DIFFUSION_BY_HAND[count], rel=1e-9)
+
+
+def test_switch_diffusion_from_the_layout():
+    """The strips of the mim_bank switch drawing, and the sums over the 28 fingers of its bit 0 in Magic's extraction."""
+    finger = library.CELLS["mim_bank"]["switch_width"]
+    shared = (rules.CONTACT + 2 * rules.CONTACT_SPACING_TO_GATE) * 1e-3
+    end = (rules.DIFF_ENCLOSURE_OF_CONTACT + rules.CONTACT + rules.CONTACT_SPACING_TO_GATE) * 1e-3
+    assert finger == devices.FINGER_UM
+    assert devices.SHARED_DIFFUSION == pytest.approx({"area_um2": shared * finger / 2, "perimeter_um": shared + finger})
+    assert devices.END_DIFFUSION == pytest.approx({"area_um2": end * finger, "perimeter_um": 2 * (end + finger)})
+    assert devices.switch_diffusion(140) == pytest.approx({"ad": 19.6, "pd": 147.84, "as": 21.05, "ps": 158.42})
+    for width in (52, 0):
+        with pytest.raises(ValueError):
+            devices.switch_diffusion(width)
+
+
+def test_switch_junction_by_hand(table):
+    """The off switch's junctions at tt, 200 um, from the kit's nshort junction terms at 1.8 V reverse bias.
+
+    Narrowing of the gate edge and the 3 K from the model's tnom are left out, under 1% together."""
+    row = next(row for row in table["switch"]["rows"] if (row["corner"], row["width_um"]) == ("tt", 200))
+    area = 1.35e-3 * (1 + 1.8 / 0.729) ** -0.44
+    side = 3.67354204e-11 * (1 + 1.8 / 0.2) ** -9e-4
+    edge = 2.38232788e-10 * (1 + 1.8 / 0.95578) ** -0.8
+    for column, (area_key, perimeter_key) in (("capbd_ff", ("ad", "pd")), ("capbs_ff", ("as", "ps"))):
+        drawn = DIFFUSION_BY_HAND[40]
+        by_hand = (area * drawn[area_key] * 1e-12 + side * (drawn[perimeter_key] - 200) * 1e-6 + edge * 200e-6) * 1e15
+        assert row[column] == pytest.approx(by_hand, rel=0.02), column
+    assert row["capbs_ff"] > row["capbd_ff"]
+
+
+# band switch cross-checks
+
+def test_switch_cross_check(table, corners, tmp_path):
+    row = next(row for row in table["switch"]["rows"] if (row["corner"], row["width_um"]) == ("tt", devices.SWITCH_CHECK_WIDTH_UM))
+    pairs = devices.switch_comparisons(row, devices.switch_check(row, corners["tt"], tmp_path))
+    for name, value, second, error, tolerance in pairs:
+        print(f"{name}: table {value:.6g}, second run {second:.6g}, error {error:.2e}")
+    assert devices.within(pairs)
+
+
+@pytest.mark.parametrize("column, name", [("ron_ohm", "ron"), ("cdiff_ff", "cdiff")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_switch_cross_check_limits(table, column, name, sign):
+    row = next(row for row in table["switch"]["rows"] if (row["corner"], row["width_um"]) == ("tt", 200))
+    tolerance = devices.TOLERANCE[name]
+    for margin, passes in ((0.99, True), (1.01, False)):
+        second = {"ron_ohm": row["ron_ohm"], "cdiff_ff": row["cdiff_ff"]}
+        second[column] = row[column] / (1 + sign * margin * tolerance)
+        assert devices.within(devices.switch_comparisons(row, second)) is passes
+    for factor in (2.0, 0.5):
+        assert not devices.within(devices.switch_comparisons({**row, column: row[column] * factor}, row))
+
+
+def test_loss_bench_by_hand(table, corners, tmp_path):
+    unit = next(row["unit_ff"] for row in table["mim"]["rows"] if (row["corner"], row["cap"]) == ("tt", "typ"))
+    check = devices.loss_check(unit, corners["tt"], tmp_path)
+    pairs = devices.loss_comparisons(check)
+    for name, bench, hand, error, tolerance in pairs:
+        print(f"{name}: bench {bench:.6g} uW, by hand {hand:.6g} uW, error {error:.2e}")
+    assert devices.within(pairs)
+    assert not devices.within(devices.loss_comparisons({name: {"bench_uw": 2 * figures["bench_uw"], "hand_uw": figures["hand_uw"]}
+                                                        for name, figures in check.items()}))
+
+
+def test_stand_in_by_hand():
+    """Behind a large Cband a resistor sees 2 A, and each return sees A."""
+    omega = 2 * math.pi * devices.LOSS_HERTZ
+    alone = devices.stand_in_loss(0.5, 1e3, 1e-21, 1e-6)
+    assert alone == pytest.approx(1.0**2 / 2 / 1e3 + 2 * 0.5**2 / 2 / devices.RETURN_OHM, rel=1e-6)
+    series = devices.stand_in_loss(0.5, 1e30, 1e-21, 1e-12)
+    conductance = 1 / devices.RETURN_OHM
+    assert series == pytest.approx(0.25 * conductance / (1 + (conductance / (omega * 1e-12))**2), rel=1e-6)
+
+
+def loss_values(delivered, device, returned, earlier=None):
+    span = devices.WINDOW_CYCLES / devices.LOSS_HERTZ
+    values = {"level0": 1.8}
+    for window, scale in enumerate((earlier if earlier is not None else delivered, delivered)):
+        values[f"delivered0_{window}"] = scale * span
+        values[f"device0_{window}"] = device * span
+        values[f"returned0_{window}"] = returned * span
+    return values
+
+
+def test_loss_figures():
+    figures = devices.loss_figures(loss_values(40e-6, 2e-6, 38e-6), 0, 0.9, "case")
+    assert figures == pytest.approx({"loss_uw": 40.0, "g_side_us": 40e-6 / 0.81 * 1e6, "switch_uw": 2.0,
+                                     "returns_uw": 38.0, "level_v": 1.8})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loss_figures_refuse_an_unsettled_case(sign):
+    for margin, passes in ((0.99, True), (1.01, False)):
+        values = loss_values(40e-6, 2e-6, 38e-6, 40e-6 * (1 + sign * margin * devices.SETTLE_TOLERANCE))
+        if passes:
+            devices.loss_figures(values, 0, 0.9, "case")
+        else:
+            with pytest.raises(RuntimeError, match="case has not settled"):
+                devices.loss_figures(values, 0, 0.9, "case")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loss_figures_refuse_powers_that_do_not_add_up(sign):
+    for margin, passes in ((0.99, True), (1.01, False)):
+        values = loss_values(40e-6, 2e-6 + sign * margin * devices.BALANCE_TOLERANCE * 40e-6, 38e-6)
+        if passes:
+            devices.loss_figures(values, 0, 0.9, "case")
+        else:
+            with pytest.raises(RuntimeError, match="the switch and returns take"):
+                devices.loss_figures(values, 0, 0.9, "case")
+
+
+def test_loss_deck_form():
+    deck, names = devices.loss_deck("form", {"process": "tt", "temp": 27.0},
+                                    [(0.7, 1.8, devices.switch_element(200))])
+    cards = deck.splitlines()
+    assert "vp0 p0 0 dc 1 sin(1 0.7 2.6e+09)" in cards and "vn0 n0 0 dc 1 sin(1 -0.7 2.6e+09)" in cards
+    assert sum(card.startswith("xcp0u") and card.endswith(f"{devices.MIM} w=10 l=10") for card in cards) == devices.CBAND_UNITS
+    assert sum(card.startswith("xcn0u") for card in cards) == devices.CBAND_UNITS
+    assert "rp0 tp0 r0 20000" in cards and "vr0 r0 0 1.8" in cards
+    assert f"xsw0 dp0 0 dn0 0 {devices.NFET} w=200 l=0.15 nf=40 ad=28 pd=211.2 as=29.45 ps=221.78" in cards
+    assert "tran 5e-12 3e-07 0 5e-12" in cards
+    assert not any(" m=" in card for card in cards)
+    assert len(names) == 7

@@ -10,7 +10,7 @@ import pytest
 from venro.layout import library
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLE = ROOT / "venro" / "analysis" / "data" / "sizing.toml"
+TABLE = ROOT / "venro" / "analysis" / "data" / "sizing_plain.toml"
 FINGERS = {"Cv_fingers": "cv_pair", "Cb_fingers": "cb_varactor"}
 # the MIM parts of the sizing and the cell, and how many units of the cell's size make the part
 MIMS = {"Cn": ("cn_mim", "unit", 1), "Cstep": ("coarse_bank", "unit", 1), "Cdc": ("cb_varactor", "block_unit", None)}
@@ -83,7 +83,7 @@ def test_the_table_is_found_where_it_sits():
     ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = \"1p\"\nCstep = 3e-14\nCn = 1e-13", "Cdc"),
 ])
 def test_a_missing_or_garbled_sizing_is_refused(tmp_path, text, says):
-    path = tmp_path / "sizing.toml"
+    path = tmp_path / "sizing_plain.toml"
     if text is not None:
         path.write_text(text)
     with pytest.raises(library.GeneratorError, match=rf"^sizing: .*{says}"):

@@ -8,12 +8,12 @@ from venro.analysis import roots, sizing, tank, taps
 from venro.analysis.roots import RADIANS
 from venro.analysis.sizing import SizingError
 
-CHOSEN = sizing.CHOSEN
+CHOSEN = sizing.ATTEMPTS["plain-drawn"]
 
 
 @pytest.fixture(scope="module")
 def table():
-    return sizing.load()
+    return sizing.load(sizing.PLAIN_TABLE)
 
 
 def where(corners=("tt", "ss"), vtunes=(0.0, 1.8), codes=(0,), biases=(0.9,)):
@@ -203,8 +203,8 @@ def test_committed_roots_recompute(table):
     assert worst[1] <= sizing.TOLERANCE, worst
 
 
-def test_committed_table_is_the_chosen_sizing(table):
-    assert sizing.TABLE.read_text().split("\n", 1)[0] == sizing.FIRST_LINE
+def test_committed_plain_table_is_the_drawn_sizing(table):
+    assert sizing.PLAIN_TABLE.read_text().split("\n", 1)[0] == sizing.FIRST_LINE
     assert table["sizing"] == CHOSEN["sizing"]
     assert (table["variant"], table["reading"]) == (CHOSEN["variant"], CHOSEN["reading"])
     assessment = sizing.assess(CHOSEN["sizing"], CHOSEN["variant"], CHOSEN["reading"])
@@ -236,15 +236,15 @@ def test_batch_and_single_solvers_agree():
 ], ids=["first_line", "section", "negative", "garbled", "empty"])
 def test_garbled_table_fails(tmp_path, change, pattern):
     path = tmp_path / "sizing.toml"
-    path.write_text(change(sizing.TABLE.read_text()))
-    assert path.read_text() != sizing.TABLE.read_text()
+    path.write_text(change(sizing.PLAIN_TABLE.read_text()))
+    assert path.read_text() != sizing.PLAIN_TABLE.read_text()
     with pytest.raises(SizingError, match=pattern):
         sizing.load(path)
 
 
 def test_changed_table_value_is_caught(tmp_path, table):
     # deliberate test bug: the first stored frequency is raised by 0.2 %
-    text = sizing.TABLE.read_text()
+    text = sizing.PLAIN_TABLE.read_text()
     first = re.search(r"ghz = \[([0-9.e+-]+)", text)
     path = tmp_path / "sizing.toml"
     path.write_text(text[:first.start(1)] + repr(float(first.group(1)) * 1.002) + text[first.end(1):])

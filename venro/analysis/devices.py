@@ -45,9 +45,40 @@ MIM_SIZE_UM = (10, 10)
 MIM_SECTIONS = {"low": "ll", "high": "hh"}
 MIM_COLUMNS = ("unit_ff", "per_area_ff_um2")
 
+SWITCH_WIDTHS_UM = (50, 100, 200, 400, 800, 1600)
+SWITCH_PARTS = ("capbd", "capbs", "cgdo", "cgso")
+SWITCH_COLUMNS = ("ron_ohm", "ron_model_ohm", "cterm_ff", "cdiff_ff", "capbd_ff", "capbs_ff", "cgdo_ff", "cgso_ff")
+SWITCH_CHECK_WIDTH_UM = 200
+
+# diffusion of a 5 um finger as Magic extracts the drawn switches of mim_bank
+# (build/signoff/primitives/spec/mim_bank/tt/cells.spice, one instance a finger). A strip between two gates,
+# 0.28 um x 5 um, is split between its fingers, and an end strip of 0.285 um x 5 um goes whole to its finger.
+# Perimeters hold the gate edge, as the kit's model expects.
+SHARED_DIFFUSION = {"area_um2": 0.7, "perimeter_um": 5.28}
+END_DIFFUSION = {"area_um2": 1.425, "perimeter_um": 10.57}
+
+LOSS_HERTZ = 2.6e9
+LOSS_LEVEL_V = 1.0
+RETURN_OHM = 20e3
+CBAND_UNITS = 12
+LOSS_WIDTHS_UM = (200, 400, 800)
+AMPLITUDES_V = (0.5, 0.7, 0.9)
+RETURNS_V = (0.0, 1.8)
+LOSS_STEP_S = 5e-12
+LOSS_STOP_S = 300e-9
+WINDOW_CYCLES = 26
+SETTLE_TOLERANCE = 0.01
+BALANCE_TOLERANCE = 1e-3
+LOSS_COLUMNS = ("loss_uw", "g_side_us", "switch_uw", "returns_uw")
+STAND_INS = ({"name": "loss_1k", "ohm": 1e3, "farad": 35e-15}, {"name": "loss_500k", "ohm": 500e3, "farad": 35e-15})
+STAND_IN_AMPLITUDE_V = 0.9
+STAND_IN_RETURN_V = 1.8
+
 CHECK_STEP_V = 2e-3
 CHECK_HERTZ = 100e6
-TOLERANCE = {"id": 1e-3, "gm": 5e-3, "gds": 5e-3, "cgg": 0.02, "cgd": 0.02}
+SWITCH_STEP_V = 1e-3
+TOLERANCE = {"id": 1e-3, "gm": 5e-3, "gds": 5e-3, "cgg": 0.02, "cgd": 0.02, "ron": 5e-3, "cdiff": 0.02,
+             "loss_1k": 5e-3, "loss_500k": 5e-3}
 
 
 class TableError(ValueError):
@@ -184,6 +215,148 @@ def check_deck(corner, source_v, width_um=OPERATING["width_um"]):
     return "\n".join(lines + control) + "\n", names
 
 
+def switch_fingers(width_um):
+    count = width_um / FINGER_UM
+    if count != int(count) or count < 1:
+        raise ValueError(f"{width_um} um does not split into {FINGER_UM:g} um fingers")
+    return int(count)
+
+
+def switch_diffusion(width_um):
+    """Drain and source diffusion of the drawn switch, whose strips alternate source, drain, source from one end.
+
+    Each side borders every finger, and an end strip on a side takes the place of one finger's shared half."""
+    count = switch_fingers(width_um)
+    found = {}
+    for area, perimeter, ends in (("ad", "pd", count % 2), ("as", "ps", 2 - count % 2)):
+        shared = count - ends
+        found[area] = round(shared * SHARED_DIFFUSION["area_um2"] + ends * END_DIFFUSION["area_um2"], 6)
+        found[perimeter] = round(shared * SHARED_DIFFUSION["perimeter_um"] + ends * END_DIFFUSION["perimeter_um"], 6)
+    return found
+
+
+def switch_line(name, drain, gate, source, width_um):
+    diffusion = " ".join(f"{key}={value:.10g}" for key, value in switch_diffusion(width_um).items())
+    return (f"x{name} {drain} {gate} {source} 0 {NFET} w={width_um:g} l={LENGTH_UM:g} nf={switch_fingers(width_um)} "
+            f"{diffusion}")
+
+
+def switch_vector(name, quantity):
+    return f"@m.x{name}.m{NFET}[{quantity}]"
+
+
+def switch_deck(name, corner):
+    """Each switch width on, off with one terminal driven, and off with both driven in antiphase."""
+    lines = header(f"band switch values at {name}", corner["process"], corner["temp"])
+    vdd = corner["vdd"]
+    lines.append(f"vdd vdd 0 {vdd:g}")
+    for index, width in enumerate(SWITCH_WIDTHS_UM):
+        lines += [f"von{index} on{index}d 0 dc 0 ac 1", f"vonsource{index} on{index}s 0 dc 0",
+                  switch_line(f"on{index}", f"on{index}d", "vdd", f"on{index}s", width),
+                  f"vterm{index} term{index}d 0 dc {vdd:g} ac 1", f"vtermsource{index} term{index}s 0 dc {vdd:g}",
+                  switch_line(f"term{index}", f"term{index}d", "0", f"term{index}s", width),
+                  f"vdiff{index} diff{index}d 0 dc {vdd:g} ac 1", f"vdiffsource{index} diff{index}s 0 dc {vdd:g} ac 1 180",
+                  switch_line(f"diff{index}", f"diff{index}d", "0", f"diff{index}s", width)]
+
+    # operating points
+    control, names = [".control", "op"], []
+    for index in range(len(SWITCH_WIDTHS_UM)):
+        found = [(f"on{index}_gds", switch_vector(f"on{index}", "gds"))]
+        found += [(f"term{index}_{part}", switch_vector(f"term{index}", part)) for part in SWITCH_PARTS]
+        control += [f"let {vector} = {source}" for vector, source in found]
+        control.append("print " + " ".join(vector for vector, _ in found))
+        names += [vector for vector, _ in found]
+
+    # drain admittances at 10 MHz
+    omega = f"(2 * pi * {CAP_HERTZ:g})"
+    control += [f"ac lin 1 {CAP_HERTZ:g} {CAP_HERTZ:g}", "let switch_hz = real(frequency)"]
+    names.append("switch_hz")
+    for index in range(len(SWITCH_WIDTHS_UM)):
+        control += [f"let on{index}_ron = 1 / real(i(vonsource{index}))",
+                    f"let term{index}_cap = imag(-i(vterm{index})) / {omega}",
+                    f"let diff{index}_cap = imag(-i(vdiff{index})) / {omega}",
+                    f"print on{index}_ron term{index}_cap diff{index}_cap"]
+        names += [f"on{index}_ron", f"term{index}_cap", f"diff{index}_cap"]
+    control.append("print switch_hz")
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n", names
+
+
+def switch_check_deck(corner, width_um=SWITCH_CHECK_WIDTH_UM):
+    """The on switch with its drain stepped by 1 mV each way, and the off switch's operating point."""
+    lines = header("cross-check of the band switch", corner["process"], corner["temp"])
+    vdd = corner["vdd"]
+    lines += [f"vg g 0 {vdd:g}", "vd d 0 dc 0", "vs s 0 dc 0", switch_line("on", "d", "g", "s", width_um),
+              f"vterm term 0 dc {vdd:g}", switch_line("off", "term", "0", "term", width_um)]
+    control, names = [".control"], []
+    for label, volts in (("lo", -SWITCH_STEP_V), ("hi", SWITCH_STEP_V)):
+        control += [f"alter vd dc = {volts:g}", "op", f"let id_{label} = i(vs)", f"print id_{label}"]
+        names.append(f"id_{label}")
+    found = [(f"off_{part}", switch_vector("off", part)) for part in SWITCH_PARTS]
+    control += [f"let {vector} = {source}" for vector, source in found]
+    control += ["print " + " ".join(vector for vector, _ in found), ".endc", ".end"]
+    names += [vector for vector, _ in found]
+    return "\n".join(lines + control) + "\n", names
+
+
+def cband_lines(name, plate, terminal):
+    return [f"x{name}u{unit} {plate} {terminal} {MIM} w={MIM_SIZE_UM[0]:g} l={MIM_SIZE_UM[1]:g}"
+            for unit in range(CBAND_UNITS)]
+
+
+def loss_windows():
+    span = WINDOW_CYCLES / LOSS_HERTZ
+    return ((LOSS_STOP_S - 2 * span, LOSS_STOP_S - span), (LOSS_STOP_S - span, LOSS_STOP_S))
+
+
+def loss_deck(title, corner, cases):
+    """One branch a case (amplitude_v, return_v, element), element(index, drain, source) giving the switch's lines."""
+    lines = header(title, corner["process"], corner["temp"])
+    level = f"{LOSS_LEVEL_V:g}"
+    for index, (amplitude, return_v, element) in enumerate(cases):
+        lines += [f"vp{index} p{index} 0 dc {level} sin({level} {amplitude:g} {LOSS_HERTZ:g})",
+                  f"vn{index} n{index} 0 dc {level} sin({level} {-amplitude:g} {LOSS_HERTZ:g})",
+                  f"vr{index} r{index} 0 {return_v:g}",
+                  *cband_lines(f"cp{index}", f"p{index}", f"tp{index}"),
+                  *cband_lines(f"cn{index}", f"n{index}", f"tn{index}"),
+                  f"rp{index} tp{index} r{index} {RETURN_OHM:g}", f"rn{index} tn{index} r{index} {RETURN_OHM:g}",
+                  f"vdp{index} tp{index} dp{index} 0", f"vdn{index} tn{index} dn{index} 0",
+                  *element(index, f"dp{index}", f"dn{index}")]
+
+    # the run starts from the operating point, which holds the terminals at the return voltage
+    control, names = [".control", f"tran {LOSS_STEP_S:g} {LOSS_STOP_S:g} 0 {LOSS_STEP_S:g}"], []
+    for index in range(len(cases)):
+        control += [f"let delivered{index} = -(v(p{index}) * i(vp{index}) + v(n{index}) * i(vn{index}))",
+                    f"let device{index} = v(tp{index}) * i(vdp{index}) + v(tn{index}) * i(vdn{index})",
+                    f"let returned{index} = ((v(tp{index}) - v(r{index}))^2 + (v(tn{index}) - v(r{index}))^2)"
+                    f" / {RETURN_OHM:g}"]
+        for window, (start, stop) in enumerate(loss_windows()):
+            for quantity in ("delivered", "device", "returned"):
+                control.append(f"meas tran {quantity}{index}_{window} integ {quantity}{index} "
+                               f"from={start:.12g} to={stop:.12g}")
+                names.append(f"{quantity}{index}_{window}")
+        start, stop = loss_windows()[-1]
+        control.append(f"meas tran level{index} avg v(tp{index}) from={start:.12g} to={stop:.12g}")
+        names.append(f"level{index}")
+    control.append("print " + " ".join(names))
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n", names
+
+
+def loss_figures(values, index, amplitude, where):
+    """Mean powers of one case over the last window, refused when unsettled or when the powers do not add up."""
+    span = WINDOW_CYCLES / LOSS_HERTZ
+    power = {quantity: [values[f"{quantity}{index}_{window}"] / span for window in range(2)]
+             for quantity in ("delivered", "device", "returned")}
+    earlier, last = power["delivered"]
+    if not abs(last - earlier) <= SETTLE_TOLERANCE * abs(last):
+        raise RuntimeError(f"{where} has not settled: {earlier * 1e6:.4g} uW and then {last * 1e6:.4g} uW")
+    parts = power["device"][-1] + power["returned"][-1]
+    if not abs(last - parts) <= BALANCE_TOLERANCE * abs(last):
+        raise RuntimeError(f"{where}: the sources deliver {last * 1e6:.4g} uW, the switch and returns take {parts * 1e6:.4g} uW")
+    return {"loss_uw": last * 1e6, "g_side_us": last / 2 / (amplitude**2 / 2) * 1e6,
+            "switch_uw": power["device"][-1] * 1e6, "returns_uw": power["returned"][-1] * 1e6,
+            "level_v": values[f"level{index}"]}
+
+
 def parse(text, names):
     """The value of each 'name = number' line, which must be printed once and be finite."""
     found = {}
@@ -300,6 +473,38 @@ def mim_values(cap, corner, folder=None):
     return mim_row("tt", cap, MIM_SECTIONS[cap], values["mim_cap"])
 
 
+def switch_values(name, corner, folder=None):
+    deck, names = switch_deck(name, corner)
+    values = simulate(f"switch_{name}", deck, names, folder)
+    frequency(values, "switch_hz", CAP_HERTZ)
+    rows = []
+    for index, width in enumerate(SWITCH_WIDTHS_UM):
+        row = {"corner": name, "width_um": width, "ron_ohm": values[f"on{index}_ron"],
+               "ron_model_ohm": 1 / values[f"on{index}_gds"], "cterm_ff": values[f"term{index}_cap"] * 1e15,
+               "cdiff_ff": values[f"diff{index}_cap"] * 1e15}
+        row |= {f"{part}_ff": values[f"term{index}_{part}"] * 1e15 for part in SWITCH_PARTS}
+        positive(f"switch at {name} {width} um", row, SWITCH_COLUMNS)
+        rows.append(row)
+    return rows
+
+
+def switch_element(width_um):
+    return lambda index, drain, source: [switch_line(f"sw{index}", drain, "0", source, width_um)]
+
+
+def loss_values(name, corner, width_um, folder=None):
+    """The off switch of one width at every amplitude and return voltage, from one transient."""
+    cases = [(amplitude, volts, switch_element(width_um)) for volts in RETURNS_V for amplitude in AMPLITUDES_V]
+    deck, names = loss_deck(f"band switch loss at {name}, {width_um} um", corner, cases)
+    values = simulate(f"loss_{name}_{width_um}", deck, names, folder)
+    rows = []
+    for index, (amplitude, volts, _) in enumerate(cases):
+        where = f"switch loss at {name}, {width_um} um, {amplitude:g} V, return {volts:g} V"
+        rows.append({"corner": name, "width_um": width_um, "amplitude_v": amplitude, "return_v": volts,
+                     **loss_figures(values, index, amplitude, where)})
+    return rows
+
+
 def cross_check(row, corner, folder=None):
     """The table's row against a second run holding its source: finite differences and AC gate currents."""
     source_v = corner["vdd"] - row["vgs_v"]
@@ -323,8 +528,55 @@ def comparisons(row, check):
     return [(name, table, second, abs(table - second) / abs(second), TOLERANCE[name]) for name, table, second in pairs]
 
 
+def within(pairs):
+    return all(error <= tolerance for *_, error, tolerance in pairs)
+
+
 def agrees(row, check):
-    return all(error <= tolerance for *_, error, tolerance in comparisons(row, check))
+    return within(comparisons(row, check))
+
+
+def switch_check(row, corner, folder=None):
+    """The table's switch row against a second run: ron from DC steps on the drain, the off capacitance from the
+    operating point's junction and overlap parts."""
+    deck, names = switch_check_deck(corner, row["width_um"])
+    values = simulate("switch_check", deck, names, folder)
+    return {"ron_ohm": 2 * SWITCH_STEP_V / (values["id_hi"] - values["id_lo"]),
+            "cdiff_ff": (values["off_capbd"] + values["off_cgdo"]) * 1e15}
+
+
+def switch_comparisons(row, check):
+    pairs = (("ron", row["ron_ohm"], check["ron_ohm"]), ("cdiff", row["cdiff_ff"], check["cdiff_ff"]))
+    return [(name, table, second, abs(table - second) / abs(second), TOLERANCE[name]) for name, table, second in pairs]
+
+
+def stand_in_element(ohm, farad):
+    return lambda index, drain, source: [f"rx{index} {drain} {source} {ohm:g}", f"cx{index} {drain} {source} {farad:g}"]
+
+
+def stand_in_loss(amplitude, ohm, farad, cband):
+    """Both sides' mean power with R and C between the terminals, whose midpoint is a virtual ground."""
+    omega = 2 * math.pi * LOSS_HERTZ
+    terminal = 1 / RETURN_OHM + 2 / ohm + 2j * omega * farad
+    side = 1 / (1j * omega * cband) + 1 / terminal
+    return 2 * amplitude**2 / 2 * (1 / side).real
+
+
+def loss_check(unit_ff, corner, folder=None):
+    """The loss bench with a resistor and capacitor in place of the switch, against the circuit by hand."""
+    cases = [(STAND_IN_AMPLITUDE_V, STAND_IN_RETURN_V, stand_in_element(stand_in["ohm"], stand_in["farad"]))
+             for stand_in in STAND_INS]
+    deck, names = loss_deck("loss bench with stand-ins", corner, cases)
+    values = simulate("loss_check", deck, names, folder)
+    cband = CBAND_UNITS * unit_ff * 1e-15
+    return {stand_in["name"]: {"hand_uw": stand_in_loss(STAND_IN_AMPLITUDE_V, stand_in["ohm"], stand_in["farad"], cband) * 1e6,
+                               "bench_uw": loss_figures(values, index, STAND_IN_AMPLITUDE_V, stand_in["name"])["loss_uw"]}
+            for index, stand_in in enumerate(STAND_INS)}
+
+
+def loss_comparisons(check):
+    return [(name, figures["bench_uw"], figures["hand_uw"], abs(figures["bench_uw"] - figures["hand_uw"]) / figures["hand_uw"],
+             TOLERANCE[name]) for name, figures in check.items()]
 
 
 def generate(folder=None, jobs=JOBS):
@@ -334,15 +586,21 @@ def generate(folder=None, jobs=JOBS):
     if not 1 <= jobs <= JOBS:
         raise ValueError(f"jobs must be 1 to {JOBS}, got {jobs}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        losses = [pool.submit(loss_values, name, corner, width, folder) for name, corner in found.items()
+                  for width in LOSS_WIDTHS_UM]
         runs = {name: pool.submit(corner_values, name, corner, folder) for name, corner in found.items()}
         caps = {cap: pool.submit(mim_values, cap, found["tt"], folder) for cap in MIM_SECTIONS}
+        switches = [pool.submit(switch_values, name, corner, folder) for name, corner in found.items()]
         per_corner = {name: run.result() for name, run in runs.items()}
         mims = [run.result() for run in caps.values()]
+        switch_rows = [row for run in switches for row in run.result()]
+        loss_rows = [row for run in losses for row in run.result()]
     return {"corners": found,
             "nfet": [row for values in per_corner.values() for row in values["nfet"]],
             "varactor": [point for values in per_corner.values() for point in values["varactor"]],
             "flat": [values["flat"] for values in per_corner.values()],
-            "mim": [values["mim"] for values in per_corner.values()] + mims}
+            "mim": [values["mim"] for values in per_corner.values()] + mims,
+            "switch": switch_rows, "switch_loss": loss_rows}
 
 
 def number(value):
@@ -386,7 +644,46 @@ def render(table):
               'resistors and capacitors"', "rows = ["]
     lines += [f"  {inline(row)}," for row in table["mim"]]
     lines += ["]"]
+
+    lines += ["", "[switch]", f'device = "{NFET}"', f"length_um = {LENGTH_UM:g}", f"finger_um = {FINGER_UM:g}",
+              'instances = "one, nf = width_um / finger_um, body on the substrate at 0 V"',
+              'diffusion = "ad, pd, as and ps of the drawn switch as Magic extracts mim_bank. Each finger takes half of a '
+              f'shared strip, {SHARED_DIFFUSION["area_um2"]:g} um2 and {SHARED_DIFFUSION["perimeter_um"]:g} um, on '
+              'either side, and an end strip, '
+              f'{END_DIFFUSION["area_um2"]:g} um2 and {END_DIFFUSION["perimeter_um"]:g} um, takes the place of one '
+              'half. With the even nf of every row, the drain holds shared strips only and the source both ends"',
+              'on = "gate at vdd, drain, source and body at 0 V, ron_ohm from the drain-source transfer at cap_hertz, '
+              'ron_model_ohm is 1 / gds without the diffusion resistance"',
+              'off = "gate and body at 0 V, drain and source at vdd, cterm_ff with the other terminal at AC ground, '
+              'cdiff_ff with the two terminals driven in antiphase"',
+              'parts = "capbd_ff, capbs_ff, cgdo_ff and cgso_ff are the off operating point\'s junctions and overlaps"',
+              f"cap_hertz = {number(CAP_HERTZ)}", "rows = ["]
+    lines += [f"  {inline(row)}," for row in table["switch"]]
+    lines += ["]"]
+
+    lines += ["", "[switch_loss]", f"hertz = {number(LOSS_HERTZ)}", f"level_v = {number(LOSS_LEVEL_V)}",
+              f"return_ohm = {number(RETURN_OHM)}",
+              f'cband = "{CBAND_UNITS} units of {MIM} at {MIM_SIZE_UM[0]:g} um x {MIM_SIZE_UM[1]:g} um a side"',
+              f"max_step_s = {number(LOSS_STEP_S)}", f"stop_s = {number(LOSS_STOP_S)}", f"window_cycles = {WINDOW_CYCLES}",
+              'bench = "outer plates at level_v with amplitude_v and -amplitude_v, gate at 0 V, each terminal '
+              'returned to return_v through return_ohm"',
+              'switch = "the instance of [switch], drain on the plus side"',
+              'start = "from the operating point, where the terminals sit at return_v. The last window ends at stop_s, '
+              f'about six time constants of return_ohm with Cband, and agrees with the one before it within '
+              f'{SETTLE_TOLERANCE:.0%}"',
+              'loss = "loss_uw is what both sources deliver, switch_uw and returns_uw are the parts taken by the switch and '
+              'the two returns, g_side_us is half of loss_uw over amplitude_v^2 / 2, level_v is the mean of one terminal"',
+              "rows = ["]
+    lines += [f"  {inline(row)}," for row in table["switch_loss"]]
+    lines += ["]"]
     return "\n".join(lines) + "\n"
+
+
+def not_negative(where, row, columns):
+    for column in columns:
+        value = row.get(column)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise TableError(f"{where}: {column} is {value!r}, expected a finite number of at least 0")
 
 
 def positive(where, row, columns):
@@ -459,6 +756,29 @@ def load(path=TABLE, expected=None):
         if key not in mim:
             raise TableError(f"[mim] has no row for {key[0]} at cap {key[1]}")
         positive(f"[mim] {key[0]} {key[1]}", mim[key], MIM_COLUMNS)
+
+    for section in ("switch", "switch_loss"):
+        if not isinstance(table.get(section), dict):
+            raise TableError(f"{path} has no [{section}] section")
+    switch_rows = keyed(rows(table["switch"], "rows", "[switch]"), ("corner", "width_um"), "[switch]")
+    for name in expected:
+        for width in SWITCH_WIDTHS_UM:
+            row = switch_rows.get((name, width))
+            if row is None:
+                raise TableError(f"[switch] has no row for {name} at {width} um")
+            positive(f"[switch] {name} {width} um", row, SWITCH_COLUMNS)
+
+    loss_rows = keyed(rows(table["switch_loss"], "rows", "[switch_loss]"),
+                      ("corner", "width_um", "amplitude_v", "return_v"), "[switch_loss]")
+    for name in expected:
+        for width in LOSS_WIDTHS_UM:
+            for volts in RETURNS_V:
+                for amplitude in AMPLITUDES_V:
+                    where = f"{name} at {width} um, {amplitude:g} V, return {volts:g} V"
+                    row = loss_rows.get((name, width, amplitude, volts))
+                    if row is None:
+                        raise TableError(f"[switch_loss] has no row for {where}")
+                    not_negative(f"[switch_loss] {where}", row, LOSS_COLUMNS)
     return table
 
 
@@ -467,6 +787,52 @@ def nfet(table, corner, width_um=OPERATING["width_um"], current_ma=OPERATING["cu
         if (row["corner"], row["width_um"], row["current_ma"]) == (corner, width_um, current_ma):
             return row
     raise KeyError(f"no nfet row for {corner} at {width_um} um and {current_ma} mA")
+
+
+def between(points, value, what, unit):
+    """The two neighbours of value among sorted points and its fraction of the way from the first to the second."""
+    if not points[0] <= value <= points[-1]:
+        raise TableError(f"{what} {value:g} {unit} is outside the table's {points[0]:g} to {points[-1]:g} {unit}")
+    upper = next(index for index, point in enumerate(points) if point >= value)
+    if points[upper] == value:
+        return value, value, 0.0
+    low, high = points[upper - 1], points[upper]
+    return low, high, (value - low) / (high - low)
+
+
+def switch(table, corner, width_um):
+    """Ron, Cterm and Cdiff in ohms and farads of a switch width, linear in width in 1/ron and in capacitance."""
+    found = {row["width_um"]: row for row in table["switch"]["rows"] if row["corner"] == corner}
+    if not found:
+        raise TableError(f"[switch] has no rows for {corner}")
+    low, high, fraction = between(sorted(found), width_um, "switch width", "um")
+
+    def along(value):
+        return value(found[low]) + fraction * (value(found[high]) - value(found[low]))
+
+    return {"ron": 1 / along(lambda row: 1 / row["ron_ohm"]), "cterm": along(lambda row: row["cterm_ff"]) * 1e-15,
+            "cdiff": along(lambda row: row["cdiff_ff"]) * 1e-15}
+
+
+def switch_loss(table, corner, width_um, amplitude_v, return_v=1.8):
+    """The off switch's conductance per side in siemens, bilinear in width and amplitude between rows."""
+    found = {(row["width_um"], row["amplitude_v"]): row["g_side_us"] for row in table["switch_loss"]["rows"]
+             if row["corner"] == corner and math.isclose(row["return_v"], return_v, abs_tol=1e-9)}
+    if not found:
+        raise TableError(f"[switch_loss] has no rows for {corner} with a return of {return_v:g} V")
+    widths = sorted({width for width, _ in found})
+    amplitudes = sorted({amplitude for _, amplitude in found})
+    low, high, across = between(widths, width_um, "switch width", "um")
+    small, large, up = between(amplitudes, amplitude_v, "amplitude", "V")
+    needed = [(width, amplitude) for width in (low, high) for amplitude in (small, large)]
+    missing = [key for key in needed if key not in found]
+    if missing:
+        raise TableError(f"[switch_loss] has no row for {corner} at {missing[0][0]} um and {missing[0][1]:g} V")
+
+    def at(width):
+        return found[(width, small)] + up * (found[(width, large)] - found[(width, small)])
+
+    return (at(low) + across * (at(high) - at(low))) * 1e-6
 
 
 def print_summary(table):
@@ -487,12 +853,31 @@ def print_summary(table):
     for row in table["mim"]:
         print(f"  {row['corner']:<6} cap {row['cap']:<4} section {row['section']:<3} {row['unit_ff']:8.3f} fF "
               f"{row['per_area_ff_um2']:.4f} fF/um2 {row['unit_ff'] / typical['unit_ff'] - 1:+.2%}")
+    print(f"\nBand switch {NFET}, L {LENGTH_UM:g} um, {FINGER_UM:g} um fingers")
+    print(f"  {'corner':<6} {'W (um)':>6} {'Ron (ohm)':>10} {'Cterm (fF)':>11} {'Cdiff (fF)':>11} {'Cj (fF)':>8} "
+          f"{'Cov (fF)':>9}")
+    for row in table["switch"]:
+        print(f"  {row['corner']:<6} {row['width_um']:6d} {row['ron_ohm']:10.4f} {row['cterm_ff']:11.3f} "
+              f"{row['cdiff_ff']:11.3f} {row['capbd_ff']:8.3f} {row['cgdo_ff']:9.3f}")
+    print(f"\nBand switch off at {LOSS_HERTZ / 1e9:g} GHz, Cband {CBAND_UNITS} MIM units a side, "
+          f"returns {RETURN_OHM / 1e3:g} kOhm")
+    print(f"  {'corner':<6} {'W (um)':>6} {'A (V)':>6} {'Vr (V)':>6} {'loss (uW)':>10} {'switch (uW)':>11} "
+          f"{'returns (uW)':>12} {'g/side (uS)':>11} {'level (V)':>9}")
+    for row in table["switch_loss"]:
+        print(f"  {row['corner']:<6} {row['width_um']:6d} {row['amplitude_v']:6.2f} {row['return_v']:6.2f} "
+              f"{row['loss_uw']:10.4g} {row['switch_uw']:11.4g} {row['returns_uw']:12.4g} {row['g_side_us']:11.4g} "
+              f"{row['level_v']:9.4f}")
 
 
 def print_check(row, check):
-    print(f"\nCross-check at {row['corner']}, {row['width_um']} um, {row['current_ma']} mA")
-    for name, table, second, error, tolerance in comparisons(row, check):
-        print(f"  {name:<4} table {table:10.5g} second run {second:10.5g} error {error:8.2e} "
+    print_comparisons(f"Cross-check at {row['corner']}, {row['width_um']} um, {row['current_ma']} mA", "second run",
+                      comparisons(row, check))
+
+
+def print_comparisons(title, label, pairs):
+    print(f"\n{title}")
+    for name, table, second, error, tolerance in pairs:
+        print(f"  {name:<9} table {table:10.5g} {label} {second:10.5g} error {error:8.2e} "
               f"{'PASS' if error <= tolerance else 'FAIL'} against {tolerance:.1%}")
 
 
@@ -510,7 +895,18 @@ def main(argv=None):
                == ("tt", OPERATING["width_um"], OPERATING["current_ma"]))
     check = cross_check(row, table["corners"]["tt"], arguments.folder)
     print_check(row, check)
-    if not agrees(row, check):
+
+    switch_row = next(row for row in table["switch"] if (row["corner"], row["width_um"]) == ("tt", SWITCH_CHECK_WIDTH_UM))
+    switch_pairs = switch_comparisons(switch_row, switch_check(switch_row, table["corners"]["tt"], arguments.folder))
+    print_comparisons(f"Band switch cross-check at tt, {SWITCH_CHECK_WIDTH_UM} um: ron from 1 mV drain steps, "
+                      "cdiff from the operating point's junction and overlap", "second run", switch_pairs)
+
+    unit = next(row["unit_ff"] for row in table["mim"] if (row["corner"], row["cap"]) == ("tt", "typ"))
+    loss_pairs = loss_comparisons(loss_check(unit, table["corners"]["tt"], arguments.folder))
+    print_comparisons(f"Loss bench with R and C in place of the switch at {STAND_IN_AMPLITUDE_V:g} V, "
+                      f"return {STAND_IN_RETURN_V:g} V", "by hand", loss_pairs)
+
+    if not (agrees(row, check) and within(switch_pairs) and within(loss_pairs)):
         print("\nCross-check failed, so the table is not written")
         return 1
 

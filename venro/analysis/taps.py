@@ -10,8 +10,8 @@ from venro.analysis.values import number, read
 # the active network and the device, which move to the tap
 ACTIVE = ("Cgs", "Cn", "Cgd", "Cb", "gm", "gds")
 
-# optional elements of the general network, the varactors' series resistances and the divider
-OPTIONAL = ("Cv", "Rv", "Rb", "Ctop", "Cbottom")
+# optional elements of the general network, the varactors' series resistances, the divider and the band switch
+OPTIONAL = ("Cv", "Rv", "Rb", "Ctop", "Cbottom", "Cs", "Rs")
 
 # shift of the eigenvalue problem, in normalised units, well to the right of every root
 SHIFT = 7.3
@@ -100,6 +100,8 @@ def checked(values):
         raise ValueError("Cv and Rv come together, the fine-tune varactor and its series resistance")
     if ("Ctop" in given) != ("Cbottom" in given):
         raise ValueError("Ctop and Cbottom come together, the two capacitors of the divider")
+    if ("Cs" in given) != ("Rs" in given):
+        raise ValueError("Cs and Rs come together, the band switch's capacitor and its on-resistance")
     for name, value in given.items():
         number(name, value, f"{'resistance' if name.startswith('R') else 'capacitance'} {name}")
     return elements | given
@@ -108,7 +110,8 @@ def checked(values):
 def layout(names):
     """Positions of the node voltages and inductor currents of the general network."""
     nodes = ["out", "mid", "gate"]
-    nodes += [node for node, name in (("varactor", "Cv"), ("band", "Rb"), ("tap", "Ctop")) if name in names]
+    nodes += [node for node, name in (("varactor", "Cv"), ("band", "Rb"), ("tap", "Ctop"), ("switch", "Cs"))
+              if name in names]
     return {name: index for index, name in enumerate(nodes + ["L1", "L2", "Lg"])}
 
 
@@ -117,8 +120,9 @@ def matrices(values, model=INDUCTOR):
 
     L1 runs from out to AC ground, L2 from out to mid with C2 from mid to ground, and each inductor
     carries its series resistance in its branch and its shunt resistance across it. The fine-tune
-    varactor is Cv in series with Rv from out, and Cb is in series with Rb from the gate. With Ctop
-    and Cbottom the device, gds and C' sit on the tap between them.
+    varactor is Cv in series with Rv from out, the band switch's branch Cs in series with Rs, and Cb
+    is in series with Rb from the gate. With Ctop and Cbottom the device, gds and C' sit on the tap
+    between them.
     """
     names = set(values)
     where = layout(names)
@@ -168,6 +172,9 @@ def matrices(values, model=INDUCTOR):
     if "Cv" in names:
         stamp(conductance, 1 / (arrays["Rv"] * SIEMENS), "out", "varactor")
         stamp(capacitance, arrays["Cv"] / FARADS, "varactor")
+    if "Cs" in names:
+        stamp(conductance, 1 / (arrays["Rs"] * SIEMENS), "out", "switch")
+        stamp(capacitance, arrays["Cs"] / FARADS, "switch")
     if source == "tap":
         stamp(capacitance, arrays["Ctop"] / FARADS, "out", "tap")
         stamp(capacitance, arrays["Cbottom"] / FARADS, "tap")
@@ -183,7 +190,7 @@ def matrices(values, model=INDUCTOR):
 
 def degree(names):
     """Order of the network, the three inductor currents and the independent capacitor voltages."""
-    return 6 + ("Cv" in names) + ("Rb" in names) + ("Ctop" in names)
+    return 6 + ("Cv" in names) + ("Rb" in names) + ("Ctop" in names) + ("Cs" in names)
 
 
 def network_admittances(point, values, model=INDUCTOR):
@@ -211,6 +218,8 @@ def network_admittances(point, values, model=INDUCTOR):
         branches = [value["C1"] / FARADS * point, lossy("L1"), 1 / (1 / lossy("L2") + 1 / (value["C2"] / FARADS * point))]
         if "Cv" in value:
             branches.append(branch("Cv", "Rv"))
+        if "Cs" in value:
+            branches.append(branch("Cs", "Rs"))
         if not tapped:
             branches.append(gds + 0 * point)
         gate = lossy("Lg") + value["Cgd"] / FARADS * point + branch("Cb", "Rb")

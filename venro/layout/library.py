@@ -9,8 +9,8 @@ from .magic import GeneratorError
 # width of a guard ring's tap, li and metal1 track
 RING_TRACK = 0.29
 
-# the macro's sizing, per side, in SI units and whole varactor fingers
-SIZING = Path(__file__).resolve().parents[1] / "analysis" / "data" / "sizing.toml"
+# the plain sizing that the capacitive cells are drawn from, per side, in SI units and whole varactor fingers
+SIZING = Path(__file__).resolve().parents[1] / "analysis" / "data" / "sizing_plain.toml"
 # the kit's typical MIM model: fF per um2 on the drawn sides, each grown by 0.15 um
 MIM_PER_AREA = 2.0
 MIM_GROWTH = 0.15
