@@ -1,5 +1,4 @@
-* The cells of bench cb_varactor
-* cb_varactor, extracted by Magic
+* the kit-device instances of cb_varactor as extracted at tt, cut down to the lines that venro.analysis.parasitics reads
 .subckt cb_varactor gp gn cbp cbn band sub
 X0 cbp band sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X1 band band sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
@@ -37,15 +36,4 @@ X32 cbp band sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X33 cbp band sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X34 cbn band sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X35 cbn band sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
-Cw0 band cbn 1.91065e-14
-Cw1 band cbp 1.91551e-14
-Cw2 band gn 1.46e-18
-Cw3 band sub 4.62852e-14
-Cw4 cbn cbp 5.91362e-15
-Cw5 cbn gn 2.04541e-14
-Cw6 cbn sub 8.07939e-15
-Cw7 cbp gp 2.04541e-14
-Cw8 cbp sub 8.0962e-15
-Cw9 gn sub 9.54034e-15
-Cw10 gp sub 9.54164e-15
-.ends cb_varactor
+.ends

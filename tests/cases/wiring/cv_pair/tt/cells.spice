@@ -1,5 +1,4 @@
-* The cells of bench cv_pair
-* cv_pair, extracted by Magic
+* the kit-device instances of cv_pair as extracted at tt, cut down to the lines that venro.analysis.parasitics reads
 .subckt cv_pair outp outn vtune sub
 X0 outp vtune sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X1 outp vtune sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
@@ -192,9 +191,6 @@ X187 outn vtune sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X188 outn vtune sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 X189 outp vtune sub sky130_fd_pr__cap_var_lvt w=10 l=0.5
 Cw0 outn outp 3.71855e-14
-Cw1 outn sub 2.16127e-14
-Cw2 outn vtune 1.2328e-13
 Cw3 outp sub 2.16325e-14
 Cw4 outp vtune 1.2332e-13
-Cw5 sub vtune 2.6772e-13
-.ends cv_pair
+.ends

@@ -1,5 +1,4 @@
-* The cells of bench mim_bank
-* mim_bank, extracted by Magic
+* the kit-device instances of mim_bank as extracted at tt, cut down to the lines that venro.analysis.parasitics reads
 .subckt mim_bank top b0 b1 vss
 X0 vss b1 bot1 vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.15
 X1 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.15
@@ -100,19 +99,4 @@ X95 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=
 X96 top top sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X97 vss b1 bot1 vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.15
 X98 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.15
-Cw0 b0 b1 1.005e-17
-Cw1 b0 bot0 2.07843e-15
-Cw2 b0 bot1 1.2153e-16
-Cw3 b0 top 1.3678e-16
-Cw4 b0 vss 5.1369e-15
-Cw5 b1 bot0 1.575e-17
-Cw6 b1 bot1 4.41135e-15
-Cw7 b1 top 2.7691e-16
-Cw8 b1 vss 9.99709e-15
-Cw9 bot0 bot1 6.67683e-15
-Cw10 bot0 top 1.2835e-14
-Cw11 bot0 vss 3.02446e-14
-Cw12 bot1 top 2.44504e-14
-Cw13 bot1 vss 5.64871e-14
-Cw14 top vss 4.19716e-14
-.ends mim_bank
+.ends
