@@ -96,7 +96,7 @@ Settled frequency
 
 The transistor-level runs settle below the small-signal root, by 4 to 17 % on the fit candidates, which is more than the margins of any sizing. The settled frequency is therefore predicted in two steps. First, gm is scaled down until the selected lossy root stops growing, which is the large-signal gm of the describing function, and the frequency of that marginal root is taken. This alone predicts the runs at vtune 0 and 1.8 V within 2 %. At vtune 0.9 V the fine-tune varactor sits in its transition, and its capacitance under a large swing exceeds the small-signal value. The second step adds that change. The amplitude is predicted as a share, fitted per band, of twice the device current over the tank's loss conductance at the marginal root. The large-signal capacitance of one finger is the fundamental of its charge, (1 / pi) times the integral of C(V0 + A sin t) cos^2 t over a cycle, from the table's C-V rows. The settled frequency is the marginal root times 1 + one + cv x, where x is the change of Cv over the capacitance at out.
 
-The fit was made from 39 settled runs of four sizings from root-only sweeps (``venro/analysis/data/settled/candidate_a`` to ``_d``), at tt over vtune 0, 0.9 and 1.8 V in both bands and at the other corners at 0.9 V, and a fifth sizing (``candidate_e``) was held out. Runs whose envelope was not settled, or whose envelope ripples by more than 2 %, are left out. The fit gives amplitude shares of 0.549 (low band) and 1.044 (high band), one = -0.0037 and cv = -0.268, with an rms error of 1.62 % over the runs that made it. The six held-out runs are predicted within 1.30 % (rms 0.77 %), by ``.venv/bin/python -m venro.analysis.settled fit venro/analysis/data/settled/*.csv --hold venro/analysis/data/settled/candidate_e.toml``. The records came from ``.venv/bin/python -m venro.analysis.transient --sizing venro/analysis/data/settled/candidate_X.toml --corners tt --starts rest linear --records ...`` and the same with ``--corners ss ff cold hot --starts rest --vtunes 0.9``.
+The fit was made from 39 settled runs of four sizings from root-only sweeps (``venro/analysis/data/settled/candidate_a`` to ``_d``), at tt over vtune 0, 0.9 and 1.8 V in both bands and at the other corners at 0.9 V, and the runs of a fifth sizing (``candidate_e``) were kept out of the fit. The terms of the fit were chosen after the runs of all five sizings had been looked at, so those six runs test the coefficients and not the choice of terms. The 30 runs of the chosen sizing, made after the fit was fixed, test both (Transistor-level confirmation). Runs whose envelope was not settled, or whose envelope ripples by more than 2 %, are left out. The fit gives amplitude shares of 0.549 (low band) and 1.044 (high band), one = -0.0037 and cv = -0.268, with an rms error of 1.62 % over the runs that made it. The six runs of ``candidate_e``, which the fit did not use, are predicted within 1.30 % (rms 0.77 %), by ``.venv/bin/python -m venro.analysis.settled fit venro/analysis/data/settled/*.csv --hold venro/analysis/data/settled/candidate_e.toml``. The records came from ``.venv/bin/python -m venro.analysis.transient --sizing venro/analysis/data/settled/candidate_X.toml --corners tt --starts rest linear --records ...`` and the same with ``--corners ss ff cold hot --starts rest --vtunes 0.9``.
 
 With a fit, the window rule holds for the roots of both models and for the settled frequency, and the rule on the frequency at tt is judged on the settled frequency alone, since it is a figure of the settled tone. The fine-tuning rule stays on the roots.
 
@@ -847,4 +847,6 @@ The high-band state settles in the low window at every corner, from rest and aft
 Tests
 -----
 
-``.venv/bin/python -m pytest -q tests/test_sizing.py`` runs the tests of this page in about 4 seconds. They hold a sizing with a negative, missing or unknown element, and one with no root near either band, which are refused with a message that names them, cases just past each limit (growth 39.9 and 40.1 per us, decay 14.9 and 15.1 per us, fine tuning 5.9 and 6.1 %, supply 5.01 and 4.99 mA), the worst condition picked from unequal values in both orders, both calibration readings, the committed roots recomputed from the device table within 0.1 %, a garbled or changed ``sizing.toml``, which fails, and both taps reduced to the plain model, the inductive one at n = 1 and the capacitive one with a divider of 1 uF over 1 aF. The sweeps do not run in CI.
+``.venv/bin/python -m pytest -q tests/test_sizing.py`` runs the tests of the earlier variants in about 4 seconds. They hold a sizing with a negative, missing or unknown element, and one with no root near either band, which are refused with a message that names them, cases just past each limit (growth 39.9 and 40.1 per us, decay 14.9 and 15.1 per us, fine tuning 5.9 and 6.1 %, supply 5.01 and 4.99 mA), the worst condition picked from unequal values in both orders, both calibration readings, the committed roots of ``sizing_plain.toml`` recomputed from the device table within 0.1 %, a garbled or changed table, which fails, and both taps reduced to the plain model, the inductive one at n = 1 and the capacitive one with a divider of 1 uF over 1 aF.
+
+``tests/test_sizing_switched.py`` holds the switched variant reduced to the plain one with a vanishing Cband, the switch loading the low band only, its on-resistance and off-state loss costing growth, the off capacitance in series with Cband, the wiring on the elements that it loads, cases just past each new limit (switch width 49.9 and 1600.1 um, the MIM ranges, a device width of 90 um), the marginal root on the axis, the single-condition and batch solvers in agreement, the committed ``sizing.toml`` recomputed and equal to the chosen attempt, and the band-control faults of the chosen sizing. ``tests/test_settled.py`` holds the records refused when a column, a value or an oscillation is missing, the large-signal varactor against the hand result b A^2 / 4 for C = a + b V^2, the fit recovering known coefficients, the committed fit refused when garbled, and the tank's loss conductance against the active network's at the marginal root. The sweeps and the transistor-level runs do not run in CI.

@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,18 @@ import pytest
 from venro.analysis import parasitics
 from venro.analysis.parasitics import WiringError
 
-CASES = Path(__file__).resolve().parent / "cases" / "wiring"
+SOURCES = Path(__file__).resolve().parent / "cases" / "wiring"
+
+
+def staged(folder):
+    """The cases laid out as a signoff run leaves them, each bench's printout as its run.log."""
+    shutil.copytree(SOURCES, folder)
+    for printed in folder.glob("*/*/printed.txt"):
+        printed.rename(printed.with_name("run.log"))
+    return folder
+
+
+CASES = staged(Path(tempfile.mkdtemp(prefix="wiring_cases_")) / "runs")
 CORNERS = {"tt": {"process": "tt", "temp": 27.0, "vdd": 1.8}, "ss": {"process": "ss", "temp": 27.0, "vdd": 1.8},
            "ff": {"process": "ff", "temp": 27.0, "vdd": 1.8}, "cold": {"process": "tt", "temp": -40.0, "vdd": 1.8},
            "hot": {"process": "tt", "temp": 85.0, "vdd": 1.8}}
@@ -25,8 +37,7 @@ FF = 1e-15
 
 @pytest.fixture
 def runs(tmp_path):
-    shutil.copytree(CASES, tmp_path / "runs")
-    return tmp_path / "runs"
+    return staged(tmp_path / "runs")
 
 
 def edit(path, old, new):
