@@ -6,26 +6,26 @@ cellname rename (UNNAMED) cn_mim
 proc rect {layer x0 y0 x1 y1} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint $layer}
 proc pin {name index layer x0 y0 x1 y1} {box ${x0}um ${y0}um ${x1}um ${y1}um; label $name c $layer; port make $index}
 
-rect metal1 1.175 10.500 1.495 10.820
+rect metal1 1.175 14.770 1.495 15.090
 rect metal1 0.030 -1.760 0.290 -1.440
-rect metal2 0.665 10.530 1.510 10.810
-rect metal2 0.000 -1.800 10.900 -1.400
-rect metal3 -0.200 -0.200 9.280 9.280
-rect metal3 0.125 10.490 0.525 10.890
-rect metal3 0.165 10.505 1.015 10.850
-rect metal3 10.480 -1.800 10.880 0.200
-rect metal3 9.080 -0.200 10.880 0.200
-rect via1 1.205 10.530 1.465 10.790
+rect metal2 0.665 14.800 1.510 15.080
+rect metal2 0.000 -1.800 15.170 -1.400
+rect metal3 -0.200 -0.200 13.550 13.550
+rect metal3 0.125 14.760 0.525 15.160
+rect metal3 0.165 14.775 1.015 15.120
+rect metal3 14.750 -1.800 15.150 0.200
+rect metal3 13.350 -0.200 15.150 0.200
+rect via1 1.205 14.800 1.465 15.060
 rect via1 0.030 -1.730 0.290 -1.470
-rect via2 0.710 10.530 0.990 10.810
-rect via2 10.505 -1.740 10.855 -1.460
-rect metal4 0.100 8.980 8.980 10.915
-rect metal4 0.100 -0.200 8.980 10.915
-rect mimcap 0.000 0.000 9.080 9.080
-rect via3 0.165 10.530 0.485 10.850
-rect mimcapcontact 0.200 0.200 8.880 8.880
+rect via2 0.710 14.800 0.990 15.080
+rect via2 14.775 -1.740 15.125 -1.460
+rect metal4 0.100 13.250 13.250 15.185
+rect metal4 0.100 -0.200 13.250 15.185
+rect mimcap 0.000 0.000 13.350 13.350
+rect via3 0.165 14.800 0.485 15.120
+rect mimcapcontact 0.200 0.200 13.150 13.150
 
-pin top 1 metal1 1.175 10.500 1.495 10.820
+pin top 1 metal1 1.175 14.770 1.495 15.090
 pin bot 2 metal1 0.030 -1.760 0.290 -1.440
 
 select top cell

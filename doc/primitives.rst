@@ -263,7 +263,7 @@ The model's gm refers to its internal vgs, which lies about 1 mV below the termi
 Varactors and MIM banks
 -----------------------
 
-The capacitive primitives come from two generators. ``venro.layout.varactor`` draws ``varactor_array`` and the macro's varactors ``cv_pair`` and ``cb_varactor``, and ``venro.layout.mim`` draws ``mim_bank`` and the macro's banks ``coarse_bank`` and ``cn_mim``.
+The capacitive primitives come from two generators. ``venro.layout.varactor`` draws ``varactor_array`` and the macro's varactors ``cv_pair`` and ``cb_varactor``, and ``venro.layout.mim`` draws ``mim_bank`` and the macro's ``cn_mim``. The band switch will be drawn with the bank generator of ``mim_bank``.
 
 Varactor array
 ~~~~~~~~~~~~~~
@@ -322,7 +322,7 @@ In a switched bank, each branch has one ``sky130_fd_pr__nfet_01v8`` from its bus
    * - Cell
      - Ports in order
      - Connection
-   * - ``mim_bank``, ``coarse_bank``
+   * - ``mim_bank``
      - ``top b0 b1 vss``
      - top plates, switch gates of bits 0 and 1, switch sources and the substrate
    * - ``cn_mim``
@@ -334,7 +334,7 @@ A unit must be at least 2 um on a side, the minimum of Magic's device generator 
 Sizes
 ~~~~~
 
-The macro's cells take their sizes from the sizing study's table, which ``library.py`` reads. The cells are now drawn from the chosen sizing of ``doc/sizing.rst``, while the figures below were made from an earlier table marked provisional. ``library.mim_side`` turns each capacitance into the side of a square unit with the kit's typical model, 2.0 fF/um2 on the drawn sides each grown by 0.15 um. ``tests/test_layout_caps_sizing.py`` compares the cells with the table, and the kit's model in ngspice with each part, within 1 %.
+The macro's cells are drawn from the chosen sizing of ``doc/sizing.rst``, the band-switched variant in ``venro/analysis/data/sizing.toml``, which ``library.py`` reads. ``library.mim_side`` turns each capacitance into the side of a square unit with the kit's typical model, 2.0 fF/um2 on the drawn sides each grown by 0.15 um, and refuses a unit outside the 2 um to 30 um that the kit's Magic generator draws. ``tests/test_layout_caps_sizing.py`` compares the cells with the table, and the kit's model in ngspice with each part, within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -343,25 +343,24 @@ The macro's cells take their sizes from the sizing study's table, which ``librar
      - Part of the sizing
      - Drawn
    * - ``cv_pair``
-     - ``Cv_fingers`` = 90
-     - 90 fingers a side of 10 um by 0.5 um
+     - ``Cv_fingers`` = 30
+     - 30 fingers a side of 10 um by 0.5 um
    * - ``cb_varactor``
-     - ``Cb_fingers`` = 4, ``Cdc`` = 1.896 pF
-     - 4 fingers a side, and a block of three units of 17.61 um a side
-   * - ``coarse_bank``
-     - ``Cstep`` = 29.74 fF
-     - units of 3.70 um, two bits, LSB switch of 6 fingers of 5 um
+     - ``Cb_fingers`` = 4, ``Cdc`` = 1.325 pF
+     - 4 fingers a side, and a block of three units of 14.71 um a side
    * - ``cn_mim``
-     - ``Cn`` = 259.7 fF
-     - one unit of 11.23 um
+     - ``Cn`` = 364.5 fF
+     - one unit of 13.35 um
    * - ``mim_bank``
      - none
      - units of 10 um, two bits, LSB switch of 28 fingers of 5 um
 
+The coarse bank of the earlier plan is gone from the sizing, and with it the cell ``coarse_bank``.
+
 Switches
 ~~~~~~~~
 
-A switched branch must keep a Q of 1/(w Ron C) of at least 40 at 2.6 GHz. The device table gives no on-resistance, so Ron comes from an ngspice operating point of the LSB switch as drawn, with its gate at vdd and 10 mV across it, at each corner of the limits file. C is the unit at the kit's section ``hh``, which pairs typical transistors with the highest MIM capacitance. Two fingers fewer miss the bar in both banks.
+A switched branch of ``mim_bank`` must keep a Q of 1/(w Ron C) of at least 40 at 2.6 GHz. The device table gives no on-resistance, so Ron comes from an ngspice operating point of the LSB switch as drawn, with its gate at vdd and 10 mV across it, at each corner of the limits file. C is the unit at the kit's section ``hh``, which pairs typical transistors with the highest MIM capacitance. Two fingers fewer miss the bar.
 
 .. list-table:: LSB switch
    :header-rows: 1
@@ -372,12 +371,6 @@ A switched branch must keep a Q of 1/(w Ron C) of at least 40 at 2.6 GHz. The de
      - Q, worst
      - Q at tt
      - Q, worst, two fingers fewer
-   * - ``coarse_bank``
-     - 25.57, 27.87, 23.02, 20.00, 29.86 ohm
-     - 29.65, 34.71 fF
-     - 59.1
-     - 80.8
-     - 39.4
    * - ``mim_bank``
      - 5.48, 5.97, 4.93, 4.29, 6.40 ohm
      - 206.05, 234.06 fF
@@ -390,7 +383,7 @@ These figures were printed by ``.venv/bin/python -m pytest -s tests/test_layout_
 Sign-off
 ~~~~~~~~
 
-The figures below come from ``signoff run signoff/primitives.toml --only drc,lvs,pex,rebuilt,faults`` with the six cells added to the library's list. LVS matches all six. The kit's KLayout deck finds nothing in any of them, and Magic's full rules find nothing in the banks.
+The figures below come from ``signoff run signoff/primitives.toml``. LVS matches all five capacitive cells, and Magic's full rules find nothing in ``mim_bank`` and ``cn_mim``. The wiring capacitance is the sum of the capacitors that Magic's extraction adds beside the kit's devices.
 
 .. list-table::
    :header-rows: 1
@@ -402,31 +395,28 @@ The figures below come from ``signoff run signoff/primitives.toml --only drc,lvs
      - 346.85 um2
      - 48.41 fF
    * - ``cv_pair``
-     - 3459.29 um2
-     - 569.96 fF
+     - 1201.7 um2
+     - 198.18 fF
    * - ``cb_varactor``
-     - 3324.62 um2
-     - 268.28 fF
+     - 2555.9 um2
+     - 206.41 fF
    * - ``mim_bank``
-     - 2955.87 um2
+     - 2955.9 um2
      - 194.85 fF
-   * - ``coarse_bank``
-     - 890.10 um2
-     - 51.91 fF
    * - ``cn_mim``
-     - 196.96 um2
-     - 18.78 fF
+     - 261.06 um2
+     - 24.88 fF
 
 Magic's full rules mark every varactor gate with licon.16, as a tap that holds no contact of its own. The gate of a ``cap_var_lvt`` can hold none, since the contacts must stay 0.25 um from it, and a varactor drawn by the kit's own device generator gets the same marker on each gate. These rows stay open in ``signoff/pending`` as faults of the tool. In their place ``tests/test_layout_caps_drc.py`` draws the three varactor cells, runs Magic's full rules on them and requires licon.16 to be the only rule marked and its markers to cover exactly the varactor gates, so that any other violation fails.
 
-The extracted netlist of ``cn_mim`` holds 11.7 fF between the plates beside the 260 fF unit, and that of ``cb_varactor`` 83.7 fF beside each 1.9 pF DC block. This is close to what the 84 aF/um2 of metal4 over metal3 in Magic's extraction rules gives for the MIM's area, so Magic counts the metal4 over each MIM on top of the kit's model, by about 4 %. The extracted ``cv_pair`` also holds 35.6 fF from outp to outn and 118 fF from each output to ``vtune``, which lie in parallel with the varactors.
+The extracted netlist of ``cn_mim`` holds 16.3 fF between the plates beside the 364.5 fF unit, and that of ``cb_varactor`` 59.3 fF beside each 1.325 pF DC block. This is close to what the 84 aF/um2 of metal4 over metal3 in Magic's extraction rules gives for the MIM's area, so Magic counts the metal4 over each MIM on top of the kit's model, by about 4.5 %. The extracted ``cv_pair`` also holds 12.2 fF from outp to outn and 39.9 fF from each output to ``vtune``, which lie in parallel with the varactors.
 
 The planted fault ``varactor_spacing`` patches the varactor generator to keep its well contacts 0.20 um from the gates. Built into ``cb_varactor``, it fails DRC with 870 markers of licon.10 in Magic's full rules.
 
 Capacitive cells: characterisation
 ----------------------------------
 
-The figures and limits on this page were made for the cells of the provisional sizing table. The cells were then redrawn from the chosen sizing, and the limits in ``signoff/primitives.toml`` were derived again from it by the same rules, as ``tests/test_caps_bench_limits.py`` requires. The figures of the redrawn cells against those limits are the ones printed by ``signoff run signoff/primitives.toml``, and each missed row stands in ``signoff/pending`` with its worst figure.
+The cells are drawn from the chosen sizing, and the limits in ``signoff/primitives.toml`` are derived from the same sizing, as ``tests/test_caps_bench_limits.py`` requires. Each missed row stands in ``signoff/pending`` with its worst figure.
 
 Each capacitive cell has a bench of its own, ``benches/caps_CELL.sp``, which ``signoff`` runs on the extracted netlist at the five corners. Every bench is an AC run. A capacitance is the imaginary part of the admittance at a port over the angular frequency at 10 MHz, the frequency of the device table, and a Q is the imaginary part over the real part, at 2 GHz for the varactors and at 2.6 GHz for the banks.
 
@@ -448,7 +438,7 @@ Benches
    * - ``cb_varactor``
      - gp and gn at vdd, cbp and cbn at vdd/2 through 1 Gohm, band at 0 V for the low band and at vdd for the high band
      - ``low_ff``, ``high_ff``, ``ratio``, ``low_fingers``, ``high_fingers``, ``qlow``, ``qhigh``, ``qlow_rel``, ``qhigh_rel``
-   * - ``mim_bank``, ``coarse_bank``
+   * - ``mim_bank``
      - one bank at each code, top driven, vss at ground, each bit pin at 0 V or vdd
      - ``c00_ff``, ``c01_ff``, ``c10_ff``, ``c11_ff``, ``step_min_ff``, ``step_max_ff``, ``q_on``
    * - ``cn_mim``
@@ -466,7 +456,7 @@ In the banks, the steps are the differences between neighbouring codes, ``step_m
 Figures
 ~~~~~~~
 
-The tables give the first side of each varactor cell. These figures were printed by ``signoff sim signoff/primitives.toml varactor_array cv_pair cb_varactor mim_bank coarse_bank cn_mim --samples 0`` on the extracted netlists.
+The tables give the first side of each varactor cell. These figures were printed on the extracted netlists by ``signoff run signoff/primitives.toml``, in the bench logs under ``build/signoff/primitives/spec`` and in its ``table.md``.
 
 .. list-table:: ``varactor_array``
    :header-rows: 1
@@ -532,46 +522,46 @@ The tables give the first side of each varactor cell. These figures were printed
      - hot
      - Unit
    * - ``vtune0_ff``, ``vtune18_ff``
-     - 4099, 891.4
-     - 3735, 829.4
-     - 4456, 956.6
-     - 4099, 891.4
-     - 4099, 891.4
+     - 1369, 299.2
+     - 1247, 278.5
+     - 1487, 320.9
+     - 1369, 299.2
+     - 1369, 299.2
      - fF
    * - ``cmax_ff``, ``cmin_ff``
-     - 4103, 891.3
-     - 3745, 829.3
-     - 4458, 956.4
-     - 4103, 891.3
-     - 4103, 891.3
+     - 1370, 299.1
+     - 1250, 278.5
+     - 1488, 320.8
+     - 1370, 299.1
+     - 1370, 299.1
      - fF
    * - ``ratio``
-     - 4.603
-     - 4.515
-     - 4.661
-     - 4.603
-     - 4.603
+     - 4.579
+     - 4.490
+     - 4.638
+     - 4.579
+     - 4.579
      -
    * - ``vtune0_fingers``, ``vtune18_fingers``
-     - 94.86, 117.8
-     - 95.36, 120.5
-     - 94.45, 115.3
-     - 94.86, 117.8
-     - 94.86, 117.8
+     - 31.67, 39.52
+     - 31.84, 40.47
+     - 31.53, 38.69
+     - 31.67, 39.52
+     - 31.67, 39.52
      - fingers
    * - ``qmax``, ``qmin``
-     - 6.598, 52.29
-     - 7.200, 58.39
-     - 6.095, 47.11
-     - 8.273, 65.59
-     - 5.616, 44.48
+     - 6.608, 52.65
+     - 7.212, 58.82
+     - 6.103, 47.41
+     - 8.285, 66.04
+     - 5.624, 44.79
      -
    * - ``qmax_rel``, ``qmin_rel``
-     - 1.055, 1.309
-     - 1.061, 1.340
-     - 1.051, 1.282
-     - 1.055, 1.309
-     - 1.056, 1.309
+     - 1.057, 1.318
+     - 1.062, 1.349
+     - 1.052, 1.290
+     - 1.056, 1.317
+     - 1.058, 1.318
      -
 
 In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie within 0.02 % of ``vtune0_fingers`` and ``vtune18_fingers``.
@@ -587,39 +577,39 @@ In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie with
      - hot
      - Unit
    * - ``low_ff``, ``high_ff``
-     - 199.7, 73.19
-     - 185.8, 70.57
-     - 212.9, 75.94
-     - 199.7, 73.19
-     - 199.7, 73.19
+     - 187.1, 66.29
+     - 174.2, 63.72
+     - 199.3, 68.99
+     - 187.1, 66.29
+     - 187.1, 66.29
      - fF
    * - ``ratio``
-     - 2.729
-     - 2.634
-     - 2.804
-     - 2.729
-     - 2.729
+     - 2.822
+     - 2.734
+     - 2.889
+     - 2.822
+     - 2.822
      -
    * - ``low_fingers``, ``high_fingers``
-     - 4.628, 9.669
-     - 4.764, 10.26
-     - 4.516, 9.157
-     - 4.628, 9.669
-     - 4.628, 9.669
+     - 4.336, 8.758
+     - 4.465, 9.261
+     - 4.228, 8.319
+     - 4.336, 8.758
+     - 4.336, 8.758
      - fingers
    * - ``qlow``, ``qhigh``
-     - 6.937, 101.5
-     - 7.026, 117.2
-     - 6.798, 88.72
-     - 8.677, 127.4
-     - 5.918, 86.39
+     - 6.983, 93.77
+     - 7.034, 107.8
+     - 6.877, 82.27
+     - 8.739, 117.6
+     - 5.955, 79.78
      -
    * - ``qlow_rel``, ``qhigh_rel``
-     - 1.404, 2.541
-     - 1.424, 2.688
-     - 1.389, 2.414
-     - 1.400, 2.541
-     - 1.408, 2.542
+     - 1.413, 2.347
+     - 1.426, 2.472
+     - 1.405, 2.238
+     - 1.410, 2.347
+     - 1.417, 2.347
      -
 
 .. list-table:: MIM banks and ``cn_mim``
@@ -632,27 +622,6 @@ In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie with
      - cold
      - hot
      - Unit
-   * - ``coarse_bank`` ``c00_ff`` to ``c11_ff``
-     - 58.83, 77.20, 94.67, 111.2
-     - 61.12, 78.66, 95.35, 111.2
-     - 58.35, 76.89, 94.52, 111.2
-     - 58.90, 77.24, 94.69, 111.2
-     - 58.73, 77.14, 94.64, 111.2
-     - fF
-   * - ``coarse_bank`` ``step_min_ff``, ``step_max_ff``
-     - 16.55, 18.37
-     - 15.87, 17.53
-     - 16.69, 18.54
-     - 16.53, 18.34
-     - 16.58, 18.40
-     - fF
-   * - ``coarse_bank`` ``q_on``
-     - 85.76
-     - 78.69
-     - 95.19
-     - 111.0
-     - 73.04
-     -
    * - ``mim_bank`` ``c00_ff`` to ``c11_ff``
      - 282.8, 422.2, 563.6, 697.8
      - 295.6, 432.0, 566.3, 697.8
@@ -675,11 +644,11 @@ In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie with
      - 46.93
      -
    * - ``cn_mim`` ``cn_ff``
-     - 270.7
-     - 270.7
-     - 270.7
-     - 270.7
-     - 270.7
+     - 380.8
+     - 380.8
+     - 380.8
+     - 380.8
+     - 380.8
      - fF
 
 The kit's C-V has no temperature term, so cold and hot repeat the capacitances of tt, and its five corners keep the MIM at its typical value. The cells are extracted with capacitance only. Their wiring adds capacitance in parallel but no resistance, so every extracted Q lies above that of the kit finger.
@@ -696,51 +665,43 @@ Limits
      - Reason
    * - ``cv_vtune0``, ``cv_vtune18``, ``cv_cmax``, ``cv_cmin``
      - Cv of each side in fingers
-     - 80.1 to 99.9
-     - 90 fingers of the sizing, +-11 %
+     - 26.7 to 33.3
+     - 30 fingers of the sizing, +-11 %
    * - ``cv_ratio``
      - Cmax/Cmin of each side
-     - at least 4.59
+     - at least 4.583
      - the least ratio that the Cv band leaves
    * - ``cv_qmax``, ``cv_qmin``
      - Q over the kit finger's
-     - at least 0.99
+     - at least 0.9995
      - half of the growth margin
    * - ``cb_low``
      - Cb of each side, band at 0 V, in fingers
-     - 3.15 to 4.18
+     - 3.042 to 4.026
      - the sizing's Cb, +-15 %
    * - ``cb_high``
      - Cb of each side, band at vdd, in fingers
-     - 3.36 to 4.52
+     - 3.331 to 4.487
      - the sizing's Cb, +-15 %
    * - ``cb_ratio``
      - Cb with band at 0 V over Cb with band at vdd
-     - at least 3.93
+     - at least 3.827
      - the least ratio that the Cb band leaves
    * - ``cb_qlow``, ``cb_qhigh``
      - Q over the kit finger's
-     - at least 1.08, 1.00
+     - at least 1.13, 1.023
      - half of the growth margin, raised by the DC block
-   * - ``coarse_step_min``, ``coarse_step_max``
-     - least and greatest step
-     - 26.5 to 33.0 fF
-     - Cstep of 29.74 fF, +-11 %
-   * - ``coarse_q_on``
-     - Q at code 11
-     - at least 2.28
-     - half of the growth margin
    * - ``cn_cap``
      - ``cn_ff``
-     - 233.8 to 285.6 fF
-     - Cn of 259.7 fF, +-10 %
+     - 328.1 to 400.9 fF
+     - Cn of 364.5 fF, +-10 %
    * - ``array_cmax``, ``array_cmin``
      - each half in fingers
      - 3.56 to 4.44
      - 4 fingers, +-11 %, as for ``cv_pair``
    * - ``array_ratio``, ``array_qmax``, ``array_qmin``
      - as for ``cv_pair``
-     - at least 4.59, 0.99, 0.99
+     - at least 4.583, 0.9995, 0.9995
      - as for ``cv_pair``
    * - ``bank_step_min``, ``bank_step_max``
      - least and greatest step
@@ -748,14 +709,14 @@ Limits
      - the kit's 10 um unit of 206.0 fF, +-11 %
    * - ``bank_q_on``
      - Q at code 11
-     - at least 2.28
-     - as for ``coarse_bank``
+     - at least 4.057
+     - half of the growth margin, as the band switch's Q
 
-The sizing study solves the macro with the kit's C-V at each corner and holds its rules at the kit's MIM sections ll and hh, so each band is centred on the value that the study assumed at the corner. The architecture names the spreads that a sizing must stand, gm +-20 %, C' +-10 %, Cb +-15 % and MIM +-11 %, and the gm limits of ``pair_nr`` already use the first of them. The steps of the banks are MIM and take +-11 %. Cn is the larger part of C' = Cgs + Cn, so Cn within +-10 % keeps C' within +-10 % whatever Cgs does. Cv lies across the tank beside C1, whose MIM takes +-11 %, and the sizing gives Cv no tolerance of its own, so Cv takes +-11 % as well. The library instances ``varactor_array`` and ``mim_bank`` are held to the kit's value of their own fingers and units with the bands of their macro counterparts. The band of ``cb_varactor`` in fingers differs slightly between corners through the block, and the rows take the band that lies inside that of every corner.
+The sizing study solves the macro with the kit's C-V at each corner and holds its rules at the kit's MIM sections ll and hh, so each band is centred on the value that the study assumed at the corner. The architecture names the spreads that a sizing must stand, gm +-20 %, C' +-10 %, Cb +-15 % and MIM +-11 %, and the gm limits of ``pair_nr`` already use the first of them. The steps of the bank are MIM and take +-11 %. Cn is the larger part of C' = Cgs + Cn, so Cn within +-10 % keeps C' within +-10 % whatever Cgs does. Cv lies across the tank beside C1, whose MIM takes +-11 %, and the sizing gives Cv no tolerance of its own, so Cv takes +-11 % as well. The library instances ``varactor_array`` and ``mim_bank`` are held to the kit's value of their own fingers and units with the bands of their macro counterparts. The band of ``cb_varactor`` in fingers differs slightly between corners through the block, and the rows take the band that lies inside that of every corner.
 
-The ratio rows take Cmax at the bottom of its band over Cmin at the top of its band. For Cv this is (1 - 0.11)/(1 + 0.11) times the kit's flat ratio, 4.59 from the 5.715 of tt. For Cb it is (1 - 0.15)/(1 + 0.15) times the sizing's series ratio, 3.93 from the 5.314 of ss. The band plan was solved with the sizing's Cb in both states, so the band switch needs at least this ratio. A lower limit must hold at every corner, so each row takes the greatest value over the corners.
+The ratio rows take Cmax at the bottom of its band over Cmin at the top of its band. For Cv this is (1 - 0.11)/(1 + 0.11) times the kit's flat ratio, 4.583 from the 5.715 of tt. For Cb it is (1 - 0.15)/(1 + 0.15) times the sizing's series ratio, 3.827 from the 5.178 of ss. The band plan was solved with the sizing's Cb in both states, so the band-select varactors need at least this ratio. A lower limit must hold at every corner, so each row takes the greatest value over the corners.
 
-The sizing study gives no Q of its own, but its lossy model carries the series resistance of each varactor from the kit's Q at 2 GHz, and its growth margin bounds how far that Q may fall. ``tests/test_caps_bench_limits.py`` solves the roots of the lossy model with the Q of every varactor scaled by one factor, and with the loss of the switched bank added across the tank as a conductance of w n Cstep / Q at code n and 2.6 GHz, which overstates it in the low band. The varactors and the bank each take half of the margin above 40 per us. Each need is the value that brings the least growth of the corner down to 40 per us plus half its margin.
+The sizing study gives no Q of its own, but its lossy model carries the series resistance of each varactor from the kit's Q at 2 GHz and the on-resistance of the band switch, and its growth margin bounds how far each Q may fall. ``tests/test_caps_bench_limits.py`` solves the roots of the lossy model of the chosen sizing at code 0 with the Q of every varactor scaled by one factor, and apart from that with the switch's series resistance set to give the on branch, Cband behind half the on-resistance, a chosen Q at 2.6 GHz. The varactors and the band switch each take half of the margin above 40 per us. Each need is the value that brings the least growth of the corner down to 40 per us plus half its margin.
 
 .. list-table:: Q needs from the lossy model
    :header-rows: 1
@@ -763,74 +724,71 @@ The sizing study gives no Q of its own, but its lossy model carries the series r
    * - Corner
      - Least growth at the kit's values
      - Varactor Q over the kit's
-     - Bank Q
+     - Band switch Q at 2.6 GHz
    * - tt
-     - 226.8 per us
-     - 0.867
-     - 0.36
+     - 231.0 per us
+     - 0.872
+     - 3.76
    * - ss
-     - 350.6 per us
-     - 0.793
-     - 0.25
+     - 283.6 per us
+     - 0.802
+     - 3.41
    * - ff
-     - 125.0 per us
-     - 0.939
-     - 0.70
+     - 84.4 per us
+     - 0.979
+     - 4.06
    * - cold
-     - 437.1 per us
-     - 0.720
-     - 0.17
+     - 312.7 per us
+     - 0.660
+     - 3.24
    * - hot
-     - 63.5 per us
-     - 0.984
-     - 2.27
+     - 41.2 per us
+     - 0.9995
+     - 3.93
 
-The rows take hot, where the margin is least, rounded up to 0.99 and 2.28. With the varactors at 0.99 of the kit's Q and the bank at a Q of 2.28 together, the selected root still grows at 44.6 per us at hot and at 107 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.08 with band at 0 V and 1.00 with band at vdd. The bank needs little Q because its 89 fF at code 11 is small beside the 2.24 pF of C1 and the Cv on the same node. Its switches were sized for a Q of 40 at 2.6 GHz, which the growth margin does not ask for. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
+The varactor rows take hot, where the margin is least, and the switch row takes ff, rounded up to 0.9995 and 4.057. With the varactors at 0.9995 of the kit's Q and the band switch at a Q of 4.057 together, the selected root still grows at 40.7 per us at hot and at 62.0 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.13 with band at 0 V and 1.023 with band at vdd. The band switch will be drawn with the generator of ``mim_bank``, whose ``q_on`` row takes the switch's need. The switch of the sizing, 240 um wide, gives the on branch a Q of 16.1 at 2.6 GHz with its largest on-resistance over the corners, and ``mim_bank`` was sized for a Q of 40. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
 
 Missed rows
 ~~~~~~~~~~~
 
-The extracted cells miss twelve rows.
+The extracted cells miss ten rows in ``signoff run signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Best figure
+     - Worst figure
      - Limit
    * - ``cv_vtune18``, ``cv_cmin``
-     - 115.3 fingers at ff
-     - at most 99.9
+     - 40.47 fingers at ss
+     - at most 33.3
    * - ``cv_ratio``
-     - 4.515 at ss, met at the other corners
-     - at least 4.59
+     - 4.490 at ss, missed also at tt, cold and hot
+     - at least 4.583
    * - ``cb_low``
-     - 4.514 fingers at ff
-     - at most 4.18
+     - 4.465 fingers at ss
+     - at most 4.026
    * - ``cb_high``
-     - 9.150 fingers at ff
-     - at most 4.52
+     - 9.261 fingers at ss
+     - at most 4.487
    * - ``cb_ratio``
-     - 2.805 at ff
-     - at least 3.93
-   * - ``coarse_step_min``, ``coarse_step_max``
-     - 16.69 fF and 18.54 fF at ff
-     - at least 26.5 fF
+     - 2.734 at ss
+     - at least 3.827
    * - ``array_cmin``
-     - 5.653 fingers at ff
+     - 6.010 fingers at ss
      - at most 4.44
    * - ``array_ratio``
-     - 4.320 at ff
-     - at least 4.59
+     - 4.134 at ss
+     - at least 4.583
    * - ``bank_step_min``, ``bank_step_max``
-     - 137.3 fF and 145.3 fF at ff
+     - 131.0 fF at hot and 136.5 fF at ss
      - at least 183.4 fF
 
-The varactor rows are missed through wiring capacitance that does not change with the bias. ``cv_pair`` carries about 210 fF a side beside its 90 fingers, most of it the 118 fF from each output to ``vtune`` and twice the 35.6 fF between the outputs. That is 5 % at Cmax but 31 % at Cmin. ``varactor_array`` carries about 14 fF a half beside 30 fF of fingers at Cmin.
+The varactor rows are missed through wiring capacitance that does not change with the bias. ``cv_pair`` carries about 72 fF a side beside its 30 fingers, the 39.9 fF from each output to ``vtune``, 7.8 fF to the substrate and twice the 12.2 fF between the outputs. At tt that is 6 % at Cmax but 32 % at Cmin, and at ss about 10 fingers. ``varactor_array`` carries about 14 fF a half beside 30 fF of fingers at Cmin.
 
-``cb_varactor`` holds only 4 fingers a side, 30 fF at its high-band state, and the fixed capacitance around them is as large. Behind the block, cbp carries 9.4 fF to the substrate, 6.1 fF to ``band`` and 2.0 fF to cbn, which counts twice. On the gate side, the bottom plate of the block carries 24.6 fF to the substrate, in parallel with the whole series value. Cb therefore reads 73.2 fF against the 29.8 fF of the sizing with band at vdd, and 199.7 fF against 158.2 fF with band at 0 V.
+``cb_varactor`` holds only 4 fingers a side, 29.6 fF at its high-band state, and the fixed capacitance around them is larger. Behind the block, cbp carries 8.3 fF to the substrate, 6.1 fF to ``band`` and 2.0 fF to cbn, which counts twice. On the gate side, the bottom plate of the block carries 19.2 fF to the substrate, in parallel with the whole series value. Cb therefore reads 66.3 fF against the 29.6 fF of the sizing with band at vdd, and 187.1 fF against 152.7 fF with band at 0 V, at tt.
 
-The steps of the banks are missed through the switches that are off. An off branch still holds its units in series with the drain capacitance of its switch, so ``coarse_bank`` holds 58.8 fF at code 00 and steps of 16.5 fF to 18.5 fF against the Cstep of 29.74 fF. Its schematic alone gives 29.5 fF at code 00 and steps of 18.4 fF to 20.5 fF at tt (``signoff sim signoff/primitives.toml coarse_bank --schematic --samples 0 --corner tt``), so most of the loss comes from the switch's own junction and the rest from the wiring. ``mim_bank`` loses a quarter of its 206 fF step in the same way, 158.5 fF on its schematic. The capacitance at code 00 is also fixed capacitance on the tank node, which the sizing's C1_mim does not hold yet.
+The steps of ``mim_bank`` are missed through the switches that are off. An off branch still holds its units in series with the drain capacitance of its switch, so the bank loses a quarter of its 206 fF step, 158.5 fF on its schematic.
 
 Checks against the kit
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -845,28 +803,28 @@ Checks against the kit
      - Kit
      - Netlist
    * - ``cv_pair`` ``vtune0_ff``
-     - 3889.32 fF
-     - 3889.32 fF, 90 fingers at +1.0 V
+     - 1296.44 fF
+     - 1296.44 fF, 30 fingers at +1.0 V
      - schematic
    * - ``cb_varactor`` ``low_ff``, ``high_ff``
-     - 158.180 fF, 29.801 fF
-     - 158.180 fF, 29.801 fF, 4 fingers at +-0.9 V behind 3 units of 17.61 um
+     - 152.712 fF, 29.601 fF
+     - 152.712 fF, 29.601 fF, 4 fingers at +-0.9 V behind 3 units of 14.71 um
      - schematic
    * - ``cn_mim`` ``cn_ff``
-     - 259.009 fF
-     - 259.009 fF, 11.38 um by 11.38 um
+     - 364.500 fF
+     - 364.500 fF, 13.35 um by 13.35 um
      - schematic
-   * - ``mim_bank``, ``coarse_bank`` ``c11_ff``
-     - 618.135 fF, 88.935 fF
-     - 618.135 fF, 88.935 fF, 3 units each
+   * - ``mim_bank`` ``c11_ff``
+     - 618.135 fF
+     - 618.135 fF, 3 units
      - schematic
    * - ``varactor_array`` ``cmax_ff``
      - 186.86 fF
      - 173.03 fF, 4 fingers at +1.8 V
      - extracted
    * - ``cn_mim`` ``cn_ff``
-     - 270.75 fF
-     - 259.01 fF
+     - 380.82 fF
+     - 364.50 fF
      - extracted
 
 The test also extracts ``varactor_array`` and ``cn_mim`` from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim`` is the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.

@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The sizing study sizes one side of ``vco_dualband`` against the sizing rules of ``doc/benches.rst`` (section Sizing rules) and of the plan, at every corner of the device table, at the nominal, low and high MIM corners, in both band states and over the whole vtune span. The chosen sizing has the tank band switch, a MIM capacitor Cband switched onto each output in the low band, and it holds every rule by +0.20 % with the window and the frequency at tt judged on the settled frequency that a fit to transistor-level runs predicts. The plain topology and the three design changes tried before the band switch meet no rule set, and they are kept below with the coarse bank of the earlier plan, since the capacitive cells are still drawn from the plain sizing. The code is ``venro/analysis/sizing.py`` with the network solvers in ``venro/analysis/taps.py``. The chosen sizing with its roots is ``venro/analysis/data/sizing.toml``, and the plain sizing of the drawn cells is ``venro/analysis/data/sizing_plain.toml``.
+The sizing study sizes one side of ``vco_dualband`` against the sizing rules of ``doc/benches.rst`` (section Sizing rules) and of the plan, at every corner of the device table, at the nominal, low and high MIM corners, in both band states and over the whole vtune span. The chosen sizing has the tank band switch, a MIM capacitor Cband switched onto each output in the low band, and it holds every rule by +0.20 % with the window and the frequency at tt judged on the settled frequency that a fit to transistor-level runs predicts. The plain topology and the three design changes tried before the band switch meet no rule set, and they are kept below with the coarse bank of the earlier plan. The code is ``venro/analysis/sizing.py`` with the network solvers in ``venro/analysis/taps.py``. The chosen sizing with its roots is ``venro/analysis/data/sizing.toml``, from which the capacitive cells are drawn, and the best plain sizing is ``venro/analysis/data/sizing_plain.toml``.
 
 Commands
 --------
@@ -20,7 +20,7 @@ All commands run from the repository root.
    * - ``.venv/bin/python -m venro.analysis.sizing report``
      - the tables of this page for the chosen sizing, or for one attempt with ``--attempt``, with exit status 1 while a rule fails
    * - ``.venv/bin/python -m venro.analysis.sizing write``
-     - writes ``venro/analysis/data/sizing.toml`` for the chosen sizing and ``sizing_plain.toml`` for the drawn plain one
+     - writes ``venro/analysis/data/sizing.toml`` for the chosen sizing and ``sizing_plain.toml`` for the best plain one
    * - ``.venv/bin/python -m venro.analysis.sizing faults``
      - where the chosen sizing oscillates under each band-control fault
    * - ``.venv/bin/python -m venro.analysis.parasitics write``
@@ -55,7 +55,7 @@ Every corner of the rest of the network is judged with these worst figures of th
 Wiring of the drawn cells
 -------------------------
 
-The wiring that extraction adds to each capacitive cell is taken from the primitives' benches after a signoff run, at tt, and added to the element that it loads. The cells are still those of the plain sizing, so the wiring of Cv is scaled by its finger count, and the others are taken as drawn.
+The wiring that extraction adds to each capacitive cell is taken from the primitives' benches after a signoff run, at tt, and added to the element that it loads. The figures below come from the cells as drawn from the plain sizing, so the wiring of Cv is scaled by its finger count, and the others are taken as drawn. The cells have since been drawn again from the chosen sizing. ``parasitics write`` after a signoff run of the redrawn cells gave cv_fixed 4.80 fF, cv_per_finger 2.241 fF, cb_gate 23.96 fF, cb_mid 13.42 fF and cn_fixed 16.32 fF, with band_top and band_terminal unchanged, and the chosen sizing judged with those figures holds every rule by +0.10 %, the high-band window at ss and the low MIM corner binding. The committed ``wiring.toml`` keeps the figures of the plain cells, on which the fit and the transistor-level runs were made. With the new figures the growth margin at hot rises, so the Q rows of the capacitive cells, whose limits follow from that margin, would derive lower limits than those committed.
 
 .. list-table:: Wiring per side, from ``venro/analysis/data/wiring.toml``
    :header-rows: 1
@@ -459,12 +459,12 @@ Sweep
 
 Each sweep draws a count of sizings from one seeded generator and scores them on four worker processes. The tank is drawn by its bare poles, the lower one between 1.6 and 2.8 GHz and the ratio of the two between 1.15 and 2.2, by C1/C2 between the existence bound of ``doc/analysis.rst`` and six times it, by the family (the smaller or the larger root L2/L1) and by L1. C1_mim is then what the tank needs at tt and vtune 0.9 V beyond the varactor and the junction. Lg, Cn, Cdc, Cstep and the finger counts are drawn log-uniform, the device width in 10 um steps from 80 to 240 um and the current from 1.5 to 2.475 mA. For half of the sizings, Cn, Cdc and the Cb fingers are instead set so that the low state's window closes (wp) and the high state's opens (wx) between the bands. The best eight sizings then start local searches of a fixed number of steps. Inductors lie between 0.5 and 20 nH and capacitors between 10 fF and 20 pF. The sweeps below took 3 to 12 minutes each on four cores.
 
-Plain sizing of the drawn cells
--------------------------------
+Plain sizing
+------------
 
 The plain sizing is the best of the plain topology, with the coarse bank of the earlier plan, from ``sweep --variant plain --count 8000 --keep 8 --steps 300 --seed 2`` followed by ``polish --attempt plain --seed 1 --starts 4 --steps 600``, which keeps both finger counts even so that the varactor arrays can split each side A B B A. Of its four local searches, the chosen one is the best whose start-up growth holds at every condition. The best of the four scores -0.0467 but grows at only 39.4 per us at hot, as ``polish`` prints. Values are per side, and the fingers are cap_var_lvt fingers of 10 um by 0.5 um.
 
-.. list-table:: Sizing per side, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-drawn``
+.. list-table:: Sizing per side, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-even``
    :header-rows: 1
 
    * - Element
@@ -507,7 +507,7 @@ The plain sizing is the best of the plain topology, with the coarse bank of the 
      - 2.422
      - mA
 
-.. list-table:: Margins, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-drawn``
+.. list-table:: Margins, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-even``
    :header-rows: 1
 
    * - Rule
@@ -551,7 +551,7 @@ The plain sizing is the best of the plain topology, with the coarse bank of the 
      - 4.894 mA
      - code 31
 
-The growing-root rules, growth, the decay of every other root, fine tuning, continuity and the supply hold, growth with the least margin of 3.1 % at hot in the low band. The band window and the frequency rule miss by 4.9 %. The roots of every corner, MIM corner and band are printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-drawn``. Each row gives the lowest and the highest selected root over the four codes and the vtune span, and the least fine-tune range, growth and decay among them.
+The growing-root rules, growth, the decay of every other root, fine tuning, continuity and the supply hold, growth with the least margin of 3.1 % at hot in the low band. The band window and the frequency rule miss by 4.9 %. The roots of every corner, MIM corner and band are printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-even``. Each row gives the lowest and the highest selected root over the four codes and the vtune span, and the least fine-tune range, growth and decay among them.
 
 =====  ======  ====  ====  ==========  ==========  ===============  =====================  ====================
 Model  Corner  MIM   Band  fmin (GHz)  fmax (GHz)  Least range (%)  Least growth (per us)  Least decay (per us)
@@ -720,7 +720,7 @@ Why the rules fail
 
 The band switch moves one pulled mode rather than choosing between the tank's two poles. In the plain sizing at tt the low-band root lies 23.8 % above the lower pole of the bare tank and the high-band root 18.5 % below the upper one, and the roots of the two states are only 17 % apart where 1.8 and 2.6 GHz are 44 % apart:
 
-.. list-table:: Pull of the active network at tt, nominal MIM, code 0 and vtune 0.9 V, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-drawn``
+.. list-table:: Pull of the active network at tt, nominal MIM, code 0 and vtune 0.9 V, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-even``
    :header-rows: 1
 
    * - Band
@@ -768,7 +768,7 @@ The low band at tt and code 0 spans 1.889 to 2.163 GHz in the lossy model, so it
 
 More pull separates the bands further, but the active network then holds the root, and d ln f / d ln C falls from -0.43 for the bare tank to -0.15 in the plain sizing, which is finding 3 of the design review. Six percent of fine tuning at every corner then needs a fine-tune varactor that outweighs the MIM part of C1, and at Cmax the varactor loses more than the inductor. The plain sizing carries 94 fingers, 0.71 to 4.1 pF per side at tt, for 10.5 % of fine tuning at its worst corner:
 
-.. list-table:: Loss of the fine-tune varactor at tt, nominal MIM and code 0, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-drawn``
+.. list-table:: Loss of the fine-tune varactor at tt, nominal MIM and code 0, printed by ``.venv/bin/python -m venro.analysis.sizing report --attempt plain-even``
    :header-rows: 1
 
    * - Band
@@ -819,7 +819,7 @@ The plan-model sizing of the attempts table shows the conflict at its end. It pa
 Choice before the band switch
 -----------------------------
 
-No attempt of the earlier plan passes, so none of its design changes was chosen. The plain topology's best, above, is the sizing from which the capacitive cells are drawn until they are drawn again from the chosen one. Of the three changes, the code calibration comes closest only by giving up the rule that all four codes hold, and both taps score below the plain topology. The binding conflict is the Q of cap_var_lvt against the fine tuning that the pull of the active network leaves, and a design change that removes it, such as a fine-tune element of higher Q or a band switch of MIM on C1 as the code calibration found, is not among the plan's candidates.
+No attempt of the earlier plan passes, so none of its design changes was chosen. The plain topology's best, above, is the sizing from which the capacitive cells were first drawn. Of the three changes, the code calibration comes closest only by giving up the rule that all four codes hold, and both taps score below the plain topology. The binding conflict is the Q of cap_var_lvt against the fine tuning that the pull of the active network leaves, and a design change that removes it, such as a fine-tune element of higher Q or a band switch of MIM on C1 as the code calibration found, is not among the plan's candidates.
 
 Transistor-level runs of the provisional sizing
 -----------------------------------------------

@@ -15,7 +15,7 @@ BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 FINGER = "sky130_fd_pr__cap_var_lvt"
 VARACTORS = ("varactor_array", "cv_pair", "cb_varactor")
-BANKS = ("mim_bank", "coarse_bank")
+BANKS = ("mim_bank",)
 VDD = 1.8
 VOUT = 1.0
 CAP_HERTZ = 10e6
@@ -246,14 +246,14 @@ def test_bank_steps_and_q_on_a_stand_in(tmp_path, cell, lsb, msb, coupling, leas
 
 
 def test_a_bank_that_falls_between_codes_reads_a_negative_step(tmp_path):
-    found = bench(tmp_path, "coarse_bank", bank_stand_in("coarse_bank", 30e-15, 20e-15, 100e-15), models=False)
+    found = bench(tmp_path, "mim_bank", bank_stand_in("mim_bank", 30e-15, 20e-15, 100e-15), models=False)
     assert found["step_min_ff"][0] < 0
 
 
 def test_a_lossless_bank_gives_no_q(tmp_path):
-    cell = "\n".join([".subckt coarse_bank top b0 b1 vss", "call top vss 90f", ".ends"])
+    cell = "\n".join([".subckt mim_bank top b0 b1 vss", "call top vss 90f", ".ends"])
     with pytest.raises(AssertionError, match="ngspice failed"):
-        bench(tmp_path, "coarse_bank", cell, models=False)
+        bench(tmp_path, "mim_bank", cell, models=False)
 
 
 def test_cn_leaves_out_the_plates_capacitance_to_ground(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from venro.analysis import sizing, taps
+from venro.analysis import sizing
 from venro.layout import library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +20,8 @@ CPRIME = 0.10
 FLAT = (1.8, -1.8)
 BAND = {"low": 0.9, "high": -0.9}
 BANK_HERTZ = 2.6e9
+# a series branch loses most at a Q of 1, so the search for the switch's need stays above it
+SWITCH_Q_LEAST = 1.0
 # a row may be rounded inward from its derived limit by this fraction, never outward
 ROUNDING = 0.01
 
@@ -58,30 +60,26 @@ def common_band(centres, spread_low, spread_high):
     return low, high
 
 
-def growth(table, parts, corner, scale=1.0, bank_q=math.inf):
+def growth(table, parts, corner, scale=1.0, switch_q=None):
     """Least growth per us of the selected root over every condition of one corner, in the lossy model.
 
-    scale multiplies the Q of every varactor (both Rv and Rb divided by it). The switched bank's loss at
-    code n is a conductance w n Cstep / Q across the tank at 2.6 GHz, which overstates it in the low band.
+    scale multiplies the Q of every varactor (both Rv and Rb divided by it). switch_q replaces the band
+    switch's series resistance with the one that gives the on branch, Cband behind Rs, that Q at 2.6 GHz.
     """
     variant, chosen = table["variant"], table["sizing"]
     if table["reading"] != "fixed":
         raise AssertionError(f"the Q need is derived for the fixed reading, and the table has {table['reading']!r}")
-    if variant == "capacitive":
-        raise AssertionError("the bank's loss is put across the device, which the capacitive variant moves to its tap")
-    where = sizing.grid(corners=(corner,))
+    if variant != "switched":
+        raise AssertionError(f"the Q need is derived for the band switch, and the table's variant is {variant!r}")
+    where = sizing.grid(corners=(corner,), codes=sizing.codes_of(variant))
     values = {name: np.array(value, dtype=float)
               for name, value in sizing.elements(chosen, variant, where, "lossy", parts).items()}
     values["Rv"] = values["Rv"] / scale
     values["Rb"] = values["Rb"] / scale
-    if variant == "inductive":
-        values = taps.transform(values, chosen["tap_ratio"])
-    code = sizing.shaped(where.codes, (2,))
-    mim = sizing.shaped([[parts.mim(corner, cap) for cap in where.mims]], (0, 1))
-    values["gds"] = values["gds"] + 2 * math.pi * BANK_HERTZ * code * chosen["Cstep"] * mim / bank_q
-    found, upper, kept, _ = taps.solve_network(values)
-    shape = where.shape + (found.shape[-1],)
-    points, _, _ = sizing.margins(found.reshape(shape), upper.reshape(shape), kept.reshape(shape), where)
+    if switch_q is not None:
+        values["Rs"] = 1 / (2 * math.pi * BANK_HERTZ * values["Cs"] * switch_q)
+    found, upper, kept = sizing.solve_elements(values, chosen, variant, where, "lossy")
+    points, _, _ = sizing.margins(found, upper, kept, where)
     assert np.all(points["found"] > sizing.BROKEN), f"a condition at {corner} has no judged root"
     return (float(points["growth"].min()) + 1) * sizing.GROWTH
 
@@ -102,18 +100,18 @@ def crossing(function, low, high, target, steps=40, logarithmic=False):
 
 
 def quality_needs(table, parts):
-    """Per corner, the least varactor Q scale and bank Q that each keep half the growth margin.
+    """Per corner, the least varactor Q scale and band switch Q that each keep half the growth margin.
 
     The margin of the lossy model at the kit's values is the least growth less the bar of 40 per us. The
-    varactors and the bank each take half of it, so with both at their need the selected root still grows
-    at about 40 per us.
+    varactors and the band switch each take half of it, so with both at their need the selected root still
+    grows at about 40 per us.
     """
     needs = {}
     for corner in parts.corners:
         start = growth(table, parts, corner)
         target = sizing.GROWTH + (start - sizing.GROWTH) / 2
         scale = crossing(lambda x: growth(table, parts, corner, scale=x), 0.4, 3.0, target)
-        bank = crossing(lambda x: growth(table, parts, corner, bank_q=x), 0.05, 1e4, target, logarithmic=True)
+        bank = crossing(lambda x: growth(table, parts, corner, switch_q=x), SWITCH_Q_LEAST, 1e4, target, logarithmic=True)
         needs[corner] = {"growth": start, "target": target, "scale": scale, "bank_q": bank}
     return needs
 
@@ -148,10 +146,9 @@ def derived(table, parts, needs):
         rows[f"cb_q{state}"] = ("cb_varactor", f"q{state}_rel", greatest(
             needs[corner]["scale"] * cb_quality_factor(parts, corner, volts, band_fingers, block) for corner in corners), None)
     rows["cb_ratio"] = ("cb_varactor", "ratio", cb_ratio, None)
-    for prefix, cell, step in (("bank", "mim_bank", unit), ("coarse", "coarse_bank", chosen["Cstep"] * 1e15)):
-        for name in ("min", "max"):
-            rows[f"{prefix}_step_{name}"] = (cell, f"step_{name}_ff", step * (1 - TANK), step * (1 + TANK))
-        rows[f"{prefix}_q_on"] = (cell, "q_on", bank_q, None)
+    for name in ("min", "max"):
+        rows[f"bank_step_{name}"] = ("mim_bank", f"step_{name}_ff", unit * (1 - TANK), unit * (1 + TANK))
+    rows["bank_q_on"] = ("mim_bank", "q_on", bank_q, None)
     rows["cn_cap"] = ("cn_mim", "cn_ff", chosen["Cn"] * 1e15 * (1 - CPRIME), chosen["Cn"] * 1e15 * (1 + CPRIME))
     return rows
 
@@ -200,7 +197,7 @@ def mismatches(rows, wanted):
 
 @pytest.fixture(scope="module")
 def table():
-    return sizing.load(sizing.PLAIN_TABLE)
+    return sizing.load(sizing.TABLE)
 
 
 @pytest.fixture(scope="module")
@@ -213,7 +210,7 @@ def test_the_rows_hold_the_derived_limits(table, needs):
     wanted = derived(table, parts, needs)
     for corner, need in needs.items():
         print(f"\n{corner}: growth {need['growth']:.2f} per us, half margin at {need['target']:.2f}; "
-              f"varactor Q scale {need['scale']:.4f}, bank Q {need['bank_q']:.3f}", end="")
+              f"varactor Q scale {need['scale']:.4f}, band switch Q {need['bank_q']:.3f}", end="")
     print()
     for name, (cell, figure, low, high) in wanted.items():
         print(f"{name}: {cell}.{figure} " + (f"at least {low:.4g} " if low is not None else "")
@@ -225,13 +222,14 @@ def test_the_rows_hold_the_derived_limits(table, needs):
 def test_both_quality_needs_together_keep_the_growth_bar(table, needs):
     parts = sizing.library()
     rows = spec_rows(CONFIG.read_text())
-    missing = [name for name in ("cv_qmax", "cv_qmin", "cb_qlow", "cb_qhigh", "coarse_q_on") if "min" not in rows.get(name, {})]
+    missing = [name for name in ("cv_qmax", "cv_qmin", "cb_qlow", "cb_qhigh", "bank_q_on") if "min" not in rows.get(name, {})]
     assert not missing, f"no lower limit in {CONFIG.name} for {', '.join(missing)}"
     scale = min(rows[f"cv_{name}"]["min"] for name in ("qmax", "qmin"))
-    bank_q = rows["coarse_q_on"]["min"]
+    switch_q = rows["bank_q_on"]["min"]
     for corner in parts.corners:
-        both = growth(table, parts, corner, scale=scale, bank_q=bank_q)
-        print(f"\n{corner}: growth {both:.2f} per us with the varactors at {scale:g} of the kit's Q and the bank at Q {bank_q:g}", end="")
+        both = growth(table, parts, corner, scale=scale, switch_q=switch_q)
+        print(f"\n{corner}: growth {both:.2f} per us with the varactors at {scale:g} of the kit's Q and the band switch "
+              f"at Q {switch_q:g}", end="")
         assert both >= sizing.GROWTH
 
 
@@ -291,3 +289,9 @@ def test_a_garbled_configuration_fails():
         spec_rows("[[spec]\nname = 1")
     with pytest.raises(AssertionError, match="twice"):
         spec_rows('[[spec]]\nname = "a"\n[[spec]]\nname = "a"\n')
+
+
+@pytest.mark.parametrize("change, says", [({"variant": "plain"}, "band switch"), ({"reading": "bias"}, "fixed reading")])
+def test_a_table_without_the_band_switch_or_the_fixed_reading_is_refused(change, says):
+    with pytest.raises(AssertionError, match=says):
+        growth({"variant": "switched", "reading": "fixed", "sizing": {}} | change, None, "tt")

@@ -9,13 +9,12 @@ from venro.layout.views import PORTS, views, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = {"varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor", "cb_varactor": "venro.layout.varactor",
-         "mim_bank": "venro.layout.mim", "coarse_bank": "venro.layout.mim", "cn_mim": "venro.layout.mim"}
+         "mim_bank": "venro.layout.mim", "cn_mim": "venro.layout.mim"}
 EXPECTED_PORTS = {
     "varactor_array": ["c0a", "c0b", "c1a", "c1b", "sub"],
     "cv_pair": ["outp", "outn", "vtune", "sub"],
     "cb_varactor": ["gp", "gn", "cbp", "cbn", "band", "sub"],
     "mim_bank": ["top", "b0", "b1", "vss"],
-    "coarse_bank": ["top", "b0", "b1", "vss"],
     "cn_mim": ["top", "bot"],
 }
 VARACTOR = re.compile(r"^X\S+ (\S+) (\S+) (\S+) sky130_fd_pr__cap_var_lvt w=(\S+) l=(\S+)$", re.M)
@@ -76,7 +75,7 @@ def test_ports_in_order_once_each_on_metal1(cell):
     ("mim_bank", {"switch_fingers": 27}, "switch_fingers"),
     ("mim_bank", {"switch_width": 0.415}, "switch_width"),
     ("mim_bank", {"switch_length": 0.145}, "switch_length"),
-    ("coarse_bank", {"unit_width": float("nan")}, "unit_width"),
+    ("mim_bank", {"unit_width": float("nan")}, "unit_width"),
     ("cn_mim", {"switched": 1}, "switched"),
     ("cn_mim", {"unit_width": None}, "unit_width"),
     ("cn_mim", {"shape": 1}, "shape"),
@@ -98,7 +97,7 @@ def test_the_limits_themselves_are_drawn(tmp_path, cell, overrides):
 
 
 def test_a_bank_of_zero_bits_is_refused_in_every_bank(tmp_path):
-    for cell in ("mim_bank", "coarse_bank", "cn_mim"):
+    for cell in ("mim_bank", "cn_mim"):
         refused(tmp_path, cell, {"bits": 0}, "bits")
 
 
@@ -136,7 +135,7 @@ def test_every_branch_is_centred_on_the_row(bits):
 
 
 def test_switched_bank_has_a_dummy_ring_and_one_switch_a_branch():
-    sizes = mim.checked_sizes("coarse_bank")
+    sizes = mim.checked_sizes("mim_bank")
     drawn = mim.bank(sizes)
     units = [box for layer, box in drawn.layout.shapes if layer == "mimcap"]
     assert len(units) == 3 * (sizes.units + 2)
@@ -167,7 +166,7 @@ def test_varactor_schematics_take_the_library_sizes():
     assert sorted(blocks) == sorted([("cbp", "gp", *size)] * units + [("cbn", "gn", *size)] * units)
 
 
-@pytest.mark.parametrize("cell", ["mim_bank", "coarse_bank", "cn_mim"])
+@pytest.mark.parametrize("cell", ["mim_bank", "cn_mim"])
 def test_bank_schematics_take_the_library_sizes(cell):
     sizes = library.CELLS[cell]
     _, spice = views(cell)

@@ -92,7 +92,7 @@ def test_only_licon16_and_only_on_the_varactor_gates(tmp_path, cell):
 
 
 def test_a_mim_bank_shows_no_marker(tmp_path):
-    _, found = markers(tmp_path, "coarse_bank")
+    _, found = markers(tmp_path, "mim_bank")
     assert found == []
 
 

@@ -10,10 +10,10 @@ import pytest
 from venro.layout import library
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLE = ROOT / "venro" / "analysis" / "data" / "sizing_plain.toml"
+TABLE = ROOT / "venro" / "analysis" / "data" / "sizing.toml"
 FINGERS = {"Cv_fingers": "cv_pair", "Cb_fingers": "cb_varactor"}
 # the MIM parts of the sizing and the cell, and how many units of the cell's size make the part
-MIMS = {"Cn": ("cn_mim", "unit", 1), "Cstep": ("coarse_bank", "unit", 1), "Cdc": ("cb_varactor", "block_unit", None)}
+MIMS = {"Cn": ("cn_mim", "unit", 1), "Cdc": ("cb_varactor", "block_unit", None)}
 TOLERANCE = 0.01
 
 
@@ -78,12 +78,12 @@ def test_the_table_is_found_where_it_sits():
     (None, "gives no"),
     ("[sizing\nCn = 1", "gives no"),
     ("[other]\nCn = 1e-13", "gives no"),
-    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12\nCstep = 3e-14", "Cn"),
-    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12\nCstep = 3e-14\nCn = -1e-13", "Cn"),
-    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = \"1p\"\nCstep = 3e-14\nCn = 1e-13", "Cdc"),
+    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12", "Cn"),
+    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12\nCn = -1e-13", "Cn"),
+    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = \"1p\"\nCn = 1e-13", "Cdc"),
 ])
 def test_a_missing_or_garbled_sizing_is_refused(tmp_path, text, says):
-    path = tmp_path / "sizing_plain.toml"
+    path = tmp_path / "sizing.toml"
     if text is not None:
         path.write_text(text)
     with pytest.raises(library.GeneratorError, match=rf"^sizing: .*{says}"):
@@ -93,9 +93,16 @@ def test_a_missing_or_garbled_sizing_is_refused(tmp_path, text, says):
 def test_unit_sides_follow_the_model_formula():
     # a 10 um square is 2.0 fF/um2 times 10.15 um squared, 206.045 fF
     assert library.mim_side(206.045e-15) == 10.0
-    for side in (2.0, 3.7, 11.23, 17.61, 30.0):
+    for side in (2.01, 3.7, 13.35, 14.71, 29.99):
         grown = side + library.MIM_GROWTH
         assert library.mim_side(library.MIM_PER_AREA * grown ** 2 * 1e-15) == side
         for step in (-0.01, 0.01):
             grown = side + step + library.MIM_GROWTH
             assert library.mim_side(library.MIM_PER_AREA * grown ** 2 * 1e-15) == round(side + step, 2)
+
+
+@pytest.mark.parametrize("side", [1.99, 30.01])
+def test_a_unit_past_the_generator_s_sides_is_refused(side):
+    grown = side + library.MIM_GROWTH
+    with pytest.raises(library.GeneratorError, match=rf"side of {side:g} um, outside the 2 to 30 um"):
+        library.mim_side(library.MIM_PER_AREA * grown ** 2 * 1e-15)

@@ -15,7 +15,7 @@ HERTZ = 2.6e9
 Q_MIN = 40
 # the kit's section with typical transistors and the highest MIM capacitance
 MIM_HIGH = "hh"
-BANKS = ["mim_bank", "coarse_bank"]
+BANKS = ["mim_bank"]
 
 
 def corners():

@@ -8,7 +8,7 @@ from venro.analysis import roots, sizing, tank, taps
 from venro.analysis.roots import RADIANS
 from venro.analysis.sizing import SizingError
 
-CHOSEN = sizing.ATTEMPTS["plain-drawn"]
+CHOSEN = sizing.ATTEMPTS["plain-even"]
 
 
 @pytest.fixture(scope="module")

@@ -1050,8 +1050,8 @@ ATTEMPTS = {
         "sizing": {"L1": 3.104e-09, "C1_mim": 1.492e-12, "L2": 1.665e-08, "C2": 1.86e-13, "Lg": 1.438e-08,
                    "Cn": 1.722e-13, "Cdc": 4.299e-13, "Cstep": 1.152e-13, "Cb_fingers": 15, "Cv_fingers": 88,
                    "width": 0.00015, "current": 0.002443}},
-    "plain-drawn": {
-        "title": "plain topology, even fingers", "variant": "plain", "reading": "fixed", "status": "drawn",
+    "plain-even": {
+        "title": "plain topology, even fingers", "variant": "plain", "reading": "fixed", "status": "attempt",
         "command": f"{COMMAND} polish --attempt plain --seed 1 --starts 4 --steps 600",
         "sizing": {"L1": 3.016e-09, "C1_mim": 1.546e-12, "L2": 1.671e-08, "C2": 1.85e-13, "Lg": 1.444e-08,
                    "Cn": 1.705e-13, "Cdc": 4.323e-13, "Cstep": 7.251e-14, "Cb_fingers": 14, "Cv_fingers": 94,
@@ -1101,7 +1101,7 @@ ATTEMPTS = {
                    "Cn": 3.645e-13, "Cdc": 1.325e-12, "Cb_fingers": 4, "Cv_fingers": 30, "width": 8e-05,
                    "current": 0.002382, "Cband": 2.054e-12, "switch_width": 0.00024}},
 }
-DRAWN = ATTEMPTS["plain-drawn"]
+PLAIN = ATTEMPTS["plain-even"]
 CHOSEN = ATTEMPTS["chosen"]
 
 
@@ -1547,7 +1547,7 @@ def main(argv=None):
     polishing.add_argument("--jobs", type=int, default=JOBS)
     showing = commands.add_parser("report", help="reST tables of the chosen sizing, or of one attempt")
     showing.add_argument("--attempt", choices=tuple(ATTEMPTS), help="an attempt instead of the chosen sizing")
-    commands.add_parser("write", help=f"write {TABLE.relative_to(ROOT)} for the chosen sizing")
+    commands.add_parser("write", help=f"write {TABLE.relative_to(ROOT)} for the chosen sizing and the plain one")
     commands.add_parser("faults", help="where the chosen sizing oscillates under each band-control fault")
     commands.add_parser("check", help=f"recompute the roots of {TABLE.relative_to(ROOT)}")
     arguments = parser.parse_args(argv)
@@ -1588,8 +1588,8 @@ def main(argv=None):
                          f"Band-control faults at nominal MIM over vtune, printed by ``{COMMAND} faults``"))
         return 0
     if arguments.command == "write":
-        write(DRAWN, PLAIN_TABLE)
-        print(f"wrote {PLAIN_TABLE.relative_to(ROOT)} for the drawn plain sizing")
+        write(PLAIN, PLAIN_TABLE)
+        print(f"wrote {PLAIN_TABLE.relative_to(ROOT)} for the plain sizing")
         assessment = write(CHOSEN)
         print(f"wrote {TABLE.relative_to(ROOT)}, worst margin {assessment.worst:+.4f}, binding {assessment.binding}")
         return 0

@@ -9,18 +9,24 @@ from .magic import GeneratorError
 # width of a guard ring's tap, li and metal1 track
 RING_TRACK = 0.29
 
-# the plain sizing that the capacitive cells are drawn from, per side, in SI units and whole varactor fingers
-SIZING = Path(__file__).resolve().parents[1] / "analysis" / "data" / "sizing_plain.toml"
+# the chosen sizing that the capacitive cells are drawn from, per side, in SI units and whole varactor fingers
+SIZING = Path(__file__).resolve().parents[1] / "analysis" / "data" / "sizing.toml"
 # the kit's typical MIM model: fF per um2 on the drawn sides, each grown by 0.15 um
 MIM_PER_AREA = 2.0
 MIM_GROWTH = 0.15
+# sides of a square MIM unit that the kit's Magic generator draws
+MIM_SIDES = (2.0, 30.0)
 # the Cb DC block is three equal units, a fixed bank of two bits
 BLOCK_BITS = 2
 
 
 def mim_side(farads):
     """The side of the square MIM unit, to 0.01 um, that the typical model gives farads for."""
-    return round(math.sqrt(farads * 1e15 / MIM_PER_AREA) - MIM_GROWTH, 2)
+    side = round(math.sqrt(farads * 1e15 / MIM_PER_AREA) - MIM_GROWTH, 2)
+    if not MIM_SIDES[0] <= side <= MIM_SIDES[1]:
+        raise GeneratorError(f"sizing: a MIM unit of {farads * 1e15:.4g} fF needs a side of {side:g} um, outside the "
+                             f"{MIM_SIDES[0]:g} to {MIM_SIDES[1]:g} um that the kit's generator draws")
+    return side
 
 
 def sizing(path=SIZING):
@@ -30,7 +36,7 @@ def sizing(path=SIZING):
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise GeneratorError(f"sizing: {path} gives no [sizing] table ({error})") from None
     found = {}
-    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cstep", "Cn"):
+    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn"):
         value = table.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise GeneratorError(f"sizing: {name} in {path} is {value!r}, not a positive number")
@@ -61,8 +67,6 @@ CELLS = {
                     "c0a": "cbp", "c1a": "band", "c0b": "cbn", "c1b": "band",
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
-    "coarse_bank": {"unit_width": mim_side(_SIZED["Cstep"]), "unit_length": mim_side(_SIZED["Cstep"]), "bits": 2, "switched": 1,
-                    "dummies": 1, "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 10},
     "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
                "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
 }

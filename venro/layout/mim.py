@@ -339,9 +339,5 @@ def mim_bank(overrides=None):
     return _bank_cell("mim_bank", overrides)
 
 
-def coarse_bank(overrides=None):
-    return _bank_cell("coarse_bank", overrides)
-
-
 def cn_mim(overrides=None):
     return _bank_cell("cn_mim", overrides)

@@ -16,7 +16,6 @@ PORTS = {
     "cv_pair": varactor.ports(library.CELLS["cv_pair"]),
     "cb_varactor": ["gp", "gn"] + varactor.ports(library.CELLS["cb_varactor"]),
     "mim_bank": mim.ports(library.CELLS["mim_bank"]),
-    "coarse_bank": mim.ports(library.CELLS["coarse_bank"]),
     "cn_mim": mim.ports(library.CELLS["cn_mim"]),
 }
 
@@ -29,7 +28,6 @@ BUILDERS = {
     "cv_pair": (varactor.GENERATOR, varactor.cv_pair),
     "cb_varactor": (varactor.GENERATOR, varactor.cb_varactor),
     "mim_bank": (mim.GENERATOR, mim.mim_bank),
-    "coarse_bank": (mim.GENERATOR, mim.coarse_bank),
     "cn_mim": (mim.GENERATOR, mim.cn_mim),
 }
 
