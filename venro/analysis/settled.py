@@ -194,7 +194,7 @@ def main(argv=None):
     used = [row for row in rows if row["sizing"] != held]
     kept_out = [row for row in rows if row["sizing"] == held]
     if not kept_out:
-        raise SettledError(f"no run of {arguments.hold} is in the records, so nothing is held out")
+        raise SettledError(f"no run of {arguments.hold} is in the records, so no run is kept out of the fit")
     coefficients, rms = fit(used)
     for row in rows:
         row["predicted_ghz"] = predicted_row(coefficients, row)
