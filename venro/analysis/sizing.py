@@ -13,7 +13,7 @@ import numpy as np
 from venro.analysis import devices, roots, tank, taps
 from venro.analysis.roots import INDUCTOR, NEAR, RADIANS, WINDOWS
 from venro.analysis.values import number
-from venro.layout.library import MIM_GROWTH, MIM_PER_AREA
+from venro.layout.library import MIM_GROWTH, MIM_PER_AREA, MIM_SIDES
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "venro" / "analysis" / "data" / "sizing.toml"
@@ -67,10 +67,9 @@ MODELS = ("plan", "lossy")
 # on-resistance, off capacitance and off-state loss, the loss at the largest single-ended design swing.
 DESIGN_SWING = 0.9
 
-# square MIM units of each cell-drawn element of the switched variant, 2 to 30 um a side as the kit's
-# generator allows, so the DC block and Cband are three units and Cn one
+# square MIM units of each cell-drawn element of the switched variant, so the DC block and Cband are
+# three units and Cn one
 MIM_UNITS = {"Cdc": 3, "Cband": 3, "Cn": 1}
-MIM_SIDES_UM = (2.0, 30.0)
 
 # pair_nr splits each device over two p-well islands, each with an even number of 5 um fingers
 PAIR_STEP_UM = 20
@@ -89,7 +88,7 @@ def entries(variant):
 
 def mim_range(name):
     """Least and greatest capacitance in farads that the cells draw for an element, by the typical MIM model."""
-    return tuple(MIM_UNITS[name] * MIM_PER_AREA * (side + MIM_GROWTH)**2 * 1e-15 for side in MIM_SIDES_UM)
+    return tuple(MIM_UNITS[name] * MIM_PER_AREA * (side + MIM_GROWTH)**2 * 1e-15 for side in MIM_SIDES)
 
 
 def codes_of(variant):
