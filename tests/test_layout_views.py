@@ -11,7 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.rings", "ring_dnw": "venro.layout.rings",
               "pair_nr": "venro.layout.pair", "varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor",
               "cb_varactor": "venro.layout.varactor", "mim_bank": "venro.layout.mim",
-              "cn_mim": "venro.layout.mim"}
+              "cn_mim": "venro.layout.mim", "band_switch": "venro.layout.mim"}
+# pins off metal1: the pair's drain bus, the band switch's top plates and its band line
+PIN_LAYERS = {("pair_nr", "d"): "metal3", ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4",
+              ("band_switch", "band"): "metal2"}
 
 
 def region(layout, *layers):
@@ -46,7 +49,7 @@ def test_ports_in_order_and_on_metal(cell):
     assert {name: int(index) for name, index, _ in pins} == {name: n + 1 for n, name in enumerate(PORTS[cell])}
     assert len(pins) == len(PORTS[cell])
     layers = {name: layer for name, _, layer in pins}
-    assert layers == {name: "metal3" if (cell, name) == ("pair_nr", "d") else "metal1" for name in PORTS[cell]}
+    assert layers == {name: PIN_LAYERS.get((cell, name), "metal1") for name in PORTS[cell]}
     assert "gds write build/gds/" in tcl and tcl.rstrip().endswith("quit -noprompt")
 
 

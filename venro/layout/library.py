@@ -16,8 +16,11 @@ MIM_PER_AREA = 2.0
 MIM_GROWTH = 0.15
 # sides of a square MIM unit that the kit's Magic generator draws
 MIM_SIDES = (2.0, 30.0)
-# the Cb DC block is three equal units, a fixed bank of two bits
+# the Cb DC block and each side of Cband are three equal units, a fixed bank of two bits
 BLOCK_BITS = 2
+BAND_BITS = 2
+# the band switch is drawn in fingers of this width, as the sizing study models it
+SWITCH_FINGER = 5.0
 
 
 def mim_side(farads):
@@ -36,7 +39,7 @@ def sizing(path=SIZING):
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise GeneratorError(f"sizing: {path} gives no [sizing] table ({error})") from None
     found = {}
-    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn"):
+    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn", "Cband", "switch_width"):
         value = table.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise GeneratorError(f"sizing: {name} in {path} is {value!r}, not a positive number")
@@ -67,6 +70,12 @@ CELLS = {
                     "c0a": "cbp", "c1a": "band", "c0b": "cbn", "c1b": "band",
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
+    # the band switch: each side's Cband, the switch in fingers, and the inverter that drives its gate from band
+    "band_switch": {"unit_width": mim_side(_SIZED["Cband"] / (2 ** BAND_BITS - 1)),
+                    "unit_length": mim_side(_SIZED["Cband"] / (2 ** BAND_BITS - 1)), "bits": BAND_BITS,
+                    "switch_width": SWITCH_FINGER, "switch_length": 0.15,
+                    "switch_fingers": round(_SIZED["switch_width"] * 1e6 / SWITCH_FINGER),
+                    "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15},
     "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
                "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
 }

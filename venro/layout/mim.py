@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from . import library, magic, rings, rules
+from . import inverter, library, magic, rings, rules
 from .magic import Box, GeneratorError, Placement
 
 GENERATOR = "venro.layout.mim"
@@ -146,15 +146,19 @@ class Bank:
     bottom_pad: Box
     gates: list
     ring: Box
+    top: Box = None
+    bus: Box = None
 
 
 def snap(value):
     return -(-value // rules.GRID) * rules.GRID
 
 
-def bank(sizes, landing="left", top_pad=True):
+def bank(sizes, landing="left", top_pad=True, plate_bus=None):
     """The units in a row with a ring of dummies, their top plates joined in metal4 above the row and their bottom
-    plates brought down to a bus a branch, with the switches and a p-tap ring below when the bank is switched."""
+    plates brought down to a bus a branch, with the switches and a p-tap ring below when the bank is switched.
+
+    plate_bus, in nm, replaces the metal2 bus of a fixed bank by a metal3 bus of that height, which the caller joins."""
     s = sizes
     layout = Layout("bank")
     rows = 1 + 2 * s.dummies
@@ -206,6 +210,18 @@ def bank(sizes, landing="left", top_pad=True):
 
     # bottom plates: metal3 tabs down to a metal2 bus a branch, or to one bus when the bank is fixed
     top = array.y0 - reach - PLATE_SPACING
+    if plate_bus is not None:
+        if s.switched:
+            raise GeneratorError("plate_bus: a switched bank keeps a metal2 bus a branch")
+        bus = Box(array.x0, top - plate_bus, array.x1, top)
+        for capm, _, _ in active:
+            tab = Box(capm.x1 + PLATE_RIM + PLATE_SPACING, bus.y0, capm.x1 + PLATE_RIM + PLATE_SPACING + TAB, capm.y0 + PLATE_RIM)
+            layout.paint("metal3", tab)
+            layout.paint("metal3", Box(capm.x1, capm.y0 - PLATE_RIM, tab.x1, capm.y0 + PLATE_RIM))
+            bus = bus.union(tab)
+        bus = Box(bus.x0, bus.y0, bus.x1, top)
+        layout.paint("metal3", bus)
+        return Bank(layout, spot.grown(LANDING_SURROUND), top_pad, None, [], None, band, bus)
     buses = []
     for _ in range(s.bits if s.switched else 1):
         buses.append(Box(array.x0, top - BUS, array.x1, top))
@@ -230,7 +246,7 @@ def bank(sizes, landing="left", top_pad=True):
         layout.paint("via1", via)
         bottom_pad = via.grown(0, VIA_SURROUND)
         layout.paint("metal1", bottom_pad)
-    return Bank(layout, spot.grown(LANDING_SURROUND), top_pad, bottom_pad, gates, ring)
+    return Bank(layout, spot.grown(LANDING_SURROUND), top_pad, bottom_pad, gates, ring, band)
 
 
 def _down(layout, spot, side):
@@ -341,3 +357,187 @@ def mim_bank(overrides=None):
 
 def cn_mim(overrides=None):
     return _bank_cell("cn_mim", overrides)
+
+
+# band switch: metal3 bus under each bank, bars that gather the switch's strips, and the clearances between the parts
+PLATE_BUS = 6000
+SWITCH_BAR = 1200
+BANK_GAP = 2000
+RISER_GAP = 600
+PART_GAP = 1000
+
+
+@dataclasses.dataclass(frozen=True)
+class SwitchSizes:
+    bank: Sizes
+    finger_width: int
+    length: int
+    fingers: int
+
+
+def band_switch_sizes(overrides=None):
+    given = library.sizes("band_switch", overrides)
+    bank_sizes = Sizes(
+        unit_width=library.length_nm("unit_width", given["unit_width"], UNIT_MIN),
+        unit_length=library.length_nm("unit_length", given["unit_length"], UNIT_MIN),
+        bits=library.count("bits", given["bits"], 1),
+        switched=False, dummies=0, switch_width=SWITCH_WIDTH_MIN, switch_length=SWITCH_LENGTH_MIN, switch_fingers=2)
+    sizes = SwitchSizes(
+        bank=bank_sizes,
+        finger_width=library.length_nm("switch_width", given["switch_width"], SWITCH_WIDTH_MIN),
+        length=library.length_nm("switch_length", given["switch_length"], SWITCH_LENGTH_MIN),
+        fingers=library.count("switch_fingers", given["switch_fingers"], 2),
+    )
+    if sizes.fingers % 2:
+        raise GeneratorError(f"switch_fingers: {sizes.fingers} leave the two terminals with unequal end strips; give an even number")
+    return sizes, inverter.checked_sizes(given)
+
+
+@dataclasses.dataclass
+class Switch:
+    layout: Layout
+    a_bar: Box
+    b_bar: Box
+    gate: Box
+
+
+def series_switch(sizes):
+    """An nfet of many fingers whose strips alternate between terminal a, gathered in a bar above the device, and
+    terminal b, gathered in a bar below the gate's poly bar. Each bar is metal1 with metal2 over it."""
+    s = sizes
+    layout = Layout("switch")
+    width = s.finger_width
+    pitch = s.length + 2 * rules.CONTACT_SPACING_TO_GATE + rules.CONTACT
+    layout.paint("ndiff", Box(0, 0, 2 * rules.DIFF_ENCLOSURE_OF_CONTACT + s.fingers * pitch + rules.CONTACT, width))
+
+    # gates on a poly bar below the device, contacted beyond its left end
+    bar = (-rules.POLY_EXTENSION_OVER_GATE - 70 - GATE_BAR, -rules.POLY_EXTENSION_OVER_GATE - 70)
+    reach = rules.POLY_CONTACT_SPACING_TO_DIFF + rules.CONTACT + rules.POLY_ENCLOSURE_OF_CONTACT
+    first = rules.DIFF_ENCLOSURE_OF_CONTACT + rules.CONTACT + rules.CONTACT_SPACING_TO_GATE
+    for gate in range(s.fingers):
+        left = first + gate * pitch
+        layout.paint("poly", Box(left, bar[0], left + s.length, width + rules.POLY_EXTENSION_OVER_GATE))
+    layout.paint("poly", Box(-reach, bar[0], first + (s.fingers - 1) * pitch + s.length, bar[1]))
+    contact = Box(-rules.POLY_CONTACT_SPACING_TO_DIFF - rules.CONTACT, bar[0] + rules.POLY_ENCLOSURE_OF_CONTACT,
+                  -rules.POLY_CONTACT_SPACING_TO_DIFF, bar[1] - rules.POLY_ENCLOSURE_OF_CONTACT)
+    layout.paint("polycont", contact)
+    layout.paint("locali", contact.grown(0, rules.LI_ENCLOSURE_OF_CONTACT))
+    layout.paint("viali", contact)
+    gate_pad = contact.grown(60, 80)
+    layout.paint("metal1", gate_pad)
+
+    # strips of a up and strips of b down across the poly bar
+    a_y = width + rules.METAL1_SPACING
+    b_y = bar[0] - rules.METAL1_SPACING
+    a_strips, b_strips = [], []
+    for strip in range(s.fingers + 1):
+        left = rules.DIFF_ENCLOSURE_OF_CONTACT + strip * pitch
+        cut = Box(left, rules.DIFF_ENCLOSURE_OF_CONTACT, left + rules.CONTACT, width - rules.DIFF_ENCLOSURE_OF_CONTACT)
+        layout.paint("ndiffc", cut)
+        layout.paint("viali", cut)
+        layout.paint("locali", cut.grown(0, rules.LI_ENCLOSURE_OF_CONTACT - rules.DIFF_ENCLOSURE_OF_CONTACT))
+        middle = left + rules.CONTACT // 2
+        if strip % 2:
+            strip_box = Box(middle - STRIP_METAL // 2, b_y - SWITCH_BAR, middle + STRIP_METAL // 2, width)
+            b_strips.append(strip_box)
+        else:
+            strip_box = Box(middle - STRIP_METAL // 2, 0, middle + STRIP_METAL // 2, a_y + SWITCH_BAR)
+            a_strips.append(strip_box)
+        layout.paint("metal1", strip_box)
+
+    # bars, each with via1 along its length
+    a_bar = Box(a_strips[0].x0, a_y, a_strips[-1].x1, a_y + SWITCH_BAR)
+    b_bar = Box(b_strips[0].x0, b_y - SWITCH_BAR, b_strips[-1].x1, b_y)
+    for found in (a_bar, b_bar):
+        layout.paint("metal1", found)
+        layout.paint("metal2", found)
+        layout.paint("via1", found.grown(-VIA_SURROUND))
+    return Switch(layout, a_bar, b_bar, gate_pad)
+
+
+def _via2_under(layout, box):
+    """Via2 over all of a metal2 bar, with metal3 over it."""
+    cut = box.grown(-VIA2_SURROUND)
+    layout.paint("via2", cut)
+    layout.paint("metal3", cut.grown(rules.METAL3_ENCLOSURE_OF_VIA2))
+
+
+def _via_stack(layout, centre, lowest, highest):
+    """One cut of each via from layer lowest up to layer highest at centre, with metal around each."""
+    regions = {"via1": (VIA_REGION, "metal1", "metal2", VIA_SURROUND),
+               "via2": (VIA2_REGION, "metal2", "metal3", VIA2_SURROUND)}
+    order = ["metal1", "metal2", "metal3"]
+    x, y = centre
+    for via in ("via1", "via2")[order.index(lowest):order.index(highest)]:
+        size, below, above, surround = regions[via]
+        cut = Box(x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+        layout.paint(via, cut)
+        layout.paint(below, cut.grown(surround))
+        layout.paint(above, cut.grown(surround if via == "via1" else VIA2_INSET))
+
+
+def band_switch(overrides=None):
+    """Cband on each side as a fixed bank over a metal3 bus, the series switch centred below the two banks with its
+    inverter beside the gate, both in one p-tap ring, and the band line below the ring."""
+    sizes, inverter_sizes = band_switch_sizes(overrides)
+    layout = Layout("band_switch")
+
+    # banks, p mirrored to the left of the centre line and n to the right
+    drawn = bank(sizes.bank, landing="right", top_pad=False, plate_bus=PLATE_BUS)
+    extent = drawn.layout.extent()
+    places = {"p": Placement(-BANK_GAP // 2 + extent.x0, 0, flip_x=True), "n": Placement(BANK_GAP // 2 - extent.x0, 0)}
+    buses, tops = {}, {}
+    for side, place in places.items():
+        layout.place(drawn.layout, place)
+        buses[side] = place.box(drawn.bus)
+        tops[side] = place.box(drawn.top)
+        layout.paint("metal3", place.box(drawn.landing).grown(3 * LANDING_SURROUND, 0))
+
+    # switch centred under the banks, leaving room for its ring below the buses
+    switch = series_switch(sizes)
+    device = switch.layout.extent("ndiff")
+    ring_room = rules.DIFF_SPACING + rings.track_nm() + PART_GAP
+    place = Placement(snap(-device.width // 2), min(bus.y0 for bus in buses.values()) - ring_room - switch.a_bar.y1)
+    layout.place(switch.layout, place)
+    a_bar, b_bar, gate = place.box(switch.a_bar), place.box(switch.b_bar), place.box(switch.gate)
+
+    # metal3 risers, a from the left half of its bar to the p bus, b from the right half of its bar to the n bus
+    half = RISER_GAP // 2
+    for bar, side, x0, x1 in ((a_bar, "p", a_bar.x0, -half), (b_bar, "n", half, b_bar.x1)):
+        _via2_under(layout, Box(x0, bar.y0, x1, bar.y1))
+        layout.paint("metal3", Box(x0, bar.y0, x1, buses[side].y1))
+
+    # inverter beside the gate contact, its output up to the gate in metal2
+    part = inverter.part(inverter_sizes)
+    output_x = (part.output.x0 + part.output.x1) // 2
+    gate_x = (gate.x0 + gate.x1) // 2
+    top = part.vdd.y1
+    place = Placement(gate_x - output_x, gate.y0 - rules.LI_SPACING - top)
+    layout.place(part.layout, place)
+    middle = place.box(part.input).centre[1]
+    _via_stack(layout, (gate_x, middle), "metal1", "metal2")
+    _via_stack(layout, gate.centre, "metal1", "metal2")
+    layout.paint("metal2", Box(gate_x - VIA_REGION // 2 - VIA_SURROUND, middle, gate_x + VIA_REGION // 2 + VIA_SURROUND, gate.centre[1]))
+    vdd, vss, input_pad = place.box(part.vdd), place.box(part.vss), place.box(part.input)
+
+    # one p-tap ring round the switch and the inverter
+    contents = layout.extent("ndiff", "pdiff", "poly", "locali", "metal1", "psubdiff", "nsubdiff").grown(rules.DIFF_SPACING)
+    contents = contents.union(layout.extent("nwell").grown(rules.PTAP_SPACING_TO_NWELL))
+    box = Box(-snap(-contents.x0), -snap(-contents.y0), snap(contents.x1), snap(contents.y1))
+    ring = rings.ptap_ring(layout, box)
+    layout.paint("metal1", Box(vss.x0, box.y0, vss.x0 + STRIP_METAL, vss.y0))
+
+    # band line below the ring, reached from the inverter's input
+    band_top = ring.y0 - PART_GAP
+    band_line = Box(min(bus.x0 for bus in buses.values()), band_top - SWITCH_BAR, max(bus.x1 for bus in buses.values()), band_top)
+    layout.paint("metal2", band_line)
+    input_x, input_y = input_pad.centre
+    _via_stack(layout, (input_x, input_y), "metal1", "metal2")
+    layout.paint("metal2", Box(input_x - VIA_REGION // 2 - VIA_SURROUND, band_line.y0, input_x + VIA_REGION // 2 + VIA_SURROUND, input_y))
+
+    layout.pin("outp", "metal4", tops["p"])
+    layout.pin("outn", "metal4", tops["n"])
+    layout.pin("band", "metal2", band_line)
+    layout.pin("vdd", "metal1", vdd)
+    layout.pin("vss", "metal1", rings.label_box(ring))
+    return layout

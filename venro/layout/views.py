@@ -17,6 +17,7 @@ PORTS = {
     "cb_varactor": ["gp", "gn"] + varactor.ports(library.CELLS["cb_varactor"]),
     "mim_bank": mim.ports(library.CELLS["mim_bank"]),
     "cn_mim": mim.ports(library.CELLS["cn_mim"]),
+    "band_switch": ["outp", "outn", "band", "vdd", "vss"],
 }
 
 BUILDERS = {
@@ -29,6 +30,7 @@ BUILDERS = {
     "cb_varactor": (varactor.GENERATOR, varactor.cb_varactor),
     "mim_bank": (mim.GENERATOR, mim.mim_bank),
     "cn_mim": (mim.GENERATOR, mim.cn_mim),
+    "band_switch": (mim.GENERATOR, mim.band_switch),
 }
 
 
