@@ -4,7 +4,7 @@ in its own n-well, on one poly gate."""
 import dataclasses
 
 from . import library, rings, rules
-from .magic import Box, GeneratorError, Layout
+from .magic import Box, Layout
 
 # the input's poly contact sits in the gap between the two diffusions, to the left of the gate
 GAP = 720
@@ -43,8 +43,6 @@ def checked_sizes(given, prefix="inverter_"):
         pfet_width=library.length_nm(prefix + "pfet_width", given[prefix + "pfet_width"], rules.NFET_WIDTH_MIN),
         length=library.length_nm(prefix + "length", given[prefix + "length"], rules.NFET_LENGTH_MIN),
     )
-    if sizes.nfet_width < 2 * rules.DIFF_ENCLOSURE_OF_CONTACT + rules.CONTACT:
-        raise GeneratorError(f"{prefix}nfet_width: {sizes.nfet_width / 1000:g} um holds no contact")
     return sizes
 
 
