@@ -263,7 +263,7 @@ The model's gm refers to its internal vgs, which lies about 1 mV below the termi
 Varactors and MIM banks
 -----------------------
 
-The capacitive primitives come from two generators. ``venro.layout.varactor`` draws ``varactor_array`` and the macro's varactors ``cv_pair`` and ``cb_varactor``, and ``venro.layout.mim`` draws ``mim_bank`` and the macro's ``cn_mim``. The band switch will be drawn with the bank generator of ``mim_bank``.
+The capacitive primitives come from two generators. ``venro.layout.varactor`` draws ``varactor_array`` and the macro's varactors ``cv_pair`` and ``cb_varactor``, and ``venro.layout.mim`` draws ``mim_bank`` and the macro's fixed MIMs ``cn_mim``, ``c1_mim`` and ``c2_mim``. The band switch will be drawn with the bank generator of ``mim_bank``.
 
 Varactor array
 ~~~~~~~~~~~~~~
@@ -325,7 +325,7 @@ In a switched bank, each branch has one ``sky130_fd_pr__nfet_01v8`` from its bus
    * - ``mim_bank``
      - ``top b0 b1 vss``
      - top plates, switch gates of bits 0 and 1, switch sources and the substrate
-   * - ``cn_mim``
+   * - ``cn_mim``, ``c1_mim``, ``c2_mim``
      - ``top bot``
      - top and bottom plates
 
@@ -351,9 +351,17 @@ The macro's cells are drawn from the chosen sizing of ``doc/sizing.rst``, the ba
    * - ``cn_mim``
      - ``Cn`` = 364.5 fF
      - one unit of 13.35 um
+   * - ``c1_mim``
+     - ``C1_mim`` = 50.38 fF
+     - one unit of 4.87 um
+   * - ``c2_mim``
+     - ``C2`` = 122.5 fF
+     - one unit of 7.68 um
    * - ``mim_bank``
      - none
      - units of 10 um, two bits, LSB switch of 28 fingers of 5 um
+
+The sizing gives each part per side, and each fixed MIM cell is one side's part. Cn, C1_mim and C2 each fit one unit, and the sizing study bounds only Cn to what one unit can give. A later sizing with C1_mim or C2 outside 9.2 fF to 1.82 pF would stop ``library.py`` with the message of ``mim_side``.
 
 The coarse bank of the earlier plan is gone from the sizing, and with it the cell ``coarse_bank``.
 
@@ -383,7 +391,7 @@ These figures were printed by ``.venv/bin/python -m pytest -s tests/test_layout_
 Sign-off
 ~~~~~~~~
 
-The figures below come from ``signoff run signoff/primitives.toml``. LVS matches all five capacitive cells, and Magic's full rules find nothing in ``mim_bank`` and ``cn_mim``. The wiring capacitance is the sum of the capacitors that Magic's extraction adds beside the kit's devices.
+The figures below come from ``signoff run signoff/primitives.toml``. LVS matches all seven capacitive cells, and Magic's full rules find nothing in ``mim_bank``, ``cn_mim``, ``c1_mim`` and ``c2_mim``. The wiring capacitance is the sum of the capacitors that Magic's extraction adds beside the kit's devices.
 
 .. list-table::
    :header-rows: 1
@@ -406,10 +414,16 @@ The figures below come from ``signoff run signoff/primitives.toml``. LVS matches
    * - ``cn_mim``
      - 261.06 um2
      - 24.88 fF
+   * - ``c1_mim``
+     - 58.599 um2
+     - 5.686 fF
+   * - ``c2_mim``
+     - 109.76 um2
+     - 10.51 fF
 
 Magic's full rules mark every varactor gate with licon.16, as a tap that holds no contact of its own. The gate of a ``cap_var_lvt`` can hold none, since the contacts must stay 0.25 um from it, and a varactor drawn by the kit's own device generator gets the same marker on each gate. These rows stay open in ``signoff/pending`` as faults of the tool. In their place ``tests/test_layout_caps_drc.py`` draws the three varactor cells, runs Magic's full rules on them and requires licon.16 to be the only rule marked and its markers to cover exactly the varactor gates, so that any other violation fails.
 
-The extracted netlist of ``cn_mim`` holds 16.3 fF between the plates beside the 364.5 fF unit, and that of ``cb_varactor`` 59.3 fF beside each 1.325 pF DC block. This is close to what the 84 aF/um2 of metal4 over metal3 in Magic's extraction rules gives for the MIM's area, so Magic counts the metal4 over each MIM on top of the kit's model, by about 4.5 %. The extracted ``cv_pair`` also holds 12.2 fF from outp to outn and 39.9 fF from each output to ``vtune``, which lie in parallel with the varactors.
+The extracted netlist of ``cn_mim`` holds 16.3 fF between the plates beside the 364.5 fF unit, and that of ``cb_varactor`` 59.3 fF beside each 1.325 pF DC block. This is close to what the 84 aF/um2 of metal4 over metal3 in Magic's extraction rules gives for the MIM's area, so Magic counts the metal4 over each MIM on top of the kit's model, by about 4.5 %. The share grows as the unit shrinks. ``c1_mim`` holds 2.54 fF between the plates beside its 50.40 fF unit (5.0 %), of which 84 aF/um2 over its drawn area gives 1.99 fF, and ``c2_mim`` holds 5.76 fF beside 122.6 fF (4.7 %), of which that rate gives 4.96 fF. With the plates' capacitance to the substrate, which the benches leave out, the wiring of ``c1_mim`` comes to 11.3 % of its unit and that of ``c2_mim`` to 8.6 %. The extracted ``cv_pair`` also holds 12.2 fF from outp to outn and 39.9 fF from each output to ``vtune``, which lie in parallel with the varactors.
 
 The planted fault ``varactor_spacing`` patches the varactor generator to keep its well contacts 0.20 um from the gates. Built into ``cb_varactor``, it fails DRC with 870 markers of licon.10 in Magic's full rules.
 
@@ -441,9 +455,9 @@ Benches
    * - ``mim_bank``
      - one bank at each code, top driven, vss at ground, each bit pin at 0 V or vdd
      - ``c00_ff``, ``c01_ff``, ``c10_ff``, ``c11_ff``, ``step_min_ff``, ``step_max_ff``, ``q_on``
-   * - ``cn_mim``
+   * - ``cn_mim``, ``c1_mim``, ``c2_mim``
      - top driven, bot held at ground through a meter
-     - ``cn_ff``
+     - ``cn_ff``, ``c1_ff``, ``c2_ff``
 
 The two sides of a varactor cell are driven together in antiphase, as the tank drives them, so that a capacitance between the sides counts twice, as it does in the per-side model of the sizing study. Each figure is printed for the first side (half A, outp or gp) and then for the second under one name, and a row judges both values. The sides of every cell read alike within 0.3 %.
 
@@ -451,7 +465,7 @@ Beside the cell, each varactor bench holds one kit finger of 10 um by 0.5 um at 
 
 In ``cb_varactor`` the 1 Gohm resistors stand in for Rg, which is not drawn yet. The Cb figures are the series values seen from the gates, with the band pin and the substrate at AC ground.
 
-In the banks, the steps are the differences between neighbouring codes, ``step_min_ff`` and ``step_max_ff`` are the least and the greatest of the three, and ``q_on`` is the Q at code 11. ``cn_ff`` is read from the current that returns through the bottom plate, which leaves out each plate's capacitance to the substrate.
+In the banks, the steps are the differences between neighbouring codes, ``step_min_ff`` and ``step_max_ff`` are the least and the greatest of the three, and ``q_on`` is the Q at code 11. ``cn_ff``, ``c1_ff`` and ``c2_ff`` are read from the current that returns through the bottom plate, which leaves out each plate's capacitance to the substrate.
 
 Figures
 ~~~~~~~
@@ -612,7 +626,7 @@ In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie with
      - 1.417, 2.347
      -
 
-.. list-table:: MIM banks and ``cn_mim``
+.. list-table:: MIM banks and fixed MIMs
    :header-rows: 1
 
    * - Figure
@@ -649,6 +663,20 @@ In the flat states ``cmax_fingers`` and ``cmin_fingers`` of ``cv_pair`` lie with
      - 380.8
      - 380.8
      - 380.8
+     - fF
+   * - ``c1_mim`` ``c1_ff``
+     - 52.94
+     - 52.94
+     - 52.94
+     - 52.94
+     - 52.94
+     - fF
+   * - ``c2_mim`` ``c2_ff``
+     - 128.4
+     - 128.4
+     - 128.4
+     - 128.4
+     - 128.4
      - fF
 
 The kit's C-V has no temperature term, so cold and hot repeat the capacitances of tt, and its five corners keep the MIM at its typical value. The cells are extracted with capacitance only. Their wiring adds capacitance in parallel but no resistance, so every extracted Q lies above that of the kit finger.
@@ -695,6 +723,14 @@ Limits
      - ``cn_ff``
      - 328.1 to 400.9 fF
      - Cn of 364.5 fF, +-10 %
+   * - ``c1_cap``
+     - ``c1_ff``
+     - 44.84 to 55.92 fF
+     - C1_mim of 50.38 fF, +-11 %
+   * - ``c2_cap``
+     - ``c2_ff``
+     - 109.1 to 135.9 fF
+     - C2 of 122.5 fF, +-11 %
    * - ``array_cmax``, ``array_cmin``
      - each half in fingers
      - 3.56 to 4.44
@@ -712,7 +748,7 @@ Limits
      - at least 4.057
      - half of the growth margin, as the band switch's Q
 
-The sizing study solves the macro with the kit's C-V at each corner and holds its rules at the kit's MIM sections ll and hh, so each band is centred on the value that the study assumed at the corner. The architecture names the spreads that a sizing must stand, gm +-20 %, C' +-10 %, Cb +-15 % and MIM +-11 %, and the gm limits of ``pair_nr`` already use the first of them. The steps of the bank are MIM and take +-11 %. Cn is the larger part of C' = Cgs + Cn, so Cn within +-10 % keeps C' within +-10 % whatever Cgs does. Cv lies across the tank beside C1, whose MIM takes +-11 %, and the sizing gives Cv no tolerance of its own, so Cv takes +-11 % as well. The library instances ``varactor_array`` and ``mim_bank`` are held to the kit's value of their own fingers and units with the bands of their macro counterparts. The band of ``cb_varactor`` in fingers differs slightly between corners through the block, and the rows take the band that lies inside that of every corner.
+The sizing study solves the macro with the kit's C-V at each corner and holds its rules at the kit's MIM sections ll and hh, so each band is centred on the value that the study assumed at the corner. The architecture names the spreads that a sizing must stand, gm +-20 %, C' +-10 %, Cb +-15 % and MIM +-11 %, and the gm limits of ``pair_nr`` already use the first of them. The steps of the bank are MIM and take +-11 %, and so do C1_mim and C2, the MIMs of the tank. Cn is the larger part of C' = Cgs + Cn, so Cn within +-10 % keeps C' within +-10 % whatever Cgs does. Cv lies across the tank beside C1, whose MIM takes +-11 %, and the sizing gives Cv no tolerance of its own, so Cv takes +-11 % as well. The library instances ``varactor_array`` and ``mim_bank`` are held to the kit's value of their own fingers and units with the bands of their macro counterparts. The band of ``cb_varactor`` in fingers differs slightly between corners through the block, and the rows take the band that lies inside that of every corner.
 
 The ratio rows take Cmax at the bottom of its band over Cmin at the top of its band. For Cv this is (1 - 0.11)/(1 + 0.11) times the kit's flat ratio, 4.583 from the 5.715 of tt. For Cb it is (1 - 0.15)/(1 + 0.15) times the sizing's series ratio, 3.827 from the 5.178 of ss. The band plan was solved with the sizing's Cb in both states, so the band-select varactors need at least this ratio. A lower limit must hold at every corner, so each row takes the greatest value over the corners.
 
@@ -746,7 +782,7 @@ The sizing study gives no Q of its own, but its lossy model carries the series r
      - 0.9995
      - 3.93
 
-The varactor rows take hot, where the margin is least, and the switch row takes ff, rounded up to 0.9995 and 4.057. With the varactors at 0.9995 of the kit's Q and the band switch at a Q of 4.057 together, the selected root still grows at 40.7 per us at hot and at 62.0 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.13 with band at 0 V and 1.023 with band at vdd. The band switch will be drawn with the generator of ``mim_bank``, whose ``q_on`` row takes the switch's need. The switch of the sizing, 240 um wide, gives the on branch a Q of 16.1 at 2.6 GHz with its largest on-resistance over the corners, and ``mim_bank`` was sized for a Q of 40. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
+The varactor rows take hot, where the margin is least, and the switch row takes ff, rounded up to 0.9995 and 4.057. With the varactors at 0.9995 of the kit's Q and the band switch at a Q of 4.057 together, the selected root still grows at 40.7 per us at hot and at 62.0 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.13 with band at 0 V and 1.023 with band at vdd. The band switch will be drawn with the generator of ``mim_bank``, whose ``q_on`` row takes the switch's need. The switch of the sizing, 240 um wide, gives the on branch a Q of 16.1 at 2.6 GHz with its largest on-resistance over the corners, and ``mim_bank`` was sized for a Q of 40. The same test requires each fixed MIM row to take its own spread, so that a row of Cn at +-11 % or of a tank MIM at +-10 % fails. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
 
 Missed rows
 ~~~~~~~~~~~
@@ -814,6 +850,14 @@ Checks against the kit
      - 364.500 fF
      - 364.500 fF, 13.35 um by 13.35 um
      - schematic
+   * - ``c1_mim`` ``c1_ff``
+     - 50.401 fF
+     - 50.401 fF, 4.87 um by 4.87 um
+     - schematic
+   * - ``c2_mim`` ``c2_ff``
+     - 122.618 fF
+     - 122.618 fF, 7.68 um by 7.68 um
+     - schematic
    * - ``mim_bank`` ``c11_ff``
      - 618.135 fF
      - 618.135 fF, 3 units
@@ -826,5 +870,13 @@ Checks against the kit
      - 380.82 fF
      - 364.50 fF
      - extracted
+   * - ``c1_mim`` ``c1_ff``
+     - 52.94 fF
+     - 50.40 fF
+     - extracted
+   * - ``c2_mim`` ``c2_ff``
+     - 128.38 fF
+     - 122.62 fF
+     - extracted
 
-The test also extracts ``varactor_array`` and ``cn_mim`` from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim`` is the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.
+The test also extracts ``varactor_array`` and the three fixed MIMs from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim``, 5.0 % of ``c1_mim`` and 4.7 % of ``c2_mim`` are mostly the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. A fixed MIM of 100 fF with unequal capacitances of its plates to ground reads 100 fF in each of the three MIM benches. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell in any fixed MIM bench and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.

@@ -89,7 +89,7 @@ The wiring that extraction adds to each capacitive cell is taken from the primit
      - ``mim_bank``, ``caps_mim_bank.sp``
      - the off capacitance of a switch terminal
 
-C1_mim, C2 and the DC block have no drawn cell yet and carry no wiring. The ``mim_bank`` figures come from a bank of three units with its dummies, and the bench leaves the switch terminals floating, so ``parasitics write`` runs that bench again with the terminals held at +1 nV.
+C1_mim and C2 carry no wiring, since the table was written before ``c1_mim`` and ``c2_mim`` were drawn. Those cells, as extracted in ``signoff run signoff/primitives.toml``, add 2.54 fF and 5.76 fF between the plates. The DC block has no cell of its own and carries none. The ``mim_bank`` figures come from a bank of three units with its dummies, and the bench leaves the switch terminals floating, so ``parasitics write`` runs that bench again with the terminals held at +1 nV.
 
 Settled frequency
 -----------------

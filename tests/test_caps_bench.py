@@ -16,6 +16,8 @@ CELLS = ROOT / "cells"
 FINGER = "sky130_fd_pr__cap_var_lvt"
 VARACTORS = ("varactor_array", "cv_pair", "cb_varactor")
 BANKS = ("mim_bank",)
+# fixed MIMs of one unit and the figure that each bench prints
+FIXED = {"cn_mim": "cn_ff", "c1_mim": "c1_ff", "c2_mim": "c2_ff"}
 VDD = 1.8
 VOUT = 1.0
 CAP_HERTZ = 10e6
@@ -152,11 +154,13 @@ def test_cb_varactor_schematic_reads_the_block_and_the_kit_finger(tmp_path, fing
 
 
 def test_mim_schematics_are_the_area_times_the_kit_s_capacitance(tmp_path):
-    sizes = library.CELLS["cn_mim"]
-    hand = mim_farads(sizes["unit_width"], sizes["unit_length"]) * 1e15
-    found = bench(tmp_path / "cn", "cn_mim", schematic("cn_mim"))
-    print(f"\ncn_mim: bench {found['cn_ff'][0]:.3f} fF, by hand {hand:.3f} fF")
-    assert found["cn_ff"] == pytest.approx([hand], rel=SCHEMATIC)
+    print()
+    for cell, figure in FIXED.items():
+        sizes = library.CELLS[cell]
+        hand = mim_farads(sizes["unit_width"], sizes["unit_length"]) * 1e15
+        found = bench(tmp_path / cell, cell, schematic(cell))
+        print(f"{cell}: bench {found[figure][0]:.3f} fF, by hand {hand:.3f} fF")
+        assert found[figure] == pytest.approx([hand], rel=SCHEMATIC)
     for cell in BANKS:
         sizes = library.CELLS[cell]
         units = 2 ** sizes["bits"] - 1
@@ -172,7 +176,7 @@ def extracted(tmp_path_factory):
     program = shutil.which("signoff")
     assert program, "signoff is not on PATH"
     folder = tmp_path_factory.mktemp("extracted")
-    cells = ("varactor_array", "cn_mim")
+    cells = ("varactor_array", *FIXED)
     for cell in cells:
         assert (ROOT / "build" / "gds" / f"{cell}.gds").is_file(), f"build/gds/{cell}.gds is not built"
     done = subprocess.run([program, "extract", "signoff/primitives.toml", *cells, "--to", str(folder / "net"),
@@ -187,11 +191,12 @@ def test_extracted_cells_stay_near_the_kit(tmp_path, finger, extracted):
     hand = fingers * finger[VDD][0] * 1e15
     print(f"\nvaractor_array extracted Cmax: bench {found['cmax_ff'][0]:.2f} fF, {fingers} kit fingers {hand:.2f} fF")
     assert found["cmax_ff"] == pytest.approx([hand] * 2, rel=EXTRACTED)
-    sizes = library.CELLS["cn_mim"]
-    hand = mim_farads(sizes["unit_width"], sizes["unit_length"]) * 1e15
-    found = bench(tmp_path / "cn", "cn_mim", extracted["cn_mim"])
-    print(f"cn_mim extracted: bench {found['cn_ff'][0]:.2f} fF, by hand {hand:.2f} fF")
-    assert found["cn_ff"] == pytest.approx([hand], rel=EXTRACTED)
+    for cell, figure in FIXED.items():
+        sizes = library.CELLS[cell]
+        hand = mim_farads(sizes["unit_width"], sizes["unit_length"]) * 1e15
+        found = bench(tmp_path / cell, cell, extracted[cell])
+        print(f"{cell} extracted: bench {found[figure][0]:.2f} fF, by hand {hand:.2f} fF")
+        assert found[figure] == pytest.approx([hand], rel=EXTRACTED)
 
 
 @pytest.mark.parametrize("cell", VARACTORS)
@@ -256,9 +261,10 @@ def test_a_lossless_bank_gives_no_q(tmp_path):
         bench(tmp_path, "mim_bank", cell, models=False)
 
 
-def test_cn_leaves_out_the_plates_capacitance_to_ground(tmp_path):
-    cell = "\n".join([".subckt cn_mim top bot", "cplates top bot 100f", "ctop top 0 7f", "cbot bot 0 5f", ".ends"])
-    assert bench(tmp_path, "cn_mim", cell, models=False)["cn_ff"] == pytest.approx([100.0], rel=1e-9)
+@pytest.mark.parametrize("cell", FIXED)
+def test_a_fixed_mim_leaves_out_the_plates_capacitance_to_ground(tmp_path, cell):
+    stand_in = "\n".join([f".subckt {cell} top bot", "cplates top bot 100f", "ctop top 0 7f", "cbot bot 0 5f", ".ends"])
+    assert bench(tmp_path, cell, stand_in, models=False)[FIXED[cell]] == pytest.approx([100.0], rel=1e-9)
 
 
 def varactor_stand_in(cell, first, second, coupling):
@@ -301,9 +307,10 @@ def test_a_capacitor_between_the_sides_counts_twice(tmp_path, finger, cell):
     assert found["cmax_ff"] == pytest.approx([(2 * finger[VDD][0] + 2 * 10e-15) * 1e15] * 2, rel=SCHEMATIC)
 
 
-def test_a_missing_cell_fails(tmp_path):
+@pytest.mark.parametrize("cell", FIXED)
+def test_a_missing_cell_fails(tmp_path, cell):
     with pytest.raises(AssertionError, match="ngspice failed"):
-        bench(tmp_path, "cn_mim", "", models=False)
+        bench(tmp_path, cell, "", models=False)
 
 
 def test_a_garbled_cell_fails(tmp_path):

@@ -149,7 +149,18 @@ def derived(table, parts, needs):
     for name in ("min", "max"):
         rows[f"bank_step_{name}"] = ("mim_bank", f"step_{name}_ff", unit * (1 - TANK), unit * (1 + TANK))
     rows["bank_q_on"] = ("mim_bank", "q_on", bank_q, None)
-    rows["cn_cap"] = ("cn_mim", "cn_ff", chosen["Cn"] * 1e15 * (1 - CPRIME), chosen["Cn"] * 1e15 * (1 + CPRIME))
+    rows.update(fixed_mim_rows(chosen))
+    return rows
+
+
+def fixed_mim_rows(chosen):
+    """Cn holds C' and takes its spread, and the MIMs of the tank take the tank's."""
+    rows = {}
+    for name, cell, figure, part, spread in (("cn_cap", "cn_mim", "cn_ff", "Cn", CPRIME),
+                                             ("c1_cap", "c1_mim", "c1_ff", "C1_mim", TANK),
+                                             ("c2_cap", "c2_mim", "c2_ff", "C2", TANK)):
+        femtofarads = chosen[part] * 1e15
+        rows[name] = (cell, figure, femtofarads * (1 - spread), femtofarads * (1 + spread))
     return rows
 
 
@@ -282,6 +293,29 @@ def test_a_row_off_its_derivation_is_reported(change, says):
     assert mismatches(rows, wanted) == []
     change(rows)
     assert any(problem.startswith(says) for problem in mismatches(rows, wanted)), mismatches(rows, wanted)
+
+
+def test_the_tank_mims_take_the_tank_s_spread_and_cn_that_of_c_prime(table):
+    wanted = fixed_mim_rows(table["sizing"])
+    rows = spec_rows(CONFIG.read_text())
+    assert mismatches(rows, wanted) == []
+    assert wanted["c1_cap"][2:] == pytest.approx((50.38 * 0.89, 50.38 * 1.11), rel=1e-3)
+    assert wanted["c2_cap"][2:] == pytest.approx((122.5 * 0.89, 122.5 * 1.11), rel=1e-3)
+    for name, spread in (("c1_cap", CPRIME), ("c2_cap", CPRIME), ("cn_cap", TANK)):
+        cell, figure, low, high = wanted[name]
+        centre = (low + high) / 2
+        swapped = {name: (cell, figure, centre * (1 - spread), centre * (1 + spread))}
+        assert mismatches(rows, swapped), f"{name} held at +-{spread:.0%} is not reported"
+
+
+def test_a_fixed_mim_row_just_past_its_limit_is_reported():
+    wanted = {"c1_cap": ("c1_mim", "c1_ff", 44.84, 55.92)}
+    row = {"name": "c1_cap", "figure": "c1_mim.c1_ff", "cell": "c1_mim", "min": 44.84, "max": 55.92}
+    assert mismatches({"c1_cap": row}, wanted) == []
+    for key, value in (("min", 44.83), ("max", 55.93), ("min", 45.30), ("max", 55.35)):
+        assert mismatches({"c1_cap": dict(row, **{key: value})}, wanted) == [f"c1_cap: {key} {value} against the derived "
+                                                                              f"{44.84 if key == 'min' else 55.92:.4g}"]
+    assert mismatches({"c1_cap": dict(row, figure="c2_mim.c2_ff", cell="c2_mim")}, wanted)
 
 
 def test_a_garbled_configuration_fails():

@@ -9,13 +9,17 @@ from venro.layout.views import PORTS, views, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = {"varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor", "cb_varactor": "venro.layout.varactor",
-         "mim_bank": "venro.layout.mim", "cn_mim": "venro.layout.mim"}
+         "mim_bank": "venro.layout.mim", "cn_mim": "venro.layout.mim", "c1_mim": "venro.layout.mim",
+         "c2_mim": "venro.layout.mim"}
+FIXED = ["cn_mim", "c1_mim", "c2_mim"]
 EXPECTED_PORTS = {
     "varactor_array": ["c0a", "c0b", "c1a", "c1b", "sub"],
     "cv_pair": ["outp", "outn", "vtune", "sub"],
     "cb_varactor": ["gp", "gn", "cbp", "cbn", "band", "sub"],
     "mim_bank": ["top", "b0", "b1", "vss"],
     "cn_mim": ["top", "bot"],
+    "c1_mim": ["top", "bot"],
+    "c2_mim": ["top", "bot"],
 }
 VARACTOR = re.compile(r"^X\S+ (\S+) (\S+) (\S+) sky130_fd_pr__cap_var_lvt w=(\S+) l=(\S+)$", re.M)
 MIM = re.compile(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$", re.M)
@@ -79,6 +83,12 @@ def test_ports_in_order_once_each_on_metal1(cell):
     ("cn_mim", {"switched": 1}, "switched"),
     ("cn_mim", {"unit_width": None}, "unit_width"),
     ("cn_mim", {"shape": 1}, "shape"),
+    ("c1_mim", {"switched": 1}, "switched"),
+    ("c1_mim", {"unit_width": 4.872}, "unit_width"),
+    ("c1_mim", {"unit_width": 1.995}, "unit_width"),
+    ("c2_mim", {"switched": 1}, "switched"),
+    ("c2_mim", {"unit_length": 1.995}, "unit_length"),
+    ("c2_mim", {"dummies": 2}, "dummies"),
 ])
 def test_bad_sizes_are_refused_and_nothing_is_written(tmp_path, cell, overrides, parameter):
     refused(tmp_path, cell, overrides, parameter)
@@ -90,6 +100,8 @@ def test_bad_sizes_are_refused_and_nothing_is_written(tmp_path, cell, overrides,
     ("cb_varactor", {"block_unit_width": 2.0, "block_unit_length": 2.0, "block_bits": 1}),
     ("mim_bank", {"unit_width": 2.0, "unit_length": 2.0, "bits": 2, "switch_width": 0.42, "switch_fingers": 2}),
     ("cn_mim", {"unit_width": 2.0, "unit_length": 2.0, "bits": 1}),
+    ("c1_mim", {"unit_width": 2.0, "unit_length": 2.0}),
+    ("c2_mim", {"unit_width": 2.0, "unit_length": 2.0}),
 ])
 def test_the_limits_themselves_are_drawn(tmp_path, cell, overrides):
     write(tmp_path, [cell], overrides)
@@ -97,7 +109,7 @@ def test_the_limits_themselves_are_drawn(tmp_path, cell, overrides):
 
 
 def test_a_bank_of_zero_bits_is_refused_in_every_bank(tmp_path):
-    for cell in ("mim_bank", "cn_mim"):
+    for cell in ["mim_bank", *FIXED]:
         refused(tmp_path, cell, {"bits": 0}, "bits")
 
 
@@ -144,8 +156,9 @@ def test_switched_bank_has_a_dummy_ring_and_one_switch_a_branch():
     active = [box for box in units if box.y0 == rows[1] and columns[0] < box.x0 < columns[-1]]
     assert len(active) == sizes.units
     assert len(drawn.gates) == sizes.bits
-    fixed = mim.bank(mim.checked_sizes("cn_mim"))
-    assert [layer for layer, _ in fixed.layout.shapes].count("mimcap") == 1 and not fixed.gates and fixed.ring is None
+    for cell in FIXED:
+        fixed = mim.bank(mim.checked_sizes(cell))
+        assert [layer for layer, _ in fixed.layout.shapes].count("mimcap") == 1 and not fixed.gates and fixed.ring is None
 
 
 def test_varactor_schematics_take_the_library_sizes():
@@ -166,7 +179,7 @@ def test_varactor_schematics_take_the_library_sizes():
     assert sorted(blocks) == sorted([("cbp", "gp", *size)] * units + [("cbn", "gn", *size)] * units)
 
 
-@pytest.mark.parametrize("cell", ["mim_bank", "cn_mim"])
+@pytest.mark.parametrize("cell", ["mim_bank", *FIXED])
 def test_bank_schematics_take_the_library_sizes(cell):
     sizes = library.CELLS[cell]
     _, spice = views(cell)

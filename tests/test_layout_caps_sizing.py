@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "venro" / "analysis" / "data" / "sizing.toml"
 FINGERS = {"Cv_fingers": "cv_pair", "Cb_fingers": "cb_varactor"}
 # the MIM parts of the sizing and the cell, and how many units of the cell's size make the part
-MIMS = {"Cn": ("cn_mim", "unit", 1), "Cdc": ("cb_varactor", "block_unit", None)}
+MIMS = {"Cn": ("cn_mim", "unit", 1), "C1_mim": ("c1_mim", "unit", 1), "C2": ("c2_mim", "unit", 1),
+        "Cdc": ("cb_varactor", "block_unit", None)}
 TOLERANCE = 0.01
 
 
@@ -81,6 +82,8 @@ def test_the_table_is_found_where_it_sits():
     ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12", "Cn"),
     ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12\nCn = -1e-13", "Cn"),
     ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = \"1p\"\nCn = 1e-13", "Cdc"),
+    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12\nCn = 1e-13\nC2 = 1e-13", "C1_mim"),
+    ("[sizing]\nCv_fingers = 6\nCb_fingers = 4\nCdc = 1e-12\nCn = 1e-13\nC1_mim = 5e-14\nC2 = 0", "C2"),
 ])
 def test_a_missing_or_garbled_sizing_is_refused(tmp_path, text, says):
     path = tmp_path / "sizing.toml"

@@ -36,12 +36,19 @@ def sizing(path=SIZING):
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise GeneratorError(f"sizing: {path} gives no [sizing] table ({error})") from None
     found = {}
-    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn"):
+    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn", "C1_mim", "C2"):
         value = table.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise GeneratorError(f"sizing: {name} in {path} is {value!r}, not a positive number")
         found[name] = value
     return found
+
+
+def fixed_mim(farads):
+    """A fixed bank of one square unit that the typical model gives farads for, with its two plates as ports."""
+    side = mim_side(farads)
+    return {"unit_width": side, "unit_length": side, "bits": 1, "switched": 0, "dummies": 0,
+            "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2}
 
 
 _SIZED = sizing()
@@ -67,8 +74,9 @@ CELLS = {
                     "c0a": "cbp", "c1a": "band", "c0b": "cbn", "c1b": "band",
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
-    "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
-               "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
+    "cn_mim": fixed_mim(_SIZED["Cn"]),
+    "c1_mim": fixed_mim(_SIZED["C1_mim"]),
+    "c2_mim": fixed_mim(_SIZED["C2"]),
 }
 
 

@@ -341,3 +341,11 @@ def mim_bank(overrides=None):
 
 def cn_mim(overrides=None):
     return _bank_cell("cn_mim", overrides)
+
+
+def c1_mim(overrides=None):
+    return _bank_cell("c1_mim", overrides)
+
+
+def c2_mim(overrides=None):
+    return _bank_cell("c2_mim", overrides)

@@ -17,6 +17,8 @@ PORTS = {
     "cb_varactor": ["gp", "gn"] + varactor.ports(library.CELLS["cb_varactor"]),
     "mim_bank": mim.ports(library.CELLS["mim_bank"]),
     "cn_mim": mim.ports(library.CELLS["cn_mim"]),
+    "c1_mim": mim.ports(library.CELLS["c1_mim"]),
+    "c2_mim": mim.ports(library.CELLS["c2_mim"]),
 }
 
 BUILDERS = {
@@ -29,6 +31,8 @@ BUILDERS = {
     "cb_varactor": (varactor.GENERATOR, varactor.cb_varactor),
     "mim_bank": (mim.GENERATOR, mim.mim_bank),
     "cn_mim": (mim.GENERATOR, mim.cn_mim),
+    "c1_mim": (mim.GENERATOR, mim.c1_mim),
+    "c2_mim": (mim.GENERATOR, mim.c2_mim),
 }
 
 
