@@ -359,6 +359,14 @@ def cn_mim(overrides=None):
     return _bank_cell("cn_mim", overrides)
 
 
+def c1_mim(overrides=None):
+    return _bank_cell("c1_mim", overrides)
+
+
+def c2_mim(overrides=None):
+    return _bank_cell("c2_mim", overrides)
+
+
 # band switch: metal3 bus under each bank, bars that gather the switch's strips, and the clearances between the parts
 PLATE_BUS = 6000
 SWITCH_BAR = 1200
