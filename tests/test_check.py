@@ -15,7 +15,7 @@ def check(tmp_path, capsys, drawing, name="cell.gds"):
     return status, capsys.readouterr().out
 
 
-@pytest.mark.parametrize("drawing", [cases.ring_ptap, cases.ring_ntap, cases.ring_dnw, cases.pair_nr])
+@pytest.mark.parametrize("drawing", [cases.ring_ptap, cases.ring_ntap, cases.ring_dnw, cases.pair_nr, cases.res_bias])
 def test_closed_rings_pass(tmp_path, capsys, drawing):
     cell = drawing()
     status, out = check(tmp_path, capsys, cell)
@@ -88,6 +88,25 @@ def test_ring_port(tmp_path, capsys, drawing, says):
     status, out = check(tmp_path, capsys, drawing())
     assert status == 1
     assert says in out
+
+
+@pytest.mark.parametrize("drawing, says", [
+    (lambda: cases.res_bias(gap=0.2), "guard ring open"),
+    (lambda: cases.res_bias(gap=0.005), "guard ring open"),
+    (lambda: cases.res_bias(present=False), "guard ring missing"),
+    (lambda: cases.res_bias(shift=1.305), "resistor outside its guard ring"),
+    (lambda: cases.res_bias(shift=6.0), "resistor outside its guard ring"),
+    (lambda: cases.res_bias(marked=False), "no shapes on polyres 66/13"),
+])
+def test_resistor_ring(tmp_path, capsys, drawing, says):
+    status, out = check(tmp_path, capsys, drawing())
+    assert status == 1
+    assert says in out
+
+
+def test_resistor_just_inside_its_ring(tmp_path, capsys):
+    status, out = check(tmp_path, capsys, cases.res_bias(shift=1.295))
+    assert status == 0, out
 
 
 def test_ring_port_second_label(tmp_path, capsys):

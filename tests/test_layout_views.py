@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.rings", "ring_dnw": "venro.layout.rings",
               "pair_nr": "venro.layout.pair", "varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor",
               "cb_varactor": "venro.layout.varactor", "mim_bank": "venro.layout.mim",
-              "cn_mim": "venro.layout.mim"}
+              "cn_mim": "venro.layout.mim", "res_bias_gate": "venro.layout.resistor",
+              "res_bias_band": "venro.layout.resistor"}
 
 
 def region(layout, *layers):

@@ -6,6 +6,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
     "licon1": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -203,6 +204,17 @@ def ring_ptap_in_pieces():
     drawing.region("psdm", grown(tap, 0.125))
     left = tap & db.Region(box(-1, -1, 5, 9))
     tap_port(drawing, left, "sub")
+    return drawing
+
+
+def res_bias(present=True, gap=0.0, shift=0.0, marked=True):
+    """A poly resistor upright in a p-tap ring 4 um by 12 um, moved right by shift."""
+    drawing = Drawing("res_bias_gate")
+    if present:
+        ptap_ring(drawing, 0, 0, 4, 12, gap)
+    drawing.box("poly", 1.5 + shift, 1.5, 2.2 + shift, 10.5)
+    if marked:
+        drawing.box("polyres", 1.5 + shift, 3.5, 2.2 + shift, 8.5)
     return drawing
 
 

@@ -57,6 +57,8 @@ def check_file(path):
         findings += rings.ptap_ring(layers)
     if rules.ntap_ring:
         findings += rings.ntap_ring(layers)
+    if rules.resistor:
+        findings += rings.resistor_ring(layers)
 
     if rules.tap_port:
         ring = layers.ptap() if rules.ptap_ring else layers.ntap()

@@ -38,6 +38,23 @@ def ptap_ring(layers):
     return [guard_ring("p-tap ring", ring, contents)]
 
 
+def resistor_ring(layers):
+    """The p-tap ring around the poly of the resistor bodies, marked by polyres."""
+    ring = layers.ptap()
+    bodies = layers["poly"].interacting(layers["polyres"])
+    if bodies.is_empty():
+        return [failed("resistor ring", "no resistor: no poly under polyres")]
+    if ring.is_empty():
+        return [failed("resistor ring", "guard ring missing")]
+    holes = ring.holes()
+    if holes.is_empty():
+        return [failed("resistor ring", "guard ring open")]
+    outside = bodies - holes
+    if not outside.is_empty():
+        return [failed("resistor ring", f"resistor outside its guard ring at {where(outside, layers)}")]
+    return [passed("resistor ring", "guard ring closed")]
+
+
 def ntap_ring(layers):
     ring = layers.ntap()
     if ring.is_empty() and not (layers["tap"] & layers["nsdm"]).is_empty():

@@ -9,6 +9,7 @@ class Rules:
     pwell_islands: int = 0
     dummy_ends: bool = False
     tap_port: str = ""
+    resistor: bool = False
 
     def layers(self):
         names = set()
@@ -24,6 +25,8 @@ class Rules:
             names |= {"diff", "poly", "licon1", "li1"}
         if self.tap_port:
             names |= {"tap", "licon1", "li1", "mcon", "met1"}
+        if self.resistor:
+            names |= {"tap", "psdm", "poly", "polyres"}
         return sorted(names)
 
 
@@ -32,9 +35,12 @@ class Rules:
 # both ends of every device row, taken per island where the cell has islands.
 # tap_port names the one port of a cell that holds no device, which must sit on
 # the metal of its tap ring; signoff's LVS refuses such a cell, so this stands in.
+# resistor asks for a closed p-tap ring around the poly of every resistor body.
 RULES = {
     "ring_ptap": Rules(ptap_ring=True, tap_port="sub"),
     "ring_ntap": Rules(ntap_ring=True, tap_port="well"),
     "ring_dnw": Rules(dnw_ring=True, tap_port="dnw"),
     "pair_nr": Rules(dnw_ring=True, pwell_islands=4, dummy_ends=True),
+    "res_bias_gate": Rules(resistor=True),
+    "res_bias_band": Rules(resistor=True),
 }

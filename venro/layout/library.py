@@ -67,6 +67,9 @@ CELLS = {
                     "c0a": "cbp", "c1a": "band", "c0b": "cbn", "c1b": "band",
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
+    # bias resistors: value in ohms and the kit's body width; the gate bias Rg from vb and the band switch's returns
+    "res_bias_gate": {"ohms": 10e3, "width": 0.69},
+    "res_bias_band": {"ohms": 20e3, "width": 0.69},
     "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
                "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
 }

@@ -70,9 +70,9 @@ class Placement:
 # plain layers go first and contacts last, so that no later paint overwrites a contact
 PAINT_ORDER = [
     "dnwell", "nwell", "pwell",
-    "ndiff", "psubdiff", "nsubdiff", "poly",
+    "ndiff", "psubdiff", "nsubdiff", "poly", "xpolyres",
     "locali", "metal1", "metal2", "metal3",
-    "ndiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali", "via1", "via2",
+    "ndiffc", "psubdiffcont", "nsubdiffcont", "polycont", "xpolycontact", "viali", "via1", "via2",
 ]
 
 

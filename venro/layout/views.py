@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import library, mim, pair, rings, varactor
+from . import library, mim, pair, resistor, rings, varactor
 from .magic import GeneratorError
 
 PORTS = {
@@ -17,6 +17,8 @@ PORTS = {
     "cb_varactor": ["gp", "gn"] + varactor.ports(library.CELLS["cb_varactor"]),
     "mim_bank": mim.ports(library.CELLS["mim_bank"]),
     "cn_mim": mim.ports(library.CELLS["cn_mim"]),
+    "res_bias_gate": resistor.PORTS,
+    "res_bias_band": resistor.PORTS,
 }
 
 BUILDERS = {
@@ -29,6 +31,14 @@ BUILDERS = {
     "cb_varactor": (varactor.GENERATOR, varactor.cb_varactor),
     "mim_bank": (mim.GENERATOR, mim.mim_bank),
     "cn_mim": (mim.GENERATOR, mim.cn_mim),
+    "res_bias_gate": (resistor.GENERATOR, resistor.res_bias_gate),
+    "res_bias_band": (resistor.GENERATOR, resistor.res_bias_band),
+}
+
+# sizes that a generator works out and its schematic template needs beside the library's
+SCHEMATIC_SIZES = {
+    "res_bias_gate": resistor.schematic_sizes,
+    "res_bias_band": resistor.schematic_sizes,
 }
 
 
@@ -42,7 +52,10 @@ def views(cell, overrides=None):
         raise GeneratorError(f"cell: {cell} is not one of {', '.join(PORTS)}")
     generator, build = BUILDERS[cell]
     layout = build(overrides)
-    spice = _templates.get_template(f"{cell}.spice.j2").render(**library.sizes(cell, overrides))
+    sizes = library.sizes(cell, overrides)
+    if cell in SCHEMATIC_SIZES:
+        sizes |= SCHEMATIC_SIZES[cell](cell, overrides)
+    spice = _templates.get_template(f"{cell}.spice.j2").render(**sizes)
     return layout.tcl(generator, PORTS[cell]), spice
 
 
