@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-The primitives are the drawn cells that the macro is built from. Each one is written by a Python generator as a Magic Tcl view and a SPICE schematic, and is signed off in ``signoff/primitives.toml`` after extraction at the corners tt, ss, ff, cold (-40 C) and hot (85 C), all at 1.8 V. This version of the page describes the guard rings and ``pair_nr``.
+The primitives are the drawn cells that the macro is built from. Each one is written by a Python generator as a Magic Tcl view and a SPICE schematic, and is signed off in ``signoff/primitives.toml`` after extraction at the corners tt, ss, ff, cold (-40 C) and hot (85 C), all at 1.8 V. This version of the page describes the guard rings, ``pair_nr``, the varactors and MIM banks, and the bias resistors.
 
 Each cell is built by two commands from the repository root. ``python -m venro.layout --out cells CELL`` writes ``cells/CELL.tcl`` and ``cells/CELL.spice``, and ``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/CELL.tcl`` draws the cell and writes ``build/gds/CELL.gds``. ``make gds`` runs the second step for every cell. A size outside what the generator can draw stops it with a message that names the size, and nothing is written.
 
@@ -828,3 +828,231 @@ Checks against the kit
      - extracted
 
 The test also extracts ``varactor_array`` and ``cn_mim`` from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim`` is the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.
+
+Bias resistors
+--------------
+
+``res_bias_gate`` and ``res_bias_band`` are the macro's high-value resistors, drawn by ``venro.layout.resistor``. Each holds one ``sky130_fd_pr__res_xhigh_po`` body of 2 kohm per square, upright between two heads, in a closed p-tap ring of its own. Each head is 2.16 um of ``xpolycontact`` with an mcon strip and metal1 over it, and the ring's tap keeps 0.48 um from the resistor and its heads. The value in ohms and the body width are the parameters, and the generator chooses the length of the body.
+
+In the macro benches ``res_bias_gate`` is Rg, which biases the gates from vb through the centre tap of the two halves of Lg. ``res_bias_band`` is one of the two returns that hold the band switch's terminals at the band pin's level.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Value
+     - Width
+     - Drawn body
+     - Kit ``l``
+     - Device
+     - Area
+   * - ``res_bias_gate``
+     - 10 kohm
+     - 0.69 um
+     - 3.01 um
+     - 3.17 um
+     - ``sky130_fd_pr__res_xhigh_po_0p69``
+     - 22.62 um2
+   * - ``res_bias_band``
+     - 20 kohm
+     - 0.69 um
+     - 6.18 um
+     - 6.34 um
+     - ``sky130_fd_pr__res_xhigh_po_0p69``
+     - 30.48 um2
+
+The areas are the figures of ``signoff run signoff/primitives.toml``. The width must be one of the kit's discrete widths, 0.35, 0.69, 1.41, 2.85 and 5.73 um. A width or a value that cannot be drawn stops the generator with a message that names ``width`` or ``ohms``.
+
+The simulated models are those of the kit's combined library, in which each width-specific device calls ``sky130_fd_pr__res_xhigh_po`` of ``continuous/models_resistors.spice``. That model gives the body as rs (l - 0.0592) / weff and each head as 188.2 / (weff + 1.41), in ohms with lengths in um, where weff = w - 0.056 and rs = 2000 ohm per square from ``continuous/parameters_res_nom.spice``. Below 0.69 um the model also takes 0.0672 um of weff off for each um of width below 0.69. At 0.69 um each head is 92.07 ohm. The generator solves this for l and draws the body 0.16 um shorter, since Magic extracts l as the drawn body plus 0.16 um (``l=l+0.16`` in the device lines of the kit's ``sky130A.tech``). The value is met at the model's nominal 25 C with no voltage across the body. The model of the same name in ``libs.ref/sky130_fd_pr/spice`` has the same terms, but the width-specific devices there call another base model with one head element of 403 ohm at 0.69 um, which is not what is simulated.
+
+The width of 0.69 um was chosen as follows. No DC current flows in either resistor in the macro, and a return carries at most 90 uA at the start of a band step, so current sets no width. Matching sets none either, since the two returns carry no DC current and Rg is a single resistor, but 0.69 um is the narrowest width that the kit's model takes without its correction for current crowding, and its body mismatch at 10 kohm is 3.1 % for one sigma against 6.7 % at 0.35 um (from 0.0464 / sqrt(w l) in ``continuous/models_global.spice``). Area grows quickly above it. At 10 kohm the cell measures 15.70, 22.62, 40.59, 92.13 and 257.41 um2 at the five widths, from ``python -m venro.layout --out cells --set width=W res_bias_gate``, ``make gds`` and ``signoff run signoff/primitives.toml --only drc,lvs``, which passed DRC and LVS at every width. The body's capacitance to the substrate, 0.106 fF/um2 in the kit's model, stays below 0.6 fF in both cells at 0.69 um.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connection
+     - ``res_bias_gate`` in the macro
+     - ``res_bias_band`` in the macro
+   * - a
+     - metal1 over the lower head
+     - vb
+     - band
+   * - b
+     - metal1 over the upper head
+     - centre tap of Lg
+     - a terminal of the band switch
+   * - sub
+     - metal1 of the p-tap ring, and the kit device's substrate terminal
+     - vss
+     - vss
+
+Resistors inside other cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band switch places two returns inside its own cell. ``resistor.sizes_for(ohms, width_um)`` gives the sizes for a value, ``resistor.checked_sizes(cell_or_dict, overrides)`` those of a library cell or of a dict with ``ohms`` and ``width``, and ``resistor.Sizes(width_nm, length_nm)`` takes a drawn body directly. ``resistor.part(sizes)`` returns a ``Part`` in its own frame, with the ring's outer corner at the origin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - ``layout``
+     - the shapes of the resistor and its ring, to place with ``Layout.place``
+   * - ``a``, ``b``
+     - the metal1 boxes over the lower and upper head
+   * - ``ring``
+     - the outer edge of the p-tap ring
+   * - ``sub``
+     - a metal1 square on the ring's track, at mid height on the left side
+
+The ring's metal1 is closed, so wiring from a head leaves over the ring in metal2 or above.
+
+Checks
+~~~~~~
+
+Both cells pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS with one device and three ports, in ``signoff run signoff/primitives.toml``. LVS compares the body's length, and on a scratch copy of the schematic with l doubled it reported the difference. Magic extracts each body as ``sky130_fd_pr__res_xhigh_po_0p69`` with the l of the schematic, and adds 0.8 fF of wiring from each head to the substrate. The structure check, ``python -m venro.check``, requires a closed p-tap ring around the poly of every resistor body, which it finds by the kit's poly resistor marker (66/13).
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The benches ``benches/res_bias_gate.sp`` and ``benches/res_bias_band.sp`` hold both heads near vdd, where vb, the band pin and the off switch's terminals sit, with 10 mV between them, and read the resistance from the current. The kit's voltage terms change the value by less than 0.01 % at 10 mV. The body's substrate term lowers it by 0.1 % with the heads at 1.8 V.
+
+ngspice does not apply the temperature coefficients of a resistor model to a resistor whose value is an expression of node voltages, and the kit's body is such a resistor, so ngspice holds the body at its 25 C value at every temperature and moves only the heads. This is the kit's open issue "ngspice does not apply tc1, tc2 to resistors with equation for r". Each bench therefore multiplies the simulated value by the body's factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 from the kit's model ``resbody``. The factor also scales the heads, which hold 1 % of the value, so each figure lies within 0.2 % of the kit's model. ``gate_kohm`` and ``band_kohm`` are the corrected figures, and ``gate_flat_kohm`` and ``band_flat_kohm`` are the values as ngspice gives them.
+
+.. list-table:: Figures on the extracted netlists
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``gate_kohm``
+     - 9.939
+     - 9.939
+     - 9.939
+     - 11.700
+     - 8.593
+     - kohm
+   * - ``gate_flat_kohm``
+     - 9.988
+     - 9.988
+     - 9.988
+     - 9.983
+     - 9.975
+     - kohm
+   * - ``band_kohm``
+     - 19.880
+     - 19.880
+     - 19.880
+     - 23.408
+     - 17.200
+     - kohm
+   * - ``band_flat_kohm``
+     - 19.978
+     - 19.978
+     - 19.978
+     - 19.973
+     - 19.965
+     - kohm
+
+These figures were printed by ``signoff run signoff/primitives.toml``. The process corners do not move the resistors, and ``signoff`` notes that no corner sets the kit's resistor sections. Those sections move rs by 300 ohm per square either way, 15 %, which the five corners leave out.
+
+Limits
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Reason
+   * - ``res_gate_kohm``
+     - ``gate_kohm``
+     - at least 1.24 kohm
+     - ten times the reactance of the two halves of Lg in parallel at 2.6 GHz
+   * - ``res_band_loss``
+     - ``band_kohm``
+     - at least 18.1 kohm
+     - the least return with which the sizing's selected root still grows at 40 per us at every corner
+   * - ``res_band_settle``
+     - ``band_kohm``
+     - at most 8.11 kohm
+     - three time constants of a switch terminal within the 60 ns that the plan allows for a band change
+
+In the odd mode the centre tap of Lg is a virtual ground and Rg carries no signal. In the even mode both gates move together, and each finds only Rg in series with the two halves of Lg in parallel between itself and vb. Rg suppresses the even mode when that branch is resistive, so the limit asks for Rg at ten times the reactance of Lg / 2, with the sizing's Lg of 15.13 nH a side, at 2.6 GHz, the higher of the two bands, where that reactance is larger. This gives 1.236 kohm.
+
+With the switch off, in the high band, each terminal follows its output through Cband, so each return loads its output with share^2 / R, where the share is Cband over the terminal's whole capacitance. The sizing's lossy model holds this load with returns of 20 kohm, inside the off switch's loss from the device table. The least return at each corner is the one that brings the least growth of the selected root down to the sizing's bar of 40 per us, with the varactors and the band switch at the Q of their rows. It is 0.82, 0.64, 2.47 and 0.55 kohm at tt, ss, ff and cold, and 18.08 kohm at hot, where the growth margin is least. A lower limit must hold at every corner, so the row takes the one of hot.
+
+When the band pin steps, each terminal moves through its return into Cband, the switch's off capacitance and the terminal's wiring. The largest of these over the corners and the MIM sections of the sizing is 2.465 pF, against the 2.8 pF that the plan names. The plan allows about 60 ns for the terminals to settle after a band change. Settled is taken as 95 % of the step, three time constants, at which the terminals lie within 90 mV of the band pin and the switch's overdrive within about 7 % of its final value. This gives at most 60 ns / (3 x 2.465 pF) = 8.11 kohm. The plan's 60 ns is one time constant of 20 kohm and 2.8 pF, after which 37 % of the step remains.
+
+``tests/test_res_bias_limits.py`` derives these limits from the sizing table, the device table and the rows of ``signoff/primitives.toml``, and fails when a row no longer holds its derived limit. It also checks the share of the returns against the power that the device table's loss bench found in them, 37.609 uW against 37.648 uW by hand at tt, 200 um and 0.9 V. The figures above were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_limits.py``.
+
+Missed rows
+~~~~~~~~~~~
+
+``res_bias_gate`` meets its row at every corner. ``res_bias_band`` misses both of its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+   * - ``res_band_settle``
+     - 23.41 kohm at cold
+     - at most 8.11 kohm
+   * - ``res_band_loss``
+     - 17.20 kohm at hot
+     - at least 18.1 kohm
+
+With 20 kohm the terminals take 147 ns at tt and 173 ns at cold to settle to 95 %, against the plan's 60 ns. The settling row asks for at most 8.11 kohm, and the loss row for at least 18.1 kohm at hot, so no value of the returns meets both with the sizing's Cband. The loss row is missed at hot because the kit's body loses 14 % between 25 C and 85 C. A return that settles faster loads the high band more, so the band switch's returns need a change of the plan, such as a settling allowance of about 150 ns, more growth margin at hot, or a return that is switched.
+
+Check against the kit
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_res_bias_bench.py`` runs each bench with the kit's combined models on the cell's schematic at tt, at -40 C and at 85 C, and on the netlists that ``signoff extract`` writes from ``build/gds``. It compares each figure with the kit's model worked by hand, rs times the squares (l - 0.0592) / weff with the substrate term, plus two heads, each with its temperature coefficients. The test also checks that the generator's numbers are those of the kit's files and that the kit's extraction rule adds 0.16 um at every width, and it runs the bench on a schematic with half the body, on a missing cell and on a garbled cell.
+
+.. list-table:: Bench against the kit
+   :header-rows: 1
+
+   * - Cell and netlist
+     - Bench
+     - By hand
+     - Unit
+   * - ``res_bias_gate`` schematic, tt
+     - 9.9387
+     - 9.9395
+     - kohm
+   * - ``res_bias_band`` schematic, tt
+     - 19.8799
+     - 19.8807
+     - kohm
+   * - ``res_bias_band`` schematic, -40 C
+     - 23.4082
+     - 23.3773
+     - kohm
+   * - ``res_bias_band`` schematic, 85 C
+     - 17.2004
+     - 17.2240
+     - kohm
+   * - ``res_bias_gate`` extracted, tt
+     - 9.9386
+     - 9.9395
+     - kohm
+   * - ``res_bias_band`` extracted, tt
+     - 19.8798
+     - 19.8807
+     - kohm
+
+At 0.69 um and tt the body of ``res_bias_band`` is 9.907 squares of 2000 ohm and each head 92.07 ohm. The test requires agreement within 0.2 %, so a factor of two fails, and the -40 C figure must lie above the 25 C one and the 85 C figure below it. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_bench.py``.
