@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from venro.layout import inverter, library, mim
+from venro.layout import inverter, library, mim, resistor
 from venro.layout.magic import GeneratorError
 from venro.layout.views import views
 
@@ -51,6 +51,9 @@ def test_schematic_takes_the_library_sizes():
     assert int(switch[3]) == sizes["switch_fingers"]
     assert re.search(r"^Xinvn gate band vss vss sky130_fd_pr__nfet_01v8 ", spice, re.M)
     assert re.search(r"^Xinvp gate band vdd vdd sky130_fd_pr__pfet_01v8 ", spice, re.M)
+    returns = resistor.checked_sizes("res_bias_band")
+    found = re.findall(rf"^X\S+ band (t[ab]) vss {returns.model} w=(\S+) l=(\S+)$", spice, re.M)
+    assert sorted(found) == [(terminal, f"{returns.width_nm / 1000:g}", f"{returns.model_length_um:g}") for terminal in ("ta", "tb")]
 
 
 def test_switch_strips_alternate_between_its_bars():
@@ -72,9 +75,14 @@ def test_ring_closes_round_every_device():
     layout = mim.band_switch()
     taps = region(layout, "psubdiff")
     rings = [shape for shape in taps.each() if shape.holes() == 1]
-    assert len(rings) == 1
-    inside = db.Region(rings[0]).holes()
-    assert (region(layout, "ndiff", "pdiff", "poly") - inside).is_empty()
+    assert len(rings) == 3
+    inside = db.Region()
+    for ring in rings:
+        inside += db.Region(ring).holes()
+    assert (region(layout, "ndiff", "pdiff", "poly", "xpolyres", "xpolycontact") - inside).is_empty()
+    for ring in rings:
+        assert not (region(layout, "xpolyres") & db.Region(ring).holes()).is_empty() or \
+            not (region(layout, "ndiff") & db.Region(ring).holes()).is_empty()
 
 
 def test_inverter_diffusions_keep_clear_of_each_other():

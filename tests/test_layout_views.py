@@ -12,7 +12,8 @@ GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.ring
               "pair_nr": "venro.layout.pair", "varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor",
               "cb_varactor": "venro.layout.varactor", "mim_bank": "venro.layout.mim",
               "cn_mim": "venro.layout.mim", "c1_mim": "venro.layout.mim", "c2_mim": "venro.layout.mim",
-              "band_switch": "venro.layout.mim"}
+              "band_switch": "venro.layout.mim", "res_bias_gate": "venro.layout.resistor",
+              "res_bias_band": "venro.layout.resistor"}
 # pins off metal1: the pair's drain bus, the band switch's top plates and its band line
 PIN_LAYERS = {("pair_nr", "d"): "metal3", ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4",
               ("band_switch", "band"): "metal2"}

@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from . import inverter, library, magic, rings, rules
+from . import inverter, library, magic, resistor, rings, rules
 from .magic import Box, GeneratorError, Placement
 
 GENERATOR = "venro.layout.mim"
@@ -401,6 +401,17 @@ def band_switch_sizes(overrides=None):
     return sizes, inverter.checked_sizes(given)
 
 
+def return_sizes():
+    """The drain and source returns are the library's band return."""
+    return resistor.checked_sizes("res_bias_band")
+
+
+def band_switch_schematic(cell, overrides=None):
+    """The returns' device and kit length, which the band switch's schematic adds to its sizes."""
+    sizes = return_sizes()
+    return {"return_model": sizes.model, "return_width": sizes.width_nm / 1000, "return_length": sizes.model_length_um}
+
+
 @dataclasses.dataclass
 class Switch:
     layout: Layout
@@ -535,13 +546,32 @@ def band_switch(overrides=None):
     ring = rings.ptap_ring(layout, box)
     layout.paint("metal1", Box(vss.x0, box.y0, vss.x0 + STRIP_METAL, vss.y0))
 
-    # band line below the ring, reached from the inverter's input
-    band_top = ring.y0 - PART_GAP
+    # returns beside the ring, the upper head of each up to its side's bus and the lower one down to the band line
+    returns = resistor.part(return_sizes())
+    frame = returns.layout.extent()
+    lower_heads = []
+    for side, dx in (("p", ring.x0 - PART_GAP - frame.x1), ("n", ring.x1 + PART_GAP - frame.x0)):
+        place = Placement(dx, ring.y1 - frame.y1)
+        layout.place(returns.layout, place)
+        upper, lower = place.box(returns.b), place.box(returns.a)
+        middle = upper.centre[0]
+        _via_stack(layout, upper.centre, "metal1", "metal2")
+        _via_stack(layout, (middle, buses[side].y0 + VIA2_REGION), "metal2", "metal3")
+        half = VIA2_REGION // 2 + VIA2_SURROUND
+        layout.paint("metal2", Box(middle - half, upper.centre[1], middle + half, buses[side].y0 + VIA2_REGION))
+        lower_heads.append(lower)
+
+    # band line below the ring and the returns, reached from the inverter's input and the returns' lower heads
+    band_top = min(ring.y0, *(head.y0 for head in lower_heads)) - PART_GAP
     band_line = Box(min(bus.x0 for bus in buses.values()), band_top - SWITCH_BAR, max(bus.x1 for bus in buses.values()), band_top)
     layout.paint("metal2", band_line)
     input_x, input_y = input_pad.centre
     _via_stack(layout, (input_x, input_y), "metal1", "metal2")
     layout.paint("metal2", Box(input_x - VIA_REGION // 2 - VIA_SURROUND, band_line.y0, input_x + VIA_REGION // 2 + VIA_SURROUND, input_y))
+    for head in lower_heads:
+        x, y = head.centre
+        _via_stack(layout, (x, y), "metal1", "metal2")
+        layout.paint("metal2", Box(x - VIA_REGION // 2 - VIA_SURROUND, band_line.y0, x + VIA_REGION // 2 + VIA_SURROUND, y))
 
     layout.pin("outp", "metal4", tops["p"])
     layout.pin("outn", "metal4", tops["n"])

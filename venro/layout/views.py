@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import library, mim, pair, rings, varactor
+from . import library, mim, pair, resistor, rings, varactor
 from .magic import GeneratorError
 
 PORTS = {
@@ -20,6 +20,8 @@ PORTS = {
     "c1_mim": mim.ports(library.CELLS["c1_mim"]),
     "c2_mim": mim.ports(library.CELLS["c2_mim"]),
     "band_switch": ["outp", "outn", "band", "vdd", "vss"],
+    "res_bias_gate": resistor.PORTS,
+    "res_bias_band": resistor.PORTS,
 }
 
 BUILDERS = {
@@ -35,6 +37,15 @@ BUILDERS = {
     "c1_mim": (mim.GENERATOR, mim.c1_mim),
     "c2_mim": (mim.GENERATOR, mim.c2_mim),
     "band_switch": (mim.GENERATOR, mim.band_switch),
+    "res_bias_gate": (resistor.GENERATOR, resistor.res_bias_gate),
+    "res_bias_band": (resistor.GENERATOR, resistor.res_bias_band),
+}
+
+# sizes that a generator works out and its schematic template needs beside the library's
+SCHEMATIC_SIZES = {
+    "res_bias_gate": resistor.schematic_sizes,
+    "res_bias_band": resistor.schematic_sizes,
+    "band_switch": mim.band_switch_schematic,
 }
 
 
@@ -48,7 +59,10 @@ def views(cell, overrides=None):
         raise GeneratorError(f"cell: {cell} is not one of {', '.join(PORTS)}")
     generator, build = BUILDERS[cell]
     layout = build(overrides)
-    spice = _templates.get_template(f"{cell}.spice.j2").render(**library.sizes(cell, overrides))
+    sizes = library.sizes(cell, overrides)
+    if cell in SCHEMATIC_SIZES:
+        sizes |= SCHEMATIC_SIZES[cell](cell, overrides)
+    spice = _templates.get_template(f"{cell}.spice.j2").render(**sizes)
     return layout.tcl(generator, PORTS[cell]), spice
 
 
