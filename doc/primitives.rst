@@ -263,7 +263,7 @@ The model's gm refers to its internal vgs, which lies about 1 mV below the termi
 Varactors and MIM banks
 -----------------------
 
-The capacitive primitives come from two generators. ``venro.layout.varactor`` draws ``varactor_array`` and the macro's varactors ``cv_pair`` and ``cb_varactor``, and ``venro.layout.mim`` draws ``mim_bank`` and the macro's ``cn_mim``. The band switch will be drawn with the bank generator of ``mim_bank``.
+The capacitive primitives come from two generators. ``venro.layout.varactor`` draws ``varactor_array`` and the macro's varactors ``cv_pair`` and ``cb_varactor``, and ``venro.layout.mim`` draws ``mim_bank`` and the macro's ``cn_mim`` and ``band_switch``, whose MIM banks come from the bank generator of ``mim_bank``.
 
 Varactor array
 ~~~~~~~~~~~~~~
@@ -746,7 +746,7 @@ The sizing study gives no Q of its own, but its lossy model carries the series r
      - 0.9995
      - 3.93
 
-The varactor rows take hot, where the margin is least, and the switch row takes ff, rounded up to 0.9995 and 4.057. With the varactors at 0.9995 of the kit's Q and the band switch at a Q of 4.057 together, the selected root still grows at 40.7 per us at hot and at 62.0 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.13 with band at 0 V and 1.023 with band at vdd. The band switch will be drawn with the generator of ``mim_bank``, whose ``q_on`` row takes the switch's need. The switch of the sizing, 240 um wide, gives the on branch a Q of 16.1 at 2.6 GHz with its largest on-resistance over the corners, and ``mim_bank`` was sized for a Q of 40. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
+The varactor rows take hot, where the margin is least, and the switch row takes ff, rounded up to 0.9995 and 4.057. With the varactors at 0.9995 of the kit's Q and the band switch at a Q of 4.057 together, the selected root still grows at 40.7 per us at hot and at 62.0 per us or more at the other corners. A group of fingers of capacitance Cv behind a lossless block Cdc has (1 + Cv/Cdc) times the Q of its fingers, so the Q rows of ``cb_varactor`` ask 1.13 with band at 0 V and 1.023 with band at vdd. The ``q_on`` row of ``mim_bank`` takes the switch's need at 2.6 GHz, and ``band_switch`` has a row of its own at 1.8 GHz (section Band switch). The switch of the sizing, 240 um wide, gives the on branch a Q of 16.1 at 2.6 GHz with its largest on-resistance over the corners, and ``mim_bank`` was sized for a Q of 40. These needs, the bands in their derived form and the joint growth were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench_limits.py``, which also fails when a row of ``signoff/primitives.toml`` no longer holds its derived limit, as when the sizing table changes.
 
 Missed rows
 ~~~~~~~~~~~
@@ -828,3 +828,218 @@ Checks against the kit
      - extracted
 
 The test also extracts ``varactor_array`` and ``cn_mim`` from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim`` is the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.
+
+Band switch
+-----------
+
+``band_switch`` is the tank band switch of the macro. Each output carries Cband, three ``sky130_fd_pr__cap_mim_m3_1`` units in one fixed bank over a metal3 bus, whose bottom plates form the terminal ta on the outp side and tb on the outn side. A series ``sky130_fd_pr__nfet_01v8`` joins ta and tb, and an inverter drives its gate from ``band``, so that band = 0 V turns the switch on and switches Cband onto the outputs in the low band. The switch and the inverter share one p-tap ring on ``vss``. The two returns of 20 kOhm from ta and tb to ``band``, which hold the terminals at 0 V with the switch on and at vdd with it off, are not in the cell yet.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - MIM unit, ``unit_width`` by ``unit_length``
+     - 18.35 um by 18.35 um
+     - Cband = 2.054 pF of the chosen sizing over three units
+   * - units a side, ``bits``
+     - 3, from 2 bits
+     - the sizing's three units for Cband
+   * - switch, ``switch_fingers`` of ``switch_width`` by ``switch_length``
+     - 48 fingers of 5 um by 0.15 um
+     - the sizing's switch width of 240 um
+   * - inverter nfet and pfet width, length
+     - 1 um and 2 um, 0.15 um
+     -
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Connection
+   * - ``outp``, ``outn``
+     - top plates of the two banks, the tank nodes
+   * - ``band``
+     - inverter input, 0 V for the low band
+   * - ``vdd``
+     - inverter supply
+   * - ``vss``
+     - switch body, inverter ground and the p-tap ring
+
+Benches
+~~~~~~~
+
+``signoff`` runs two benches on the netlist extracted with wiring resistance, since that resistance lies in series with Cband and with the switch's few ohms. Both drive outp and outn in antiphase about 1.0 V, their level in the macro, so that the middle of the switch is a virtual ground, as in the per-side model of the sizing study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Bias
+     - Figures
+   * - ``benches/band_switch.sp``
+     - AC at 1.8 GHz with band at 0 V, AC at 2.6 GHz with band at vdd, and band swept from 0 V to vdd in 1 mV steps
+     - ``c_on_ff``, ``q_on``, ``rs_on_ohm``, ``c_off_ff``, ``threshold_v``
+   * - ``benches/band_switch_loss.sp``
+     - band at vdd, a transient of 100 ns in 5 ps steps from the operating point with each output at 1.0 V plus or minus 0.9 V at 2.6 GHz, post-processed by ``python -m venro.measure.loss``
+     - ``loss_off_uw``
+
+With the switch on, each side is read as a series element, Z = V/I at the output, with ``c_on_ff`` = -1/(w Im Z), ``rs_on_ohm`` = Re Z and ``q_on`` = -Im Z / Re Z. This is Cband behind half the on-resistance in the sizing study. With the switch off, each side is read as a capacitance at the output, ``c_off_ff`` = Im Y / w with Y = I/V, since the sizing adds the off branch to the output node. ``threshold_v`` is the band voltage at which the switch gate, the inner net ``xdut.gate``, crosses vdd/2.
+
+``loss_off_uw`` is the mean power that the source of each side delivers over the last 26 cycles, 90 to 100 ns, the swing and frequency of the sizing's off-state loss. The post-processor refuses a run in which either side differs by more than 1 % from the 26 cycles before, or takes no power, and it then prints no figure. Every figure is printed for outp and then for outn under one name, and a row judges both.
+
+Figures
+~~~~~~~
+
+These figures were printed on the extracted netlists by ``signoff run signoff/primitives.toml``, first side then second where they differ. The cell has an area of 5643.9 um2.
+
+.. list-table:: ``band_switch`` as drawn, without returns
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``c_on_ff``
+     - 2150.9
+     - 2150.7
+     - 2151.0
+     - 2151.2
+     - 2150.6
+     - fF
+   * - ``q_on``
+     - 11.96
+     - 11.49
+     - 12.53
+     - 13.35
+     - 11.08
+     -
+   * - ``rs_on_ohm``
+     - 3.437
+     - 3.579
+     - 3.281
+     - 3.078
+     - 3.711
+     - ohm
+   * - ``c_off_ff``
+     - 263.0, 271.2
+     - 273.7, 280.5
+     - 263.7, 248.1
+     - 265.3, 260.0
+     - 290.3, 257.1
+     - fF
+   * - ``threshold_v``
+     - 0.868
+     - 0.864
+     - 0.874
+     - 0.832
+     - 0.901
+     - V
+   * - ``loss_off_uw``
+     - none
+     - none
+     - none
+     - 1352.9, 1355.0
+     - none
+     - uW
+
+Without the returns the terminals have no DC path but the switch's junctions, and they sit near 0 V. With band at vdd they swing below ground and the junctions conduct, so the off capacitance rises and the loss does not settle at four corners. The on-state figures do not depend on the returns, since 20 kOhm lies across half an on-resistance of under 2 ohm.
+
+The figures below were printed by ``ngspice -b run.sp`` in copies of the run folders of the same ``signoff run``, with two 20 kOhm resistors from ta and tb to ``band`` added to the extracted cell. They show what the returns change, and the cell's own figures replace them once the returns are drawn.
+
+.. list-table:: Extracted ``band_switch`` with two 20 kOhm returns added
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``c_off_ff``
+     - 224.2, 221.3
+     - 228.8, 225.8
+     - 219.0, 216.3
+     - 223.7, 220.9
+     - 224.4, 221.6
+     - fF
+   * - ``loss_off_uw``
+     - 19.08, 19.27
+     - 19.35, 19.46
+     - 18.81, 19.08
+     - 19.04, 19.27
+     - 19.11, 19.28
+     - uW
+
+In these runs each side's power changed by less than 0.02 % between the last two spans. One corner of ``band_switch.sp`` took about 8 s and one of ``band_switch_loss.sp`` about 30 s, single-threaded.
+
+Limits
+~~~~~~
+
+``tests/test_caps_bench_limits.py`` derives every limit from the chosen sizing and fails when a row no longer holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Reason
+   * - ``band_cband``
+     - ``c_on_ff``
+     - 1828.1 to 2279.9 fF
+     - Cband of 2.054 pF, +-11 % as for the tank's other MIM parts
+   * - ``band_q_on``
+     - ``q_on``
+     - at least 5.86
+     - half of the growth margin, at 1.8 GHz
+   * - ``band_c_off``
+     - ``c_off_ff``
+     - at most 203.2 fF
+     - what the sizing puts at each output for the off switch
+   * - ``band_loss_off``
+     - ``loss_off_uw``
+     - at most 28.73 uW
+     - the sizing's off-state loss at its design swing
+   * - ``band_threshold``
+     - ``threshold_v``
+     - 0.63 to 1.17 V
+     - between the 1.8 V CMOS input levels
+
+The Q need is found as for ``bank_q_on``, in the lossy model of the chosen sizing, with the switch's series resistance set to give the on branch the chosen Q, now at 1.8 GHz where the switch is on. The need per corner is 5.43 at tt, 4.93 at ss, 5.86 at ff, 4.68 at cold and 5.68 at hot, and the row takes ff. Since the need is a resistance, it equals the 4.057 at 2.6 GHz of ``bank_q_on`` times 2.6/1.8. With the varactors at 0.9995 of the kit's Q and the switch at a Q of 5.86 together, the selected root grows at 40.66 per us at hot and at 62.0 per us or more at the other corners.
+
+The off capacitance is what the per-side model adds to the output in the high band: the wiring at the top plate, 79.7 fF, and Cband in series with the off terminal, 115.8 fF at ss, the largest over the corners of the switch rows, and the terminal's wiring, 15.7 fF, both of which the sizing took from ``mim_bank``. Cband enters at its typical value, as the five primitive corners keep the MIM typical. The loss limit is the sizing's largest off-state conductance over the corners, 70.95 uS a side at ss, times 0.9^2/2 for the 0.9 V design swing. It includes the two returns. The band pin is driven by 1.8 V CMOS logic, and the JESD8-7 input levels for 1.8 V, at most 0.35 vdd for a low and at least 0.65 vdd for a high, bound the threshold that reads both levels.
+
+Missed rows
+~~~~~~~~~~~
+
+``band_c_off`` and ``band_loss_off`` stand in ``signoff/pending``. Without the returns the off capacitance reaches 290.3 fF at hot, and the loss gives no figure at four corners and 1355 uW at cold.
+
+With the returns added, the loss of 19.46 uW at ss meets its limit, but the off capacitance still reaches 228.8 fF at ss. The extracted cell carries 46.2 fF between ta and tb, which counts twice with the terminals in antiphase, and 30 to 33 fF from each terminal to the substrate, where the sizing took 15.7 fF of terminal wiring from ``mim_bank``. Its top-plate wiring is only 6.1 fF to the substrate against the 79.7 fF of the sizing, and 91.2 fF lie between each output and its terminal beside Cband, the metal4 over the MIM that Magic counts on top of the kit's model.
+
+Checks against the kit
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_band_switch_bench.py`` compares the switch's on-resistance at tt with a hand calculation from the BSIM4 parameters of the kit's ``sky130_fd_pr__nfet_01v8`` bin for L = 0.15 um and fingers of 5 um, in ``libs.tech/combined/continuous/models_fet.spice``, at the bias that the switch sees, the gate at vdd and both terminals at 0 V. The hand figure is the channel, Leff/(nf Weff mueff Coxe (Vgs - Vth)), with Vth from VTH0, K1 and LPE0 and the mobility of mobMod 0, plus the source and drain resistance RDSW and the diffusion's sheet resistance over the kit's default nrd. The second simulation is an operating point of the schematic's switch instance with its drain stepped by 1 mV each way.
+
+.. list-table:: On-resistance at tt
+   :header-rows: 1
+
+   * - Quantity
+     - By hand
+     - Simulated
+   * - Vth
+     - 0.7059 V
+     - 0.7079 V
+   * - Ron, channel 2.229 ohm, RDSW 0.271 ohm, diffusion 0.538 ohm
+     - 3.038 ohm
+     - 3.161 ohm
+
+The hand figure lies 3.9 % low, and the test allows 10 %, so a factor of two fails. The test then runs ``benches/band_switch.sp`` on the schematic at tt and compares each side's Q with 1/(w Cband Ron/2) at 1.8 GHz, with Cband from the kit's MIM parameters, 2053.5 fF, and the simulated Ron, which gives 27.25. The schematic gives 28.21 and 26.38. Its one switch instance has ta as its drain, and the kit's model splits the series resistance as 1.527 and 1.633 ohm between the sides, which swap when drain and source are swapped. Their sum gives a Q of 27.26. The test allows 8 % a side and 1 % for the sum. The extracted cell alternates drain and source between its fingers, and the series resistances of its sides agree within 0.1 %. Its wiring adds about 1.86 ohm a side at tt, which lowers the Q from 27.2 to 12.0.
+
+The same test runs both benches on a stand-in cell of ideal parts, with unequal Cband on the two sides, a terminal capacitance, the returns and a switch conductance set by a gate that falls 1.5 V per volt of band. Nodal analysis of the stand-in gives each side's figures, and the benches agree within 0.01 % in AC and 0.05 % for the loss, with the threshold at 0.600 V. ``tests/test_measure_loss.py`` holds the post-processor to its settling rule just inside and just past 1 % in both directions, and makes it fail on a missing, repeated, garbled or non-finite power and on a missing log. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_band_switch_bench.py``.

@@ -20,10 +20,15 @@ CPRIME = 0.10
 FLAT = (1.8, -1.8)
 BAND = {"low": 0.9, "high": -0.9}
 BANK_HERTZ = 2.6e9
+# the low band, where the band switch is on
+LOW_HERTZ = 1.8e9
 # a series branch loses most at a Q of 1, so the search for the switch's need stays above it
 SWITCH_Q_LEAST = 1.0
 # a row may be rounded inward from its derived limit by this fraction, never outward
 ROUNDING = 0.01
+# JESD8-7 input levels of 1.8 V CMOS, low at most 0.35 vdd and high at least 0.65 vdd, so a gate threshold
+# between them reads every level that a 1.8 V logic driver gives to band
+LOGIC = (0.35, 0.65)
 
 
 def kit_ratio(parts, corner):
@@ -60,11 +65,11 @@ def common_band(centres, spread_low, spread_high):
     return low, high
 
 
-def growth(table, parts, corner, scale=1.0, switch_q=None):
+def growth(table, parts, corner, scale=1.0, switch_q=None, hertz=BANK_HERTZ):
     """Least growth per us of the selected root over every condition of one corner, in the lossy model.
 
     scale multiplies the Q of every varactor (both Rv and Rb divided by it). switch_q replaces the band
-    switch's series resistance with the one that gives the on branch, Cband behind Rs, that Q at 2.6 GHz.
+    switch's series resistance with the one that gives the on branch, Cband behind Rs, that Q at hertz.
     """
     variant, chosen = table["variant"], table["sizing"]
     if table["reading"] != "fixed":
@@ -77,7 +82,7 @@ def growth(table, parts, corner, scale=1.0, switch_q=None):
     values["Rv"] = values["Rv"] / scale
     values["Rb"] = values["Rb"] / scale
     if switch_q is not None:
-        values["Rs"] = 1 / (2 * math.pi * BANK_HERTZ * values["Cs"] * switch_q)
+        values["Rs"] = 1 / (2 * math.pi * hertz * values["Cs"] * switch_q)
     found, upper, kept = sizing.solve_elements(values, chosen, variant, where, "lossy")
     points, _, _ = sizing.margins(found, upper, kept, where)
     assert np.all(points["found"] > sizing.BROKEN), f"a condition at {corner} has no judged root"
@@ -104,7 +109,8 @@ def quality_needs(table, parts):
 
     The margin of the lossy model at the kit's values is the least growth less the bar of 40 per us. The
     varactors and the band switch each take half of it, so with both at their need the selected root still
-    grows at about 40 per us.
+    grows at about 40 per us. The switch's need is given as a Q at 2.6 GHz, the frequency of the bank's row,
+    and at 1.8 GHz, where band_switch is on.
     """
     needs = {}
     for corner in parts.corners:
@@ -112,7 +118,9 @@ def quality_needs(table, parts):
         target = sizing.GROWTH + (start - sizing.GROWTH) / 2
         scale = crossing(lambda x: growth(table, parts, corner, scale=x), 0.4, 3.0, target)
         bank = crossing(lambda x: growth(table, parts, corner, switch_q=x), SWITCH_Q_LEAST, 1e4, target, logarithmic=True)
-        needs[corner] = {"growth": start, "target": target, "scale": scale, "bank_q": bank}
+        band = crossing(lambda x: growth(table, parts, corner, switch_q=x, hertz=LOW_HERTZ), SWITCH_Q_LEAST, 1e4, target,
+                        logarithmic=True)
+        needs[corner] = {"growth": start, "target": target, "scale": scale, "bank_q": bank, "band_q": band}
     return needs
 
 
@@ -150,7 +158,36 @@ def derived(table, parts, needs):
         rows[f"bank_step_{name}"] = ("mim_bank", f"step_{name}_ff", unit * (1 - TANK), unit * (1 + TANK))
     rows["bank_q_on"] = ("mim_bank", "q_on", bank_q, None)
     rows["cn_cap"] = ("cn_mim", "cn_ff", chosen["Cn"] * 1e15 * (1 - CPRIME), chosen["Cn"] * 1e15 * (1 + CPRIME))
+    rows["band_cband"] = ("band_switch", "c_on_ff", chosen["Cband"] * 1e15 * (1 - TANK), chosen["Cband"] * 1e15 * (1 + TANK))
+    rows["band_q_on"] = ("band_switch", "q_on", greatest(need["band_q"] for need in needs.values()), None)
+    rows["band_c_off"] = ("band_switch", "c_off_ff", None, off_capacitance(chosen, parts) * 1e15)
+    rows["band_loss_off"] = ("band_switch", "band_switch_loss.loss_off_uw", None, off_loss(chosen, parts) * 1e6)
+    rows["band_threshold"] = ("band_switch", "threshold_v", *threshold_band(parts))
     return rows
+
+
+def off_capacitance(chosen, parts):
+    """What the sizing puts at each output for the band switch when it is off, in farads.
+
+    That is the top-plate wiring and Cband in series with an off terminal and its wiring, with the terminal of
+    the worst corner from the switch rows and Cband at the typical MIM that the primitive corners hold.
+    """
+    wiring = parts.wires()
+    switch = parts.switch(chosen["switch_width"])
+    return wiring["band_top"] + sizing.series(chosen["Cband"], switch["coff"] + wiring["band_terminal"])
+
+
+def off_loss(chosen, parts):
+    """The sizing's off-state conductance of each side, the worst over the corners, as watts at the design swing."""
+    return parts.switch(chosen["switch_width"])["loss"] * sizing.DESIGN_SWING**2 / 2
+
+
+def threshold_band(parts):
+    """Least and greatest gate threshold in volts from the logic levels of the corners' one supply."""
+    supplies = {parts.vdd[corner] for corner in parts.corners}
+    assert len(supplies) == 1, f"the corners have more than one supply: {sorted(supplies)}"
+    vdd = supplies.pop()
+    return LOGIC[0] * vdd, LOGIC[1] * vdd
 
 
 def library_unit_ff():
@@ -172,6 +209,11 @@ def spec_rows(text):
     return rows
 
 
+def judged(cell, figure):
+    """The row's figure, from the bench named after the cell unless the figure names its bench."""
+    return figure if "." in figure else f"{cell}.{figure}"
+
+
 def mismatches(rows, wanted):
     """Every row that is missing, names another figure or cell, or is looser or much tighter than derived."""
     found = []
@@ -180,8 +222,8 @@ def mismatches(rows, wanted):
         if row is None:
             found.append(f"{name}: no such row")
             continue
-        if row.get("figure") != f"{cell}.{figure}" or row.get("cell") != cell:
-            found.append(f"{name}: judges {row.get('figure')} of {row.get('cell')}, not {cell}.{figure}")
+        if row.get("figure") != judged(cell, figure) or row.get("cell") != cell:
+            found.append(f"{name}: judges {row.get('figure')} of {row.get('cell')}, not {judged(cell, figure)}")
         for key, limit, inward in (("min", low, 1 + ROUNDING), ("max", high, 1 - ROUNDING)):
             value = row.get(key)
             if limit is None:
@@ -210,10 +252,11 @@ def test_the_rows_hold_the_derived_limits(table, needs):
     wanted = derived(table, parts, needs)
     for corner, need in needs.items():
         print(f"\n{corner}: growth {need['growth']:.2f} per us, half margin at {need['target']:.2f}; "
-              f"varactor Q scale {need['scale']:.4f}, band switch Q {need['bank_q']:.3f}", end="")
+              f"varactor Q scale {need['scale']:.4f}, band switch Q {need['bank_q']:.3f} at 2.6 GHz and "
+              f"{need['band_q']:.3f} at 1.8 GHz", end="")
     print()
     for name, (cell, figure, low, high) in wanted.items():
-        print(f"{name}: {cell}.{figure} " + (f"at least {low:.4g} " if low is not None else "")
+        print(f"{name}: {judged(cell, figure)} " + (f"at least {low:.4g} " if low is not None else "")
               + (f"at most {high:.4g}" if high is not None else ""))
     assert CONFIG.is_file(), f"{CONFIG} does not exist"
     assert not (problems := mismatches(spec_rows(CONFIG.read_text()), wanted)), "\n".join(problems)
@@ -222,15 +265,46 @@ def test_the_rows_hold_the_derived_limits(table, needs):
 def test_both_quality_needs_together_keep_the_growth_bar(table, needs):
     parts = sizing.library()
     rows = spec_rows(CONFIG.read_text())
-    missing = [name for name in ("cv_qmax", "cv_qmin", "cb_qlow", "cb_qhigh", "bank_q_on") if "min" not in rows.get(name, {})]
+    missing = [name for name in ("cv_qmax", "cv_qmin", "cb_qlow", "cb_qhigh", "bank_q_on", "band_q_on")
+               if "min" not in rows.get(name, {})]
     assert not missing, f"no lower limit in {CONFIG.name} for {', '.join(missing)}"
     scale = min(rows[f"cv_{name}"]["min"] for name in ("qmax", "qmin"))
-    switch_q = rows["bank_q_on"]["min"]
-    for corner in parts.corners:
-        both = growth(table, parts, corner, scale=scale, switch_q=switch_q)
-        print(f"\n{corner}: growth {both:.2f} per us with the varactors at {scale:g} of the kit's Q and the band switch "
-              f"at Q {switch_q:g}", end="")
-        assert both >= sizing.GROWTH
+    for row, hertz in (("bank_q_on", BANK_HERTZ), ("band_q_on", LOW_HERTZ)):
+        switch_q = rows[row]["min"]
+        for corner in parts.corners:
+            both = growth(table, parts, corner, scale=scale, switch_q=switch_q, hertz=hertz)
+            print(f"\n{corner}: growth {both:.2f} per us with the varactors at {scale:g} of the kit's Q and the band switch "
+                  f"at Q {switch_q:g} at {hertz / 1e9:g} GHz", end="")
+            assert both >= sizing.GROWTH
+
+
+def test_the_switch_s_two_q_needs_are_one_resistance(needs):
+    for corner, need in needs.items():
+        assert need["band_q"] * LOW_HERTZ == pytest.approx(need["bank_q"] * BANK_HERTZ, rel=1e-9), corner
+
+
+def test_the_off_state_limits_follow_the_switch_rows():
+    class Parts:
+        def wires(self):
+            return {"band_top": 80e-15, "band_terminal": 20e-15}
+
+        def switch(self, width):
+            return {"ron": 3.0, "coff": 100e-15 * width / 200e-6, "loss": 60e-6 * width / 200e-6}
+
+    chosen = {"Cband": 2e-12, "switch_width": 240e-6}
+    assert off_capacitance(chosen, Parts()) == pytest.approx(80e-15 + 2e-12 * 140e-15 / 2.14e-12)
+    assert off_loss(chosen, Parts()) == pytest.approx(72e-6 * sizing.DESIGN_SWING**2 / 2)
+
+
+def test_the_threshold_band_takes_the_corners_one_supply():
+    class Parts:
+        corners = ("tt", "ss")
+        vdd = {"tt": 1.8, "ss": 1.8}
+
+    assert threshold_band(Parts()) == pytest.approx((0.63, 1.17))
+    Parts.vdd = {"tt": 1.8, "ss": 1.62}
+    with pytest.raises(AssertionError, match="more than one supply"):
+        threshold_band(Parts())
 
 
 def test_the_greatest_need_is_picked_in_either_order():
@@ -272,13 +346,17 @@ def test_the_series_factors_follow_the_block():
     (lambda rows: rows["cv_qmax"].pop("min"), "cv_qmax: no min"),
     (lambda rows: rows["cv_qmax"].update(max=2.0), "cv_qmax: has a max"),
     (lambda rows: rows["cv_ratio"].update(figure="cv_pair.cmax_ff"), "cv_ratio: judges cv_pair.cmax_ff"),
+    (lambda rows: rows["band_loss_off"].update(figure="band_switch.loss_off_uw"), "band_loss_off: judges band_switch.loss"),
 ])
 def test_a_row_off_its_derivation_is_reported(change, says):
     wanted = {"cn_cap": ("cn_mim", "cn_ff", 233.73, 285.67), "cv_qmax": ("cv_pair", "qmax_rel", 0.984, None),
-              "cv_ratio": ("cv_pair", "ratio", 4.582, None)}
+              "cv_ratio": ("cv_pair", "ratio", 4.582, None),
+              "band_loss_off": ("band_switch", "band_switch_loss.loss_off_uw", None, 28.73)}
     rows = {"cn_cap": {"name": "cn_cap", "figure": "cn_mim.cn_ff", "cell": "cn_mim", "min": 233.8, "max": 285.6},
             "cv_qmax": {"name": "cv_qmax", "figure": "cv_pair.qmax_rel", "cell": "cv_pair", "min": 0.99},
-            "cv_ratio": {"name": "cv_ratio", "figure": "cv_pair.ratio", "cell": "cv_pair", "min": 4.59}}
+            "cv_ratio": {"name": "cv_ratio", "figure": "cv_pair.ratio", "cell": "cv_pair", "min": 4.59},
+            "band_loss_off": {"name": "band_loss_off", "figure": "band_switch_loss.loss_off_uw", "cell": "band_switch",
+                              "max": 28.73}}
     assert mismatches(rows, wanted) == []
     change(rows)
     assert any(problem.startswith(says) for problem in mismatches(rows, wanted)), mismatches(rows, wanted)
