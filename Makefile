@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 VENV ?= .venv
 PY := $(VENV)/bin/python
-CELLS := ring_ptap ring_ntap ring_dnw pair_nr varactor_array cv_pair cb_varactor mim_bank cn_mim band_switch
-STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr
+CELLS := ring_ptap ring_ntap ring_dnw pair_nr pair_cc varactor_array cv_pair cb_varactor mim_bank cn_mim band_switch
+STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr pair_cc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 

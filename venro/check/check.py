@@ -67,5 +67,5 @@ def check_file(path):
         groups = rings.islands(layers)
         findings += rings.island_rings(layers, groups, rules.pwell_islands)
     if rules.dummy_ends:
-        findings += devices.dummy_rows(layers, groups)
+        findings += devices.dummy_rows(layers, groups, around=rules.dummy_rows)
     return cell.name, findings

@@ -108,7 +108,7 @@ def rows(devices):
     return groups
 
 
-def dummy_rows(layers, groups):
+def dummy_rows(layers, groups, around=False):
     devices, errors = extract(layers)
     findings = [failed("device extraction", message) for message in errors]
     if not groups:
@@ -119,7 +119,46 @@ def dummy_rows(layers, groups):
         if not inside:
             findings.append(failed(name, "dummy row missing: no devices found"))
             continue
-        findings.extend(row_ends(name, rows(inside)))
+        found = rows(inside)
+        findings.extend(row_ends(name, found))
+        if around:
+            findings.extend(rows_around(name, found))
+    return findings
+
+
+def rows_around(name, groups):
+    """The outermost rows on either side of the devices hold tied-off devices only, and reach past every device row."""
+    active = [row for row in groups if not all(mos.dummy for mos in row)]
+    if not active:
+        return [failed(name, "dummy row missing: no row holds a device that is not tied off")]
+    along_x = active[0][0].along_x
+    if any(row[0].along_x != along_x for row in groups):
+        return [failed(name, "dummy row missing: rows of gates in both directions")]
+
+    def across(row):
+        return row[0].gate.bottom if along_x else row[0].gate.left
+
+    def span(row):
+        return (min(mos.gate.left for mos in row), max(mos.gate.right for mos in row)) if along_x else \
+               (min(mos.gate.bottom for mos in row), max(mos.gate.top for mos in row))
+
+    ordered = sorted(groups, key=across)
+    first, last = min(map(across, active)), max(map(across, active))
+    low, high = min(span(row)[0] for row in active), max(span(row)[1] for row in active)
+    findings = []
+    for side, outside in (("below" if along_x else "left of", [row for row in ordered if across(row) < first]),
+                          ("above" if along_x else "right of", [row for row in ordered if across(row) > last])):
+        if not outside:
+            findings.append(failed(name, f"dummy row missing {side} the devices"))
+            continue
+        row = outside[0] if side in ("below", "left of") else outside[-1]
+        if not all(mos.dummy for mos in row):
+            findings.append(failed(name, f"dummy row missing {side} the devices: the outermost row has "
+                                         f"{sum(not mos.dummy for mos in row)} devices not tied off"))
+        elif span(row)[0] > low or span(row)[1] < high:
+            findings.append(failed(name, f"dummy row short {side} the devices: it does not reach past both ends of the device rows"))
+        else:
+            findings.append(passed(name, f"dummy row {side} the devices ({len(row)} tied off)"))
     return findings
 
 

@@ -21,6 +21,8 @@ BLOCK_BITS = 2
 BAND_BITS = 2
 # the band switch is drawn in fingers of this width, as the sizing study models it
 SWITCH_FINGER = 5.0
+# the VCO device of the sizing study, in fingers of this width
+DEVICE_FINGER = 5.0
 
 
 def mim_side(farads):
@@ -39,7 +41,7 @@ def sizing(path=SIZING):
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise GeneratorError(f"sizing: {path} gives no [sizing] table ({error})") from None
     found = {}
-    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn", "Cband", "switch_width"):
+    for name in ("Cv_fingers", "Cb_fingers", "Cdc", "Cn", "Cband", "switch_width", "width", "current"):
         value = table.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise GeneratorError(f"sizing: {name} in {path} is {value!r}, not a positive number")
@@ -55,6 +57,10 @@ CELLS = {
     "ring_dnw": {"width": 5.0, "height": 5.0},
     # current is the DC current of each device, which the wiring is sized for
     "pair_nr": {"width": 5.0, "length": 0.15, "fingers": 16, "islands": 4, "dummies": 1, "current": 2.35},
+    # the sizing's VCO device as a cross-coupled pair, fingers per device; current is the tail, which the pair
+    # can steer whole into either device, so each device's wiring is sized for all of it
+    "pair_cc": {"width": DEVICE_FINGER, "length": 0.15, "fingers": round(_SIZED["width"] * 1e6 / DEVICE_FINGER), "dummies": 1,
+                "current": round(2 * _SIZED["current"] * 1e3, 4)},
     # varactors: finger width and length, fingers per half, dummy fingers at each end, and the net of each half's
     # gate (c0) and well (c1); halves with one well net share an n-well
     "varactor_array": {"width": 10.0, "length": 0.5, "fingers": 4, "dummies": 1,

@@ -409,3 +409,312 @@ def _route(layout, place, exit, bus, downward):
     if (via, contact) not in layout.shapes:
         layout.paint(via, contact)
     return column, contact
+
+
+# the cross-coupled pair: finger groups along the one device row, and the net that each device's gate sits on
+ORDER = "abba"
+CROSS = {"a": ("da", "db"), "b": ("db", "da")}
+# a gate bar clears the other device's finger ends by the poly spacing
+BAR_GAP = rules.POLY_EXTENSION_OVER_GATE + rules.POLY_SPACING + rules.POLY_ENCLOSURE_OF_CONTACT + MARGIN
+
+
+@dataclasses.dataclass(frozen=True)
+class CrossSizes:
+    width: int
+    length: int
+    fingers: int
+    dummies: int
+    current: float
+
+    @property
+    def pitch(self):
+        return self.length + 2 * rules.CONTACT_SPACING_TO_GATE + rules.CONTACT
+
+    @property
+    def group(self):
+        return self.fingers // 2
+
+    @property
+    def gates(self):
+        return 2 * self.fingers + 2 * self.dummies
+
+    @property
+    def strips(self):
+        return self.gates + 1
+
+    def device(self, gate):
+        """The device of a gate in the row, or None for a dummy."""
+        finger = gate - self.dummies
+        if not 0 <= finger < 2 * self.fingers:
+            return None
+        return ORDER[finger // self.group]
+
+    def role(self, strip):
+        finger = strip - self.dummies
+        if not 0 <= finger <= 2 * self.fingers:
+            return "outer"
+        return "source" if finger % 2 == 0 else "drain"
+
+    def beside(self, strip, device):
+        """The fingers of a device on either side of a strip."""
+        return sum(self.device(gate) == device for gate in (strip - 1, strip))
+
+    def strip_current(self, strip):
+        """The most that a strip carries for any split of the tail between the devices."""
+        return max(self.beside(strip, device) for device in "ab") * self.current / self.fingers
+
+
+def cross_sizes(overrides=None):
+    given = library.sizes("pair_cc", overrides)
+    sizes = CrossSizes(
+        width=library.length_nm("width", given["width"], rules.NFET_WIDTH_MIN),
+        length=library.length_nm("length", given["length"], rules.NFET_LENGTH_MIN),
+        fingers=library.count("fingers", given["fingers"], 4),
+        dummies=library.count("dummies", given["dummies"], 1),
+        current=library.current_ma("current", given["current"]),
+    )
+    if sizes.fingers % 4:
+        raise GeneratorError(f"fingers: {sizes.fingers} per device cannot form A B B A from groups that begin and end on a "
+                             "source; give a multiple of 4")
+    return sizes
+
+
+@dataclasses.dataclass(frozen=True)
+class CrossDrawn:
+    """The cell, every leg of its wiring, and the gate fingers of each device and of the dummies, row by row."""
+
+    layout: Layout
+    legs: list
+    fingers: dict
+
+
+class CrossPair:
+    """The device row from (0, 0), its gate bars above (B) and below (A), a dummy row beyond each, all in one p-tap ring."""
+
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.layout = Layout("pair_cc")
+        self.legs = []
+        self.fingers = {"a": [], "b": [], "dummy": [], "above": [], "below": []}
+        self.tie = {}
+        s = sizes
+        self.diff = Box(0, 0, 2 * rules.DIFF_ENCLOSURE_OF_CONTACT + (s.strips - 1) * s.pitch + rules.CONTACT, s.width)
+
+        # gate contacts of B above the row and of A below it
+        self.bars = {"b": (s.width + BAR_GAP, s.width + BAR_GAP + rules.CONTACT), "a": (-BAR_GAP - rules.CONTACT, -BAR_GAP)}
+
+        # the dummy rows clear the gate bars by the poly spacing
+        beyond = BAR_GAP + rules.CONTACT + rules.POLY_ENCLOSURE_OF_CONTACT
+        self.row_gap = snap(beyond + rules.POLY_SPACING + rules.POLY_EXTENSION_OVER_GATE) + MARGIN
+
+        self._device_row()
+        self._gate_bars()
+        self._end_dummies()
+        for side in ("above", "below"):
+            self._dummy_row(side)
+        contents = self._contents()
+        self._ring_ties(contents)
+        self.ring = rings.ptap_ring(self.layout, contents, contents=contents)
+        self._wiring()
+
+    def contact_x(self, strip):
+        return rules.DIFF_ENCLOSURE_OF_CONTACT + strip * self.sizes.pitch
+
+    def gate_x(self, gate):
+        return self.contact_x(gate) + rules.CONTACT + rules.CONTACT_SPACING_TO_GATE
+
+    def strip_metal(self, strip):
+        middle = self.contact_x(strip) + rules.CONTACT // 2
+        return middle - STRIP_METAL // 2, middle + STRIP_METAL // 2
+
+    def contact(self, strip, bottom=0):
+        x = self.contact_x(strip)
+        return Box(x, bottom + rules.DIFF_ENCLOSURE_OF_CONTACT, x + rules.CONTACT, bottom + self.sizes.width - rules.DIFF_ENCLOSURE_OF_CONTACT)
+
+    def gate_span(self, device):
+        gates = [gate for gate in range(self.sizes.gates) if self.sizes.device(gate) == device]
+        return self.gate_x(gates[0]), self.gate_x(gates[-1]) + self.sizes.length
+
+    def _device_row(self):
+        s, paint = self.sizes, self.layout.paint
+        li_overhang = rules.LI_ENCLOSURE_OF_CONTACT - rules.DIFF_ENCLOSURE_OF_CONTACT
+        paint("ndiff", self.diff)
+        for strip in range(s.strips):
+            contact = self.contact(strip)
+            paint("ndiffc", contact)
+            if s.role(strip) != "outer":
+                paint("viali", contact)
+                paint("locali", Box(contact.x0, -li_overhang, contact.x1, s.width + li_overhang))
+                left, right = self.strip_metal(strip)
+                paint("metal1", Box(left, 0, right, s.width))
+
+        # each device's fingers run to its own gate bar and stop short of the other's
+        for gate in range(s.gates):
+            device, x = s.device(gate), self.gate_x(gate)
+            if device is None:
+                continue
+            if device == "a":
+                finger = Box(x, self.bars["a"][0] - rules.POLY_ENCLOSURE_OF_CONTACT, x + s.length, s.width + rules.POLY_EXTENSION_OVER_GATE)
+            else:
+                finger = Box(x, -rules.POLY_EXTENSION_OVER_GATE, x + s.length, self.bars["b"][1] + rules.POLY_ENCLOSURE_OF_CONTACT)
+            paint("poly", finger)
+            self.fingers[device].append(Box(x, 0, x + s.length, s.width))
+
+    def _gate_bars(self):
+        """Poly bars with a contact, li and metal1 over them: B's over its two groups above the row, A's across the row below."""
+        s, paint = self.sizes, self.layout.paint
+        enclosure = rules.POLY_ENCLOSURE_OF_CONTACT
+        metal_overhang = (VIA_REGION - rules.CONTACT) // 2
+        self.gate_bar = {}
+        for device, (low, high) in self.bars.items():
+            first, last = self.gate_span(device)
+            paint("poly", Box(first, low - enclosure, last, high + enclosure))
+            contact = Box(first + enclosure, low, last - enclosure, high)
+            paint("polycont", contact)
+            paint("viali", contact)
+            paint("locali", Box(first, low, last, high))
+            self.gate_bar[device] = Box(first, low - metal_overhang, last, high + metal_overhang)
+            paint("metal1", self.gate_bar[device])
+
+    def _end_dummies(self):
+        """Dummy gates at each end of the row, joined above it by a poly pad whose li ties them to the row's end sources."""
+        s, paint = self.sizes, self.layout.paint
+        enclosure = rules.POLY_ENCLOSURE_OF_CONTACT
+        li_overhang = rules.LI_ENCLOSURE_OF_CONTACT - rules.DIFF_ENCLOSURE_OF_CONTACT
+        spread = snap(max(0, -(-(rules.CONTACT + 2 * enclosure - s.length) // 2)))
+        beside = s.pitch - s.length - spread
+        rise = snap(math.isqrt(max(0, rules.POLY_SPACING ** 2 - beside ** 2)) + 1) if beside < rules.POLY_SPACING else 0
+        low = max(s.width + rules.POLY_EXTENSION_OVER_GATE + rise + enclosure, s.width + rules.POLY_CONTACT_SPACING_TO_DIFF) + MARGIN
+        high = low + rules.CONTACT
+        self.pad_top = high + enclosure
+        ends = ((range(s.dummies), range(s.dummies + 1)),
+                (range(s.dummies + 2 * s.fingers, s.gates), range(s.dummies + 2 * s.fingers, s.strips)))
+        for gates, strips in ends:
+            for gate in gates:
+                x = self.gate_x(gate)
+                paint("poly", Box(x, -rules.POLY_EXTENSION_OVER_GATE, x + s.length, self.pad_top))
+                self.fingers["dummy"].append(Box(x, 0, x + s.length, s.width))
+            x0, x1 = self.gate_x(gates[0]) - spread, self.gate_x(gates[-1]) + s.length + spread
+            paint("poly", Box(x0, low - enclosure, x1, self.pad_top))
+            paint("polycont", Box(x0 + enclosure, low, x1 - enclosure, high))
+            for strip in strips:
+                contact = self.contact(strip)
+                paint("locali", Box(contact.x0, -li_overhang, contact.x1, high))
+            paint("locali", Box(self.contact_x(strips[0]), low, self.contact_x(strips[-1]) + rules.CONTACT, high))
+
+    def _dummy_row(self, side):
+        """A row of dummy fingers under the same gates, with a poly bar on the ring's side; the ring's li ties it."""
+        s, paint = self.sizes, self.layout.paint
+        enclosure = rules.POLY_ENCLOSURE_OF_CONTACT
+        bottom = s.width + self.row_gap if side == "above" else -self.row_gap - s.width
+        diff = Box(self.diff.x0, bottom, self.diff.x1, bottom + s.width)
+        paint("ndiff", diff)
+
+        # the bar sits beyond the row, away from the device row
+        offset = max(rules.POLY_CONTACT_SPACING_TO_DIFF, rules.POLY_SPACING_TO_DIFF + enclosure) + MARGIN
+        low = diff.y1 + offset if side == "above" else diff.y0 - offset - rules.CONTACT
+        high = low + rules.CONTACT
+        first, last = self.gate_x(0), self.gate_x(s.gates - 1) + s.length
+        for gate in range(s.gates):
+            x = self.gate_x(gate)
+            if side == "above":
+                paint("poly", Box(x, diff.y0 - rules.POLY_EXTENSION_OVER_GATE, x + s.length, high + enclosure))
+            else:
+                paint("poly", Box(x, low - enclosure, x + s.length, diff.y1 + rules.POLY_EXTENSION_OVER_GATE))
+            self.fingers[side].append(Box(x, diff.y0, x + s.length, diff.y1))
+        paint("poly", Box(first, low - enclosure, last, high + enclosure))
+        paint("polycont", Box(first + enclosure, low, last - enclosure, high))
+        for strip in range(s.strips):
+            contact = self.contact(strip, bottom)
+            paint("ndiffc", contact)
+            if side == "above":
+                paint("locali", Box(contact.x0, contact.y0 - rules.LI_ENCLOSURE_OF_CONTACT, contact.x1, low))
+            else:
+                paint("locali", Box(contact.x0, high, contact.x1, contact.y1 + rules.LI_ENCLOSURE_OF_CONTACT))
+        self.tie[side] = (low, high)
+
+    def _contents(self):
+        extent = self.layout.extent
+        found = (extent("ndiff").grown(rules.DIFF_SPACING)
+                 .union(extent("poly").grown(rules.POLY_SPACING_TO_DIFF))
+                 .union(extent("polycont").grown(rules.POLY_CONTACT_SPACING_TO_PTAP))
+                 .union(extent("metal1").grown(rules.METAL1_SPACING)))
+        return Box(-snap(-found.x0), -snap(-found.y0), snap(found.x1), snap(found.y1))
+
+    def _ring_ties(self, contents):
+        """li from each dummy row's bar contact out to the ring's li on the top and bottom sides."""
+        low, high = self.tie["above"]
+        self.layout.paint("locali", Box(contents.x0, low, contents.x1, contents.y1))
+        low, high = self.tie["below"]
+        self.layout.paint("locali", Box(contents.x0, contents.y0, contents.x1, high))
+
+    def _wiring(self):
+        """Metal2 bars over the row, da at the top, s in the middle and db at the bottom, each rising or falling to a gate bar."""
+        s, paint = self.sizes, self.layout.paint
+        strips = {net: [] for net in ("da", "db", "s")}
+        for strip in range(s.strips):
+            role = s.role(strip)
+            if role == "source":
+                strips["s"].append(strip)
+            elif role == "drain":
+                strips[CROSS[s.device(strip - 1)][0]].append(strip)
+
+        # each bar carries, to its port in the middle of the row, the larger share of the device whose fingers it serves
+        centre = self.diff.centre[0] // rules.GRID * rules.GRID
+
+        def bar_current(net, low, high):
+            devices = "ab" if net == "s" else [device for device, nets in CROSS.items() if nets[0] == net]
+            return max(wiring.beside([(sum(self.strip_metal(strip)) // 2, s.beside(strip, device) * s.current / s.fingers)
+                                      for strip in strips[net]], low, high) for device in devices)
+
+        # the bars keep their via1 cuts inside the strips' metal1, which needs a little beyond the cuts
+        inset = rules.DIFF_ENCLOSURE_OF_CONTACT
+        heights = {}
+        for net, members in strips.items():
+            cuts = wiring.cuts_for("via1", max(s.strip_current(strip) for strip in members))
+            heights[net] = wiring.snap(max(wiring.width_for("metal2", bar_current(net, centre, centre)), wiring.span("via1", cuts)),
+                                       2 * rules.GRID)
+        room = s.width - 2 * inset - sum(heights.values()) - 2 * rules.METAL2_SPACING
+        if room < 0:
+            raise GeneratorError(f"current: {s.current:g} mA needs metal2 bars of {heights['da'] / 1000:g}, {heights['s'] / 1000:g} and "
+                                 f"{heights['db'] / 1000:g} um over the row, more than {s.width / 1000:g} um fingers hold")
+        top, bottom = s.width - inset, inset
+        middle = snap((bottom + heights["db"] + top - heights["da"] - heights["s"]) // 2)
+        spans = {"da": (top - heights["da"], top), "s": (middle, middle + heights["s"]), "db": (bottom, bottom + heights["db"])}
+
+        for net, (y0, y1) in spans.items():
+            bar = Box(self.diff.x0, y0, self.diff.x1, y1)
+            paint("metal2", bar)
+            pin = Box(centre - (y1 - y0) // 2, y0, centre + (y1 - y0) // 2, y1)
+            self.layout.pin(net, "metal2", pin)
+            self.legs.append(Leg(net, "bar", "metal2", bar_current(net, pin.x0, pin.x1), bar, along_y=False, owner=f"the {net} bar"))
+            for strip in strips[net]:
+                left, right = self.strip_metal(strip)
+                via = Box(left, y0, right, y1)
+                paint("via1", via)
+                owner, current = f"strip {strip}", s.strip_current(strip)
+                self.legs += [Leg(net, "strip mcon", "mcon", current, self.contact(strip), owner=owner),
+                              Leg(net, "strip", "metal1", current, Box(left, 0, right, s.width), owner=owner),
+                              Leg(net, "strip via", "via1", current, via, owner=owner)]
+
+        # each drain bar reaches the other device's gate bar
+        for device, (drain, _) in CROSS.items():
+            other = self.gate_bar["b" if device == "a" else "a"]
+            y0, y1 = spans[drain]
+            paint("metal2", Box(other.x0, min(y0, other.y0), other.x1, max(y1, other.y1)))
+            paint("via1", Box(other.x0 + VIA_SURROUND, other.y0, other.x1 - VIA_SURROUND, other.y1))
+
+
+def pair_cc(overrides=None):
+    return cross_drawn(overrides).layout
+
+
+def cross_drawn(overrides=None):
+    sizes = cross_sizes(overrides)
+    cell = CrossPair(sizes)
+    cell.layout.pin("sub", "metal1", rings.label_box(cell.ring))
+    for leg in cell.legs:
+        if leg.limit + 1e-9 < leg.current:
+            raise GeneratorError(f"current: {sizes.current:g} mA of tail puts {leg.current:.3f} mA through the {leg.path} "
+                                 f"{leg.part} at {leg.owner}, where {leg.size} {leg.unit} of {leg.layer} carry {leg.limit:.3f} mA")
+    return CrossDrawn(cell.layout, cell.legs, cell.fingers)
