@@ -26,3 +26,64 @@ def test_dummy_missing_at_one_end(tmp_path, capsys, dummies, end):
     assert status == 1
     for island in ("island 1 upper left", "island 2 upper right", "island 3 lower left", "island 4 lower right"):
         assert f"FAIL pair_nr {island}: dummy row missing: {end} of the row not tied off" in out
+
+
+def check_pair_cc(tmp_path, capsys, **options):
+    path = cases.pair_cc(**options).write(tmp_path / "pair_cc.gds")
+    status = main([str(path)])
+    return status, capsys.readouterr().out
+
+
+def test_dummy_rows_above_and_below(tmp_path, capsys):
+    status, out = check_pair_cc(tmp_path, capsys)
+    assert status == 0, out
+    assert "ok   pair_cc pair_cc: dummy row below the devices (6 tied off)" in out
+    assert "ok   pair_cc pair_cc: dummy row above the devices (6 tied off)" in out
+    assert "ok   pair_cc p-tap ring: guard ring closed" in out
+
+
+@pytest.mark.parametrize("options, says", [
+    ({"above": False}, "dummy row missing above the devices: the outermost row has 4 devices not tied off"),
+    ({"below": False}, "dummy row missing below the devices: the outermost row has 4 devices not tied off"),
+    ({"untied": (2,)}, "dummy row missing above the devices: the outermost row has 1 devices not tied off"),
+    ({"short": True}, "dummy row short below the devices"),
+])
+def test_dummy_row_faults(tmp_path, capsys, options, says):
+    status, out = check_pair_cc(tmp_path, capsys, **options)
+    assert status == 1
+    assert f"FAIL pair_cc pair_cc: {says}" in out
+    assert out.splitlines()[-1] == "STRUCTURE FAIL pair_cc"
+
+
+def test_both_dummy_rows_missing(tmp_path, capsys):
+    status, out = check_pair_cc(tmp_path, capsys, above=False, below=False)
+    assert status == 1
+    assert "dummy row missing below the devices" in out and "dummy row missing above the devices" in out
+
+
+def test_an_untied_end_of_a_dummy_row_is_found_twice(tmp_path, capsys):
+    status, out = check_pair_cc(tmp_path, capsys, untied=(0,))
+    assert status == 1
+    assert "dummy row missing: left end of row 3 not tied off" in out
+    assert "dummy row missing above the devices: the outermost row has 1 devices not tied off" in out
+
+
+def test_rows_around_in_both_orders():
+    from venro.check.devices import Mos, rows_around
+    import klayout.db as db
+
+    def row(y, tied, count=4, left=0):
+        return [Mos(db.Box(left + 1000 * index, y, left + 1000 * index + 150, y + 2000), tied) for index in range(count)]
+
+    active = row(10000, False)
+    active[0] = Mos(active[0].gate, True)
+    for groups in ([row(0, True), active, row(20000, True)], [row(20000, True), active, row(0, True)]):
+        found = rows_around("cell", groups)
+        assert [finding.passed for finding in found] == [True, True]
+    found = rows_around("cell", [active, row(20000, True)])
+    assert [finding.text for finding in found if not finding.passed] == \
+        ["dummy row missing below the devices: the outermost row has 3 devices not tied off"]
+    assert [finding.passed for finding in rows_around("cell", [row(0, True), row(20000, True)])] == [False]
+    found = rows_around("cell", [row(0, True), active, row(20000, True, count=3, left=1000)])
+    assert [finding.text for finding in found if not finding.passed] == \
+        ["dummy row short above the devices: it does not reach past both ends of the device rows"]

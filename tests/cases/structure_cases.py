@@ -181,6 +181,45 @@ def pair_nr(dummies=("left", "right"), ring_gap=0.0, without_ring=None, islands=
     return drawing
 
 
+def dummy_row(drawing, left, bottom, count, untied=()):
+    """A row of nfet gates on one diffusion, each gate and every strip of diffusion joined through li1, but for the
+    gates that untied names, which stop short of the bar below the row."""
+    pitch, length, width = 1.0, 0.15, 2.0
+    right = left + 0.5 + (count - 1) * pitch + length + 0.5
+    drawing.box("diff", left, bottom, right, bottom + width)
+    drawing.box("nsdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
+
+    gate_x = [left + 0.5 + index * pitch for index in range(count)]
+    for index, x in enumerate(gate_x):
+        low = bottom - 0.2 if index in untied else bottom - 1.1
+        drawing.box("poly", x, low, x + length, bottom + width + 0.2)
+    drawing.box("poly", gate_x[0], bottom - 1.1, gate_x[-1] + length, bottom - 0.6)
+    drawing.box("licon1", gate_x[0] + 0.1, bottom - 0.935, gate_x[-1] + 0.05, bottom - 0.765)
+
+    # contacts on every strip of diffusion, run down in li1 to a bar over the poly contact
+    strips = [left + 0.165] + [x + length + (pitch - length) / 2 - 0.085 for x in gate_x[:-1]] + [right - 0.335]
+    for x in strips:
+        drawing.box("licon1", x, bottom + 1.0, x + 0.17, bottom + 1.17)
+        drawing.box("li1", x - 0.08, bottom - 1.0, x + 0.25, bottom + 1.25)
+    drawing.box("li1", left, bottom - 1.0, right, bottom - 0.7)
+    return right
+
+
+def pair_cc(above=True, below=True, untied=(), short=False):
+    """A device row between two rows of dummies in one p-tap ring. untied names gates of the upper dummy row left
+    floating, and short draws the lower dummy row two gates shorter than the device row."""
+    drawing = Drawing("pair_cc")
+    fingers = 4
+    count = fingers + 2
+    right = device_row(drawing, 3.0, 8.0, fingers, ("left", "right"))
+    if above:
+        dummy_row(drawing, 3.0, 13.0, count, untied)
+    if below:
+        dummy_row(drawing, 4.0 if short else 3.0, 3.0, count - 2 if short else count)
+    ptap_ring(drawing, 0.5, 0.0, right + 2.5, 17.5)
+    return drawing
+
+
 def foreign_layers():
     drawing = Drawing("ring_dnw")
     layer = drawing.layout.layer(1, 0)

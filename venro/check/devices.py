@@ -127,7 +127,8 @@ def dummy_rows(layers, groups, around=False):
 
 
 def rows_around(name, groups):
-    """The outermost rows on either side of the devices hold tied-off devices only, and reach past every device row."""
+    """The outermost row on either side holds tied-off devices only and reaches past both ends of every row that
+    holds a device."""
     active = [row for row in groups if not all(mos.dummy for mos in row)]
     if not active:
         return [failed(name, "dummy row missing: no row holds a device that is not tied off")]
@@ -139,22 +140,18 @@ def rows_around(name, groups):
         return row[0].gate.bottom if along_x else row[0].gate.left
 
     def span(row):
-        return (min(mos.gate.left for mos in row), max(mos.gate.right for mos in row)) if along_x else \
-               (min(mos.gate.bottom for mos in row), max(mos.gate.top for mos in row))
+        if along_x:
+            return min(mos.gate.left for mos in row), max(mos.gate.right for mos in row)
+        return min(mos.gate.bottom for mos in row), max(mos.gate.top for mos in row)
 
     ordered = sorted(groups, key=across)
-    first, last = min(map(across, active)), max(map(across, active))
     low, high = min(span(row)[0] for row in active), max(span(row)[1] for row in active)
+    sides = ("below", "above") if along_x else ("left of", "right of")
     findings = []
-    for side, outside in (("below" if along_x else "left of", [row for row in ordered if across(row) < first]),
-                          ("above" if along_x else "right of", [row for row in ordered if across(row) > last])):
-        if not outside:
-            findings.append(failed(name, f"dummy row missing {side} the devices"))
-            continue
-        row = outside[0] if side in ("below", "left of") else outside[-1]
-        if not all(mos.dummy for mos in row):
-            findings.append(failed(name, f"dummy row missing {side} the devices: the outermost row has "
-                                         f"{sum(not mos.dummy for mos in row)} devices not tied off"))
+    for side, row in zip(sides, (ordered[0], ordered[-1])):
+        untied = sum(not mos.dummy for mos in row)
+        if untied:
+            findings.append(failed(name, f"dummy row missing {side} the devices: the outermost row has {untied} devices not tied off"))
         elif span(row)[0] > low or span(row)[1] < high:
             findings.append(failed(name, f"dummy row short {side} the devices: it does not reach past both ends of the device rows"))
         else:

@@ -675,6 +675,8 @@ class CrossPair:
             heights[net] = wiring.snap(max(wiring.width_for("metal2", bar_current(net, centre, centre)), wiring.span("via1", cuts)),
                                        2 * rules.GRID)
         room = s.width - 2 * inset - sum(heights.values()) - 2 * rules.METAL2_SPACING
+        if s.width - 2 * inset - 3 * wiring.span("via1", 1) - 2 * rules.METAL2_SPACING < 0:
+            raise GeneratorError(f"width: {s.width / 1000:g} um fingers hold no three metal2 bars of one via1 cut over the row")
         if room < 0:
             raise GeneratorError(f"current: {s.current:g} mA needs metal2 bars of {heights['da'] / 1000:g}, {heights['s'] / 1000:g} and "
                                  f"{heights['db'] / 1000:g} um over the row, more than {s.width / 1000:g} um fingers hold")
