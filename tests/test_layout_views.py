@@ -9,12 +9,12 @@ from venro.layout.views import PORTS, views
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.rings", "ring_dnw": "venro.layout.rings",
-              "pair_nr": "venro.layout.pair", "varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor",
+              "pair_nr": "venro.layout.pair", "pair_cc": "venro.layout.pair", "varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor",
               "cb_varactor": "venro.layout.varactor", "mim_bank": "venro.layout.mim",
               "cn_mim": "venro.layout.mim", "band_switch": "venro.layout.mim"}
-# pins off metal1: the pair's drain bus, the band switch's top plates and its band line
-PIN_LAYERS = {("pair_nr", "d"): "metal3", ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4",
-              ("band_switch", "band"): "metal2"}
+# pins off metal1: the pairs' drain and source buses, the band switch's top plates and its band line
+PIN_LAYERS = {("pair_nr", "d"): "metal3", ("pair_cc", "da"): "metal2", ("pair_cc", "db"): "metal2", ("pair_cc", "s"): "metal2",
+              ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4", ("band_switch", "band"): "metal2"}
 
 
 def region(layout, *layers):

@@ -586,16 +586,16 @@ class CrossPair:
         rise = snap(math.isqrt(max(0, rules.POLY_SPACING ** 2 - beside ** 2)) + 1) if beside < rules.POLY_SPACING else 0
         low = max(s.width + rules.POLY_EXTENSION_OVER_GATE + rise + enclosure, s.width + rules.POLY_CONTACT_SPACING_TO_DIFF) + MARGIN
         high = low + rules.CONTACT
-        self.pad_top = high + enclosure
+        pad_top = high + enclosure
         ends = ((range(s.dummies), range(s.dummies + 1)),
                 (range(s.dummies + 2 * s.fingers, s.gates), range(s.dummies + 2 * s.fingers, s.strips)))
         for gates, strips in ends:
             for gate in gates:
                 x = self.gate_x(gate)
-                paint("poly", Box(x, -rules.POLY_EXTENSION_OVER_GATE, x + s.length, self.pad_top))
+                paint("poly", Box(x, -rules.POLY_EXTENSION_OVER_GATE, x + s.length, pad_top))
                 self.fingers["dummy"].append(Box(x, 0, x + s.length, s.width))
             x0, x1 = self.gate_x(gates[0]) - spread, self.gate_x(gates[-1]) + s.length + spread
-            paint("poly", Box(x0, low - enclosure, x1, self.pad_top))
+            paint("poly", Box(x0, low - enclosure, x1, pad_top))
             paint("polycont", Box(x0 + enclosure, low, x1 - enclosure, high))
             for strip in strips:
                 contact = self.contact(strip)
@@ -643,9 +643,9 @@ class CrossPair:
 
     def _ring_ties(self, contents):
         """li from each dummy row's bar contact out to the ring's li on the top and bottom sides."""
-        low, high = self.tie["above"]
+        low, _ = self.tie["above"]
         self.layout.paint("locali", Box(contents.x0, low, contents.x1, contents.y1))
-        low, high = self.tie["below"]
+        _, high = self.tie["below"]
         self.layout.paint("locali", Box(contents.x0, contents.y0, contents.x1, high))
 
     def _wiring(self):
