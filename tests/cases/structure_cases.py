@@ -216,3 +216,54 @@ def unknown_cell():
     drawing = Drawing("nokit_cell")
     ptap_ring(drawing, 0, 0, 10, 8)
     return drawing
+
+
+def grid_row(drawing, left, bottom, count, tied):
+    """A row of nfet gates on one diffusion. Each gate in tied runs down to a pad tied through li to the diffusion on
+    its left; the others share a poly bar above the diffusion."""
+    pitch, length, width = 1.0, 0.15, 2.0
+    gate_x = [left + 0.5 + index * pitch for index in range(count)]
+    right = gate_x[-1] + length + 0.5
+    drawing.box("diff", left, bottom, right, bottom + width)
+    drawing.box("nsdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
+
+    active = [index for index in range(count) if index not in tied]
+    for index in active:
+        drawing.box("poly", gate_x[index], bottom - 0.2, gate_x[index] + length, bottom + width + 0.6)
+    if active:
+        drawing.box("poly", gate_x[active[0]], bottom + width + 0.3, gate_x[active[-1]] + length, bottom + width + 0.6)
+
+    for index in tied:
+        x = gate_x[index]
+        strip = x - 0.335
+        drawing.box("poly", x, bottom - 1.1, x + length, bottom + width + 0.2)
+        drawing.box("poly", x - 0.1, bottom - 1.1, x + 0.25, bottom - 0.6)
+        drawing.box("licon1", x - 0.01, bottom - 0.935, x + 0.16, bottom - 0.765)
+        drawing.box("licon1", strip, bottom + 1.0, strip + 0.17, bottom + 1.17)
+        drawing.box("li1", strip - 0.08, bottom - 1.0, strip + 0.25, bottom + 1.25)
+        drawing.box("li1", strip - 0.08, bottom - 1.0, x + 0.23, bottom - 0.7)
+    return right
+
+
+def mirror_cc(rows=5, columns=6, without=(), untied=(), short=None, order=1, turned=False):
+    """An array of rows inside a ring of tied-off devices and a p-tap ring.
+
+    without leaves out rows by index from the bottom, untied lists (row, gate) pairs drawn active in the ring, and
+    short drops the last gate of one row. order -1 writes the rows top first; turned rotates the drawing by 90 degrees."""
+    drawing = Drawing("mirror_cc")
+    pitch_y = 4.0
+    right = 0.0
+    for row in list(range(rows))[::order]:
+        if row in without:
+            continue
+        count = columns - (row == short)
+        if row in (0, rows - 1):
+            tied = set(range(count))
+        else:
+            tied = {0, count - 1}
+        tied -= {gate for line, gate in untied if line == row}
+        right = max(right, grid_row(drawing, 3.0, 3.0 + row * pitch_y, count, tied))
+    ptap_ring(drawing, 0.5, 0.5, right + 2.5, 3.0 + rows * pitch_y + 0.5)
+    if turned:
+        drawing.cell.transform(db.Trans(db.Trans.R90))
+    return drawing

@@ -68,4 +68,6 @@ def check_file(path):
         findings += rings.island_rings(layers, groups, rules.pwell_islands)
     if rules.dummy_ends:
         findings += devices.dummy_rows(layers, groups)
+    if rules.dummy_ring:
+        findings += devices.dummy_ring(layers, groups)
     return cell.name, findings

@@ -136,3 +136,58 @@ def row_ends(name, groups):
             dummies = sum(mos.dummy for mos in row)
             findings.append(passed(name, f"dummies at both ends of {label} ({len(row)} devices, {dummies} tied off)"))
     return findings
+
+
+def across(mos):
+    """Where a device sits across its row: its gate's middle in the direction the gates run."""
+    return mos.gate.center().y if mos.along_x else mos.gate.center().x
+
+
+def dummy_ring(layers, groups):
+    """A device array inside a full ring of dummies: tied-off rows on both sides that span the array, and a tied-off
+    device at both ends of every row between them."""
+    devices, errors = extract(layers)
+    findings = [failed("device extraction", message) for message in errors]
+    for name, region in groups:
+        inside = [mos for mos in devices if region.interacting(point_region(mos.gate.center())).count()]
+        if not inside:
+            findings.append(failed(name, "dummy row missing: no devices found"))
+            continue
+        lines = sorted(rows(inside), key=lambda row: across(row[0]))
+        findings.extend(ring_rows(name, lines))
+    return findings
+
+
+def ring_rows(name, lines):
+    along_x = lines[0][0].along_x
+    sides = ("bottom", "top") if along_x else ("left", "right")
+    if len(lines) < 3:
+        return [failed(name, f"dummy row missing: {len(lines)} rows of devices, where a ring needs a tied-off row on each "
+                             "side of the active ones")]
+
+    def span(row):
+        return (row[0].gate.left, row[-1].gate.right) if along_x else (row[0].gate.bottom, row[-1].gate.top)
+
+    low = min(span(row)[0] for row in lines)
+    high = max(span(row)[1] for row in lines)
+    findings = []
+    for side, row in zip(sides, (lines[0], lines[-1])):
+        active = sum(not mos.dummy for mos in row)
+        if active:
+            findings.append(failed(name, f"dummy row missing: the {side} row holds {active} active devices of {len(row)}"))
+        elif span(row) != (low, high):
+            findings.append(failed(name, f"dummy row missing: the {side} row of dummies does not span the array"))
+        else:
+            findings.append(passed(name, f"{side} row of the ring tied off ({len(row)} devices)"))
+
+    ends = ("left", "right") if along_x else ("bottom", "top")
+    for number, row in enumerate(lines[1:-1], 2):
+        missing = [end for end, mos in zip(ends, (row[0], row[-1])) if not mos.dummy]
+        if missing:
+            findings.append(failed(name, f"dummy column missing: {' and '.join(missing)} end of row {number} not tied off "
+                                         f"({len(row)} devices)"))
+        elif span(row)[0] > low or span(row)[1] < high:
+            findings.append(failed(name, f"dummy column missing: row {number} stops short of the array's ends"))
+    if not any(not finding.passed for finding in findings):
+        findings.append(passed(name, f"dummies at both ends of rows 2 to {len(lines) - 1}"))
+    return findings

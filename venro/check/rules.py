@@ -8,6 +8,7 @@ class Rules:
     dnw_ring: bool = False
     pwell_islands: int = 0
     dummy_ends: bool = False
+    dummy_ring: bool = False
     tap_port: str = ""
 
     def layers(self):
@@ -20,7 +21,7 @@ class Rules:
             names |= {"dnwell", "nwell", "tap", "nsdm"}
         if self.pwell_islands:
             names |= {"dnwell", "nwell", "diff", "tap", "psdm"}
-        if self.dummy_ends:
+        if self.dummy_ends or self.dummy_ring:
             names |= {"diff", "poly", "licon1", "li1"}
         if self.tap_port:
             names |= {"tap", "licon1", "li1", "mcon", "met1"}
@@ -30,6 +31,8 @@ class Rules:
 # pwell_islands is the number of isolated p-wells inside the deep n-well, each
 # with a closed p-tap ring of its own. dummy_ends asks for tied-off devices at
 # both ends of every device row, taken per island where the cell has islands.
+# dummy_ring asks for a full ring of tied-off devices round an array: a row of
+# them on each side that spans the array, and one at both ends of every row.
 # tap_port names the one port of a cell that holds no device, which must sit on
 # the metal of its tap ring; signoff's LVS refuses such a cell, so this stands in.
 RULES = {
@@ -37,4 +40,5 @@ RULES = {
     "ring_ntap": Rules(ntap_ring=True, tap_port="well"),
     "ring_dnw": Rules(dnw_ring=True, tap_port="dnw"),
     "pair_nr": Rules(dnw_ring=True, pwell_islands=4, dummy_ends=True),
+    "mirror_cc": Rules(ptap_ring=True, dummy_ring=True),
 }
