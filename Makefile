@@ -2,7 +2,9 @@ SHELL := /bin/bash
 VENV ?= .venv
 PY := $(VENV)/bin/python
 CELLS := ring_ptap ring_ntap ring_dnw pair_nr varactor_array cv_pair cb_varactor mim_bank cn_mim band_switch
+CELLS += mirror_cc
 STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr
+STRUCTURED += mirror_cc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 

@@ -12,9 +12,12 @@ GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.ring
               "pair_nr": "venro.layout.pair", "varactor_array": "venro.layout.varactor", "cv_pair": "venro.layout.varactor",
               "cb_varactor": "venro.layout.varactor", "mim_bank": "venro.layout.mim",
               "cn_mim": "venro.layout.mim", "band_switch": "venro.layout.mim"}
+GENERATORS["mirror_cc"] = "venro.layout.mirror"
 # pins off metal1: the pair's drain bus, the band switch's top plates and its band line
 PIN_LAYERS = {("pair_nr", "d"): "metal3", ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4",
               ("band_switch", "band"): "metal2"}
+# the mirror's drain buses and source sheet, and its gate bus
+PIN_LAYERS |= {("mirror_cc", net): "metal3" for net in ("d0", "d1", "d2", "d3", "d4", "d5", "s")} | {("mirror_cc", "g"): "metal2"}
 
 
 def region(layout, *layers):

@@ -49,6 +49,17 @@ def sizing(path=SIZING):
 
 _SIZED = sizing()
 
+
+def tail_unit_ma(path=SIZING, units=31):
+    """One unit of the tail DAC in mA: the sizing's device current flows in both devices, and the DAC's units share it."""
+    try:
+        current = tomllib.loads(Path(path).read_text())["sizing"]["current"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise GeneratorError(f"sizing: {path} gives no current in its [sizing] table ({error})") from None
+    if isinstance(current, bool) or not isinstance(current, (int, float)) or not current > 0:
+        raise GeneratorError(f"sizing: current in {path} is {current!r}, not a positive number")
+    return round(2 * current * 1e3 / units, 4)
+
 CELLS = {
     "ring_ptap": {"width": 5.0, "height": 5.0},
     "ring_ntap": {"width": 5.0, "height": 5.0},
@@ -78,6 +89,10 @@ CELLS = {
                     "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15},
     "cn_mim": {"unit_width": mim_side(_SIZED["Cn"]), "unit_length": mim_side(_SIZED["Cn"]), "bits": 1, "switched": 0, "dummies": 0,
                "switch_width": 5.0, "switch_length": 0.15, "switch_fingers": 2},
+    # the tail DAC's mirror: a unit of fingers of width by length, the units of each group with the reference first,
+    # active rows, the placement rule or a grid of groups, and the unit current in mA
+    "mirror_cc": {"width": 6.0, "length": 1.0, "fingers": 4, "ratios": [1, 1, 2, 4, 8, 16], "rows": 4, "pattern": "centroid",
+                  "current": tail_unit_ma()},
 }
 
 

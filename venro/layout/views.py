@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import library, mim, pair, rings, varactor
+from . import library, mim, mirror, pair, rings, varactor
 from .magic import GeneratorError
 
 PORTS = {
@@ -18,6 +18,7 @@ PORTS = {
     "mim_bank": mim.ports(library.CELLS["mim_bank"]),
     "cn_mim": mim.ports(library.CELLS["cn_mim"]),
     "band_switch": ["outp", "outn", "band", "vdd", "vss"],
+    "mirror_cc": mirror.ports(library.CELLS["mirror_cc"]),
 }
 
 BUILDERS = {
@@ -31,6 +32,7 @@ BUILDERS = {
     "mim_bank": (mim.GENERATOR, mim.mim_bank),
     "cn_mim": (mim.GENERATOR, mim.cn_mim),
     "band_switch": (mim.GENERATOR, mim.band_switch),
+    "mirror_cc": (mirror.GENERATOR, mirror.mirror_cc),
 }
 
 
