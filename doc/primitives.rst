@@ -828,3 +828,280 @@ Checks against the kit
      - extracted
 
 The test also extracts ``varactor_array`` and ``cn_mim`` from ``build/gds`` with ``signoff extract`` into a temporary folder and requires their figures within 15 % of the kit's. The 4.5 % of ``cn_mim`` is the metal4 over the MIM that Magic counts on top of the kit's model. The post-processing in the decks is checked on stand-in cells. Banks of ideal capacitors and gate-set resistors, with a capacitor between their branches so that no two steps are alike, put the least and the greatest step at each position in turn and give the Q at code 11 by nodal analysis. Varactor cells of 2 and 3 kit fingers a side, in both orders, check that each side is printed in its place, and a capacitor between the sides checks that it counts twice. A bank with no loss, a missing cell and a garbled cell each make ngspice fail, and no figure is printed. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_caps_bench.py``.
+
+mirror_cc
+---------
+
+``mirror_cc`` is the current-mirror array of the tail DAC. It holds 32 equal units of ``sky130_fd_pr__nfet_01v8`` in a 4 by 8 common-centroid grid, the reference unit and the groups of 1, 2, 4, 8 and 16 units that bits 0 to 4 steer. A full ring of 28 dummy units surrounds the grid, a row of them above and below it and one unit at each end of every row, and a p-tap ring surrounds everything. All gates are one net, all sources are one net, and each group's drains come out on a port of their own.
+
+The reference is not diode-connected inside the cell. The DAC, like the bench, feeds its reference current into ``d0`` and joins ``d0`` to ``g``. Kept apart from ``g`` in the cell, the reference is counted as an active device by the structure check, which takes any device whose gate lies on its own source or drain for a dummy.
+
+Layout
+~~~~~~
+
+Each row of the grid is one diffusion, and each unit is four fingers in the order source, drain, source, drain, source, so that neighbouring units share a source strip. The drain strips rise by via1 into a metal2 track of their group over the row, and the tracks run to the right into one metal3 bus a group, the reference's nearest to the array. The active gates of a row meet a poly bar above it, with metal1 over its contacts, and the bars reach a metal2 gate bus on the left. The sources run down in li and metal1 into a metal1 bar under the row, and a stack of via1 and via2 at every unit boundary joins the bars to a metal3 sheet over the whole array. The dummies' gates run down to a poly pad under their row, whose contact lies on the li plate that joins the sources, and all their strips are sources.
+
+The source carries 4.9 mA, and 1 mV of drop along it moves a unit's current by 0.85 %, so the source is a sheet with many stacks rather than a bus fed from one end, and the cell is signed off on its netlist extracted with wire resistance (``parasitics = "rc"``). A p-tap strip in li crosses the array in each channel between rows and joins the ring on both sides, because Magic's latch-up rule LU.2 wants every n-diffusion within 15 um of a p-tap. The cell measures 58.42 um by 47.39 um (2768.5 um2 in ``signoff run signoff/primitives.toml``), and LVS passes with 60 devices and 9 ports.
+
+The default pattern, ``centroid``, takes the cells in point-symmetric pairs about the centre. The reference and the LSB, the two groups of an odd count, share the innermost pair. The other pairs are dealt out from the centre to the edge, each to the group that lags most behind its share, and are then exchanged between groups for as long as an exchange brings the groups' second moments of position closer to those of the whole array. Every group of an even count therefore has its centroid on the centre, and the reference and the LSB lie half a unit off it in each direction, as close as a single unit can come. The library instance draws this pattern, top row first, with 0 for the reference and 1 to 5 for bits 0 to 4:
+
+.. code-block:: text
+
+   4 5 5 5 3 4 4 5
+   3 2 5 0 5 4 5 5
+   5 5 4 5 1 5 2 3
+   5 4 4 3 5 5 5 4
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - ``mirror_cc``
+     - Limit
+   * - ``width`` of a finger
+     - 6 um
+     - the drain tracks of all groups must fit over it
+   * - ``length``
+     - 1 um
+     - at least 0.15 um
+   * - ``fingers`` per unit
+     - 4, so 24 um a unit
+     - even, at least 2
+   * - ``ratios``, units of each group, the reference first
+     - 1, 1, 2, 4, 8, 16
+     - at least two groups, each of one unit or more
+   * - ``rows`` of the grid without the dummies
+     - 4
+     - must divide the units
+   * - ``pattern``
+     - ``centroid``
+     - ``centroid``, or a grid of group indices, top row first
+   * - ``current`` of a unit, for the wire widths
+     - 0.1537 mA, the sizing's 2.382 mA a device in both devices over 31 units
+     - a drain strip takes one via1 cut
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connection
+     - In the tail DAC
+   * - ``d0``
+     - drain of the reference unit
+     - ``iref`` and ``g``
+   * - ``d1`` to ``d5``
+     - drains of the groups of 1, 2, 4, 8 and 16 units
+     - steering switches of bits 0 to 4
+   * - ``g``
+     - all active gates
+     - ``d0``
+   * - ``s``
+     - all sources, the dummies included
+     - ``vss``
+   * - ``sub``
+     - the p-tap ring and the strips across the array
+     - ``vss``
+
+The drain ports are the metal3 buses, ``g`` is the metal2 bus and ``s`` is a square at the bottom middle of the metal3 sheet.
+
+Use in other cells
+~~~~~~~~~~~~~~~~~~
+
+The tail DAC places the array and adds its switches. ``venro.layout.mirror`` gives it these functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Returns
+   * - ``sizes_from(given, prefix="")``
+     - ``Sizes`` from the entries ``prefix + width``, ``length``, ``fingers``, ``ratios``, ``rows``, ``pattern`` and ``current`` of a dictionary in um and mA, or a ``GeneratorError`` that names the entry
+   * - ``checked_sizes(overrides=None)``
+     - ``Sizes`` of the library instance with overrides, whose ports are fixed
+   * - ``centroid_pattern(ratios, rows)``
+     - the default pattern, a tuple of rows of group indices, top row first
+   * - ``array(sizes)``
+     - an ``Array``
+   * - ``ports(given)``
+     - ``d0`` to ``dN``, ``g``, ``s``, ``sub``
+
+An ``Array`` holds ``layout``, the shapes in the array's own frame, and ``sizes``. ``drains`` lists the metal3 bus of each group, the reference's first and left to right, each spanning the active rows. ``gate`` is the metal2 gate bus on the left, ``source`` the metal3 source sheet, and ``ring`` the outer edge of the p-tap ring, whose metal1 track is the substrate. ``units`` maps each group to the diffusion boxes of its units. The array fills the ring's box, so a cell that places it keeps its own parts outside ``ring`` and reaches the buses across the ring in metal2 or metal3.
+
+Sizing
+~~~~~~
+
+One unit carries 153.7 uA, and the reference takes the same current, so the DAC draws 32 units, 4.918 mA at code 31 with its reference. The sizing study's table assumes a reference of 50 uA and 4.814 mA at code 31. Both lie under the supply budget of 5 mA.
+
+The unit is sized first for output compliance. The tail node ct sits near 1.0 V in the macro and dips lower while the tank swings. With ct at 0.4 V and 0.1 V across a steering switch, a unit sits at 0.3 V, so its saturation voltage must stay below that. A unit of 24 um by 1 um has a saturation voltage of 0.157 V at cold to 0.228 V at hot at the bench's operating point, and a gate overdrive of 0.173 V to 0.255 V. ``.venv/bin/python -m pytest -s tests/test_mirror_bench.py -k saturates`` printed these figures and requires at most 0.25 V at every corner.
+
+The unit is sized next for matching, with the kit's mismatch model. The continuous nfet model of the kit (``libs.tech/combined/continuous/models_fet.spice``) draws a threshold shift for each instance from a Gaussian of sigma ``sw_mm_vth0_sky130_fd_pr__nfet_01v8`` / sqrt(W L) = 3.356 mV um / sqrt(W L), from ``models_global.spice``, and scales it by the geometry factor of its ``delvto``, (0.064/L + 0.992) (0.245/W + 0.965) (0.056/(W L) + 0.999) with W and L in um. The kit varies no other parameter of this device between instances. A unit's current then has the relative sigma (gm/Id) sigma(Vth).
+
+.. list-table:: Unit mismatch by hand at tt
+   :header-rows: 1
+
+   * - Quantity
+     - Schematic
+     - Extracted
+     - Unit
+   * - instances of a unit
+     - one of 24 um
+     - four fingers of 6 um
+     -
+   * - geometry factor
+     - 1.0312
+     - 1.0710
+     -
+   * - sigma of a unit's threshold
+     - 0.706
+     - 0.734
+     - mV
+   * - gm/Id of a unit
+     - 8.54
+     - 8.54
+     - /V
+   * - sigma of a unit's current
+     - 0.603
+     - 0.626
+     - %
+   * - sigma of ``lsb_share``, sqrt(30/31) of a unit's
+     - 0.593
+     - 0.616
+     - %
+
+The hand figures were printed by ``.venv/bin/python -m pytest -s tests/test_mirror_bench.py -k matching``. The DAC's worst step is the one at midscale, where the 16 units of bit 4 take over from the 15 units below it. Its error has a sigma of sqrt(31) unit sigmas, 0.035 LSB for these units.
+
+Limits
+~~~~~~
+
+The DAC's row ``dac_dnl`` asks a DNL of at most 0.5 LSB in magnitude in every one of 30 mismatch samples. The mirror's errors enter it in two parts. The ratio errors that the layout gives are the same in every sample, and the units' mismatch differs from sample to sample. The mirror's ratio errors are given 0.1 LSB. The mismatch is given the remaining 0.4 LSB at four sigma, so that one of 30 samples exceeds it with a probability of 0.2 %. The steering switches reach the output current only through a unit's output conductance, which the ``gain`` figures below put at about 6 % of the current a volt, so a few millivolts of switch mismatch move a unit by about 0.02 %, and they are given none of the budget.
+
+With a midscale sigma of sqrt(31) unit sigmas in LSB, the unit's current may have a relative sigma of 0.1 / sqrt(31) = 1.80 %, and ``lsb_share`` one of sqrt(30/31) times that, 1.77 %. The end-point line changes the midscale sigma by less than 1 %.
+
+With an error e_k of group k's unit current against the outputs' mean unit, the step at which bit j turns on and the bits below it turn off is off by n_j e_j minus the sum of n_k e_k below j, in LSB. That is at most 31 times the largest magnitude of e_k, so the largest ratio error may be 0.1 / 31 = 0.32 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``mirror_unit_match``
+     - sigma over mean of ``lsb_share`` over 30 samples at tt
+     - at most 0.0177
+   * - ``mirror_ratio``
+     - ``ratio_err_pct``, every corner
+     - at most 0.32 %
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The bench ``benches/mirror_cc.sp`` feeds 153.7 uA from vdd into ``d0``, joins ``d0`` to ``g`` and holds every output drain at 0.9 V, which is where ct at 1.0 V leaves a unit behind the drop of its steering switch. ``s`` and ``sub`` are at ground. The mean unit is the sum of the five output currents over 31. ``lsb_share`` is the current of the LSB group over the mean unit, ``err1_pct`` to ``err5_pct`` are each group's current over its units times the mean unit, less one, and ``ratio_err_pct`` is the largest of their magnitudes. ``gain`` is the mean unit over the reference current, ``vgs_v`` the voltage of ``d0``, and ``droop_pct`` the fall of the group of 16 units' current when its drain goes from 0.9 V to 0.3 V.
+
+.. list-table:: Figures on the extracted netlist
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``ratio_err_pct``
+     - 0.073
+     - 0.072
+     - 0.074
+     - 0.084
+     - 0.066
+     - %
+   * - ``err1_pct``
+     - -0.047
+     - -0.046
+     - -0.047
+     - -0.056
+     - -0.041
+     - %
+   * - ``err2_pct``
+     - -0.034
+     - -0.033
+     - -0.034
+     - -0.041
+     - -0.029
+     - %
+   * - ``err3_pct``
+     - 0.073
+     - 0.072
+     - 0.074
+     - 0.084
+     - 0.066
+     - %
+   * - ``err4_pct``
+     - -0.0002
+     - -0.0002
+     - -0.0002
+     - -0.0003
+     - -0.0001
+     - %
+   * - ``err5_pct``
+     - -0.011
+     - -0.011
+     - -0.011
+     - -0.012
+     - -0.010
+     - %
+   * - ``gain``
+     - 1.0059
+     - 1.0048
+     - 1.0070
+     - 1.0054
+     - 1.0063
+     -
+   * - ``vgs_v``
+     - 0.806
+     - 0.824
+     - 0.789
+     - 0.823
+     - 0.793
+     - V
+   * - ``droop_pct``
+     - 5.74
+     - 5.74
+     - 5.75
+     - 5.55
+     - 6.26
+     - %
+
+On the schematic every ratio error is below 1e-10 %, so the errors above come from the resistance of the extracted wiring. ``gain`` lies above 1 because the outputs sit at 0.9 V and the reference at its Vgs of about 0.8 V.
+
+.. list-table:: Mismatch over 30 samples at tt
+   :header-rows: 1
+
+   * - Quantity
+     - Extracted
+     - Schematic
+     - By hand, extracted and schematic
+   * - sigma over mean of ``lsb_share``
+     - 0.552 %
+     - 0.743 %
+     - 0.616 %, 0.593 %
+   * - least and greatest ``lsb_share``
+     - 0.9875, 1.0097
+     - 0.9891, 1.0192
+     -
+
+Both rows are met. The extracted figures are those of ``signoff run signoff/primitives.toml``, in its bench logs under ``build/signoff/primitives/spec/mirror_cc``, and the schematic's those of ``signoff sim signoff/primitives.toml mirror_cc --schematic``.
+
+``tests/test_mirror_bench.py`` runs the bench on the schematic at tt over the same 30 seeds and reads gm/Id of the LSB unit from the kit's operating point. It computes the sigma of ``lsb_share`` by hand from the kit's mismatch parameter and the geometry factor, both read from the kit's model files, and requires the bench's figure to lie within 0.65 to 1.4 times it. A sigma sampled 30 times lies within 0.63 to 1.42 times the true one with a probability of 99.8 %, and a factor of two fails either way. The schematic gave 1.25 times the hand figure over these seeds. The post-processing of the deck is checked on stand-in cells of ideal current-controlled sources. Each group in turn is made too large and too small, two groups are made unequal in both orders, and an LSB error just above and just below the ratio limit is read back on the right side of it. An output conductance checks ``droop_pct``, and a cell whose outputs carry no current, a missing cell and a garbled cell each make ngspice fail with no figure printed.
+
+Structure check and planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The structure check asks of ``mirror_cc`` a closed p-tap ring and a full dummy ring. It sorts the extracted devices into rows across their gates, and requires the first and the last row to hold tied-off devices only and to span the array, and every row between them to begin and end with a tied-off device and to reach both ends of the array. A missing or partly active outer row fails with ``dummy row missing``, and a missing end of a row with ``dummy column missing``. ``tests/test_check_ring.py`` checks each of these on drawn cases, also written in reverse order and turned by 90 degrees.
+
+The planted fault ``mirror_dummy_row_deleted`` applies ``tests/faults/mirror_dummy_row_deleted.patch`` to a copy of the generator, which then leaves the top row of dummies out. The structure check reports ``dummy row missing: the top row holds 32 active devices of 40``, and ``signoff run signoff/primitives.toml`` counts the fault as caught. ``tests/test_layout_mirror.py`` applies the same patch to a copy, draws the cell with Magic and checks the message.
