@@ -17,6 +17,9 @@ GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.ring
 # pins off metal1: the pairs' drain and source buses, the band switch's top plates and its band line
 PIN_LAYERS = {("pair_nr", "d"): "metal3", ("pair_cc", "da"): "metal2", ("pair_cc", "db"): "metal2", ("pair_cc", "s"): "metal2",
               ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4", ("band_switch", "band"): "metal2"}
+GENERATORS["mirror_cc"] = "venro.layout.mirror"
+# the mirror's drain buses and source sheet, and its gate bus
+PIN_LAYERS |= {("mirror_cc", net): "metal3" for net in ("d0", "d1", "d2", "d3", "d4", "d5", "s")} | {("mirror_cc", "g"): "metal2"}
 
 
 def region(layout, *layers):

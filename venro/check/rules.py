@@ -9,6 +9,7 @@ class Rules:
     pwell_islands: int = 0
     dummy_ends: bool = False
     dummy_rows: bool = False
+    dummy_ring: bool = False
     tap_port: str = ""
     resistor: bool = False
 
@@ -22,7 +23,7 @@ class Rules:
             names |= {"dnwell", "nwell", "tap", "nsdm"}
         if self.pwell_islands:
             names |= {"dnwell", "nwell", "diff", "tap", "psdm"}
-        if self.dummy_ends or self.dummy_rows:
+        if self.dummy_ends or self.dummy_rows or self.dummy_ring:
             names |= {"diff", "poly", "licon1", "li1"}
         if self.tap_port:
             names |= {"tap", "licon1", "li1", "mcon", "met1"}
@@ -36,6 +37,8 @@ class Rules:
 # both ends of every device row, taken per island where the cell has islands.
 # dummy_rows asks, with dummy_ends, for a row of tied-off devices beyond the
 # device rows on each side, reaching past both ends of them.
+# dummy_ring asks for a full ring of tied-off devices round an array: a row of
+# them on each side that spans the array, and one at both ends of every row.
 # tap_port names the one port of a cell that holds no device, which must sit on
 # the metal of its tap ring; signoff's LVS refuses such a cell, so this stands in.
 # resistor asks for a closed p-tap ring around the poly of every resistor body.
@@ -47,4 +50,5 @@ RULES = {
     "pair_cc": Rules(ptap_ring=True, dummy_ends=True, dummy_rows=True),
     "res_bias_gate": Rules(resistor=True),
     "res_bias_band": Rules(resistor=True),
+    "mirror_cc": Rules(ptap_ring=True, dummy_ring=True),
 }

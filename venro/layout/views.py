@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import library, mim, pair, resistor, rings, varactor
+from . import library, mim, mirror, pair, resistor, rings, varactor
 from .magic import GeneratorError
 
 PORTS = {
@@ -23,6 +23,7 @@ PORTS = {
     "band_switch": ["outp", "outn", "band", "vdd", "vss"],
     "res_bias_gate": resistor.PORTS,
     "res_bias_band": resistor.PORTS,
+    "mirror_cc": mirror.ports(library.CELLS["mirror_cc"]),
 }
 
 BUILDERS = {
@@ -41,6 +42,7 @@ BUILDERS = {
     "band_switch": (mim.GENERATOR, mim.band_switch),
     "res_bias_gate": (resistor.GENERATOR, resistor.res_bias_gate),
     "res_bias_band": (resistor.GENERATOR, resistor.res_bias_band),
+    "mirror_cc": (mirror.GENERATOR, mirror.mirror_cc),
 }
 
 # sizes that a generator works out and its schematic template needs beside the library's
