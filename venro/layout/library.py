@@ -106,6 +106,12 @@ CELLS = {
     "cn_mim": fixed_mim(_SIZED["Cn"]),
     "c1_mim": fixed_mim(_SIZED["C1_mim"]),
     "c2_mim": fixed_mim(_SIZED["C2"]),
+    # the tail DAC: its mirror array as mirror_cc, an on and a dump switch a bit of switch_width a finger and a finger an
+    # LSB unit, and an inverter a bit for the dump switch's gate
+    "tail_dac": {"unit_width": 6.0, "unit_length": 1.0, "unit_fingers": 4, "unit_ratios": [1, 1, 2, 4, 8, 16],
+                 "unit_rows": 4, "unit_pattern": "centroid", "unit_current": tail_unit_ma(),
+                 "switch_width": 3.0, "switch_length": 0.15,
+                 "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15},
     # the tail DAC's mirror: a unit of fingers of width by length, the units of each group with the reference first,
     # active rows, the placement rule or a grid of groups, and the unit current in mA
     "mirror_cc": {"width": 6.0, "length": 1.0, "fingers": 4, "ratios": [1, 1, 2, 4, 8, 16], "rows": 4, "pattern": "centroid",
