@@ -373,6 +373,7 @@ SWITCH_BAR = 1200
 BANK_GAP = 2000
 RISER_GAP = 600
 PART_GAP = 1000
+BAR_LEAST = VIA2_REGION + 2 * VIA2_SURROUND + 2 * rules.GRID
 
 
 @dataclasses.dataclass(frozen=True)
@@ -464,9 +465,9 @@ def series_switch(sizes):
             a_strips.append(strip_box)
         layout.paint("metal1", strip_box)
 
-    # bars, each with via1 along its length
-    a_bar = Box(a_strips[0].x0, a_y, a_strips[-1].x1, a_y + SWITCH_BAR)
-    b_bar = Box(b_strips[0].x0, b_y - SWITCH_BAR, b_strips[-1].x1, b_y)
+    # bars, each with via1 along its length and wide enough for a via2, a reaching left and b right
+    a_bar = Box(min(a_strips[0].x0, a_strips[-1].x1 - BAR_LEAST), a_y, a_strips[-1].x1, a_y + SWITCH_BAR)
+    b_bar = Box(b_strips[0].x0, b_y - SWITCH_BAR, max(b_strips[-1].x1, b_strips[0].x0 + BAR_LEAST), b_y)
     for found in (a_bar, b_bar):
         layout.paint("metal1", found)
         layout.paint("metal2", found)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import library, mim, mirror, pair, resistor, rings, varactor
+from . import dac, library, mim, mirror, pair, resistor, rings, varactor
 from .magic import GeneratorError
 
 PORTS = {
@@ -24,6 +24,7 @@ PORTS = {
     "res_bias_gate": resistor.PORTS,
     "res_bias_band": resistor.PORTS,
     "mirror_cc": mirror.ports(library.CELLS["mirror_cc"]),
+    "tail_dac": dac.PORTS,
 }
 
 BUILDERS = {
@@ -43,6 +44,7 @@ BUILDERS = {
     "res_bias_gate": (resistor.GENERATOR, resistor.res_bias_gate),
     "res_bias_band": (resistor.GENERATOR, resistor.res_bias_band),
     "mirror_cc": (mirror.GENERATOR, mirror.mirror_cc),
+    "tail_dac": (dac.GENERATOR, dac.tail_dac),
 }
 
 # sizes that a generator works out and its schematic template needs beside the library's
@@ -57,12 +59,18 @@ _templates = jinja2.Environment(loader=jinja2.PackageLoader("venro.layout", "tem
                                 keep_trailing_newline=True)
 
 
+# cells whose schematic is drawn in xschem, apart from the generator, and is not written here
+DRAWN_SCHEMATICS = {"tail_dac": "xschem/tail_dac.sch"}
+
+
 def views(cell, overrides=None):
-    """(Tcl, SPICE) of one cell."""
+    """(Tcl, SPICE) of one cell, with no SPICE for a cell whose schematic is drawn in xschem."""
     if cell not in PORTS:
         raise GeneratorError(f"cell: {cell} is not one of {', '.join(PORTS)}")
     generator, build = BUILDERS[cell]
     layout = build(overrides)
+    if cell in DRAWN_SCHEMATICS:
+        return layout.tcl(generator, PORTS[cell]), None
     sizes = library.sizes(cell, overrides)
     if cell in SCHEMATIC_SIZES:
         sizes |= SCHEMATIC_SIZES[cell](cell, overrides)
@@ -77,5 +85,6 @@ def write(out, cells, overrides=None):
     out.mkdir(parents=True, exist_ok=True)
     for cell, (tcl, spice) in made.items():
         (out / f"{cell}.tcl").write_text(tcl)
-        (out / f"{cell}.spice").write_text(spice)
+        if spice is not None:
+            (out / f"{cell}.spice").write_text(spice)
     return made
