@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from venro.layout import library
+from test_pair_bench import figures as printed
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror_cc.sp"
@@ -66,13 +67,7 @@ def simulate(folder, name, header, body):
 
 
 def figures(text, names=FIGURES):
-    found = {}
-    for name in names:
-        values = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
-        assert len(values) == 1, f"{name} printed {len(values)} times"
-        found[name] = float(values[0])
-        assert math.isfinite(found[name]), f"{name} is {values[0]}"
-    return found
+    return printed(text, names)
 
 
 def bench(cell):

@@ -63,27 +63,32 @@ def cards(text):
     return re.sub(r"\n\+", " ", text).splitlines()
 
 
-def instances(cell_text, side):
-    """Names of the kit nfets of one side of pair_nr, with drain d and the side's gate, source and body."""
-    gate, source = SIDES[side]
+def kit_instances(text, cell, nodes):
+    """Names of the kit nfets of cell whose nodes are the given ones, in order, none with a multiplier."""
     inside, found = False, []
-    for card in cards(cell_text):
+    for card in cards(text):
         words = re.sub(r"\s*=\s*", "=", card).split()
         if not words:
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = words[1].lower() == "pair_nr"
+            inside = words[1].lower() == cell
         elif head == ".ends":
             inside = False
         elif inside and head.startswith("x"):
             plain = [word.lower() for word in words if "=" not in word]
             parameters = {word.split("=")[0].lower() for word in words if "=" in word}
-            if plain[-1] == DEVICE and plain[1:-1] == ["d", gate, source, source]:
+            if plain[-1] == DEVICE and plain[1:-1] == list(nodes):
                 assert not parameters & {"m", "mult"}, f"{words[0]} carries a multiplier, which this test does not sum"
                 found.append(head)
-    assert found, f"pair_nr holds no {DEVICE} with drain d, gate {gate}, source and body {source}"
+    assert found, f"{cell} holds no {DEVICE} on {' '.join(nodes)}"
     return found
+
+
+def instances(cell_text, side):
+    """Names of the kit nfets of one side of pair_nr, with drain d and the side's gate, source and body."""
+    gate, source = SIDES[side]
+    return kit_instances(cell_text, "pair_nr", ["d", gate, source, source])
 
 
 def resized(cell_text, side, factor):

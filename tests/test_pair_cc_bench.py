@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from test_pair_bench import ERROR, cards, figures, run, simulate
+from test_pair_bench import ERROR, cards, figures, kit_instances, run, simulate
 from venro.layout import library
 
 from pathlib import Path
@@ -31,24 +31,7 @@ def bench_body(cell):
 def instances(text, side):
     """Names of the kit nfets of one device of pair_cc, with the side's drain and gate, source s and body sub."""
     drain, gate = SIDES[side]
-    inside, found = False, []
-    for card in cards(text):
-        words = re.sub(r"\s*=\s*", "=", card).split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1].lower() == "pair_cc"
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            plain = [word.lower() for word in words if "=" not in word]
-            parameters = {word.split("=")[0].lower() for word in words if "=" in word}
-            if plain[-1] == DEVICE and plain[1:-1] == [drain, gate, "s", "sub"]:
-                assert not parameters & {"m", "mult"}, f"{words[0]} carries a multiplier, which this test does not sum"
-                found.append(head)
-    assert found, f"pair_cc holds no {DEVICE} with drain {drain}, gate {gate}, source s and body sub"
-    return found
+    return kit_instances(text, "pair_cc", [drain, gate, "s", "sub"])
 
 
 def resized(text, side, factor):
