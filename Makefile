@@ -5,8 +5,12 @@ CELLS := ring_ptap ring_ntap ring_dnw pair_nr pair_cc varactor_array cv_pair cb_
 STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr pair_cc res_bias_gate res_bias_band mirror_cc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+SCHEMATICS := tail_dac
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_subckt 1; set lvs_netlist 1"
+SIGNOFF_FLAGS ?=
 
-.PHONY: all venv views cells gds check test pytest signoff release clean
+.PHONY: all venv views cells gds schematics check test pytest signoff release clean
 
 all: signoff
 
@@ -33,6 +37,14 @@ build/gds/%.gds: cells/%.tcl
 	$(MAGIC) $< > build/magic/$*.out 2>&1 || { tail -20 build/magic/$*.out; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/magic/$*.out; exit 1; }
 
+# LVS netlists of the xschem schematics
+schematics: $(SCHEMATICS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem
+	$(XSCHEM) -l build/xschem/$*.out -o build/xschem $< < /dev/null || { rm -f $@; tail -20 build/xschem/$*.out; exit 1; }
+	@test -s $@ || { echo "xschem wrote no $@"; tail -20 build/xschem/$*.out; exit 1; }
+
 check: venv gds
 	$(PY) -m venro.check $(STRUCTURED:%=build/gds/%.gds)
 
@@ -41,8 +53,13 @@ pytest: venv views gds
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
 	exit $$status
 
-signoff: venv views gds
-	signoff run signoff/primitives.toml
+# both configurations run, and either failing fails the target; tail_dac is judged on its schematic until its
+# layout is built
+signoff: venv views gds schematics
+	status=0; \
+	signoff run $(SIGNOFF_FLAGS) signoff/primitives.toml || status=1; \
+	signoff run $(SIGNOFF_FLAGS) $(if $(wildcard build/gds/tail_dac.gds),,-D tail_dac_layout=) signoff/vco.toml || status=1; \
+	exit $$status
 
 test: pytest check signoff
 

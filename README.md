@@ -1,6 +1,6 @@
 # Venro
 
-Venro is a library of SKY130 analog layout primitives and a dual-band LC VCO macro built from them. The macro oscillates at 1.8 GHz or 2.6 GHz from a 1.8 V supply, with a fine-tuning pin, a band pin, a coarse MIM bank and a 5-bit tail-current DAC. Every layout is drawn by a Python generator that writes Magic Tcl, every schematic is written from a template of its own, and every block is signed off after extraction at five corners.
+Venro is a library of SKY130 analog layout primitives and a dual-band LC VCO macro built from them. The macro oscillates at 1.8 GHz or 2.6 GHz from a 1.8 V supply, with a fine-tuning pin, a band pin, a coarse MIM bank and a 5-bit tail-current DAC. Every layout is drawn by a Python generator that writes Magic Tcl, every schematic is written from a template of its own or drawn in xschem, and every block is signed off after extraction at five corners.
 
 ## Getting started
 
@@ -22,6 +22,7 @@ The project needs these tools on the machine, with the sky130A process kit under
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the characterisation benches and the planted faults |
 | Magic | draws each cell from its Tcl view and writes the GDS |
 | Netgen | LVS, through `signoff` |
+| xschem | netlists the schematics drawn in it |
 | KLayout | DRC deck, through `signoff`, and the structure check |
 | ngspice | benches |
 
@@ -36,10 +37,11 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | `venro/analysis` | the analysis of the VCO |
 | `venro/measure` | post-processing of bench output |
 | `cells` | generated Tcl and SPICE views, one file per cell |
+| `xschem` | schematics and symbols drawn in xschem |
 | `benches` | ngspice decks that `signoff` runs |
 | `signoff` | sign-off configurations, the locked limits and the list of open items |
 | `tests` | pytest tests, own cases, fixtures and planted faults |
-| `doc` | design review, primitives, analysis and studies |
+| `doc` | design review, primitives, the tail DAC, analysis and studies |
 
 ## Open items
 
