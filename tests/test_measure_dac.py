@@ -101,3 +101,70 @@ def test_missing_or_short_log_fails(tmp_path, text):
     if text is not None:
         log.write_text(text)
     assert dac.main([str(log)]) == 1
+
+
+def printout(levels):
+    return "\n".join(f"{level}_code_{code} = {value:.12e}" for level, currents in levels for code, value in currents)
+
+
+@pytest.mark.parametrize("order", [("ct900", "ct1100"), ("ct1100", "ct900")])
+def test_two_levels_report_the_worse_in_either_order(order):
+    currents = {"ct900": raised_from(16, extra_for(0.2)), "ct1100": raised_from(8, extra_for(0.3))}
+    found = dac.report(printout((level, currents[level]) for level in order))
+    assert found["ct900_dnl_abs_lsb"] == pytest.approx(0.2, rel=1e-9)
+    assert found["ct1100_dnl_abs_lsb"] == pytest.approx(0.3, rel=1e-9)
+    assert found["dnl_abs_lsb"] == pytest.approx(0.3, rel=1e-9)
+    assert found["dnl_code"] == 8
+    assert found["ct1100_step_min_lsb"] < found["ct900_step_min_lsb"]
+    assert found["step_min_lsb"] == found["ct1100_step_min_lsb"]
+    assert found["inl_abs_lsb"] == max(found["ct900_inl_abs_lsb"], found["ct1100_inl_abs_lsb"])
+
+
+@pytest.mark.parametrize("dnl, passes", [(LIMIT - 1e-4, True), (LIMIT + 1e-4, False)])
+def test_one_level_just_past_the_limit_decides(dnl, passes):
+    text = printout([("ct900", ideal()), ("ct1100", raised_from(16, extra_for(dnl)))])
+    found = dac.report(text)
+    assert (found["dnl_abs_lsb"] <= LIMIT) == passes
+
+
+def test_worst_inl_and_least_step_in_either_order():
+    lower = dict(ideal())
+    lower[8] += 0.3 * UNIT
+    higher = dict(ideal())
+    higher[20] -= 0.4 * UNIT
+    for first, second in ((lower, higher), (higher, lower)):
+        found = dac.report(printout([("a", list(first.items())), ("b", list(second.items()))]))
+        assert found["inl_abs_lsb"] == pytest.approx(0.4, rel=1e-9)
+        assert found["inl_code"] == 20
+        assert found["step_min_lsb"] == pytest.approx(0.6, rel=1e-9)
+
+
+def test_unprefixed_log_prints_one_level():
+    found = dac.report(printout([("ct1100", ideal())]).replace("ct1100_", ""))
+    assert "dnl_abs_lsb" in found and not any(name.startswith("_") for name in found)
+
+
+@pytest.mark.parametrize("text, says", [
+    (printout([("ct900", ideal())]) + "\ncode_3 = 4.5e-4", "with and without a level prefix"),
+    (printout([("ct900", ideal()), ("ct1100", ideal()[:-1])]), "no current for code 31"),
+    (printout([("ct900", ideal() + [(4, 4 * UNIT)])]), "code 4 is given twice"),
+    ("ct 900_code_1 = 1e-4", "garbled"),
+    ("title only", "no code line"),
+])
+def test_bad_level_logs_are_refused(text, says):
+    with pytest.raises(MeasureError, match=says):
+        dac.report(text)
+
+
+def test_run_log_found_in_the_signoff_folder(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(printout([("ct900", ideal()), ("ct1100", ideal())]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dac.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ct1100_full_scale_ma"]) == pytest.approx(31 * 0.15)
+    assert float(printed["dnl_abs_lsb"]) == pytest.approx(0, abs=1e-5)
+
+
+def test_no_log_and_no_signoff_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert dac.main([]) == 1

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from venro.measure import MeasureError
 
 BITS = 5
 CODES = 2 ** BITS
-LINE = re.compile(r"^\s*code_(\S+)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*(?:(\w+?)_)?code_(\S+)\s*=\s*(\S+)\s*$")
 
 
 def table(currents):
@@ -29,7 +30,8 @@ def table(currents):
 
 
 def parse(text):
-    """(code, amperes) from each 'code_N = value' line; any other line naming a code is garbled."""
+    """(level, code, amperes) from each '[LEVEL_]code_N = value' line, level '' without a prefix; any other line
+    naming a code is garbled."""
     currents = []
     for line in text.splitlines():
         if "code_" not in line:
@@ -38,11 +40,23 @@ def parse(text):
         if not match:
             raise MeasureError(f"garbled code line: {line.strip()!r}")
         try:
-            code, value = int(match[1]), float(match[2])
+            code, value = int(match[2]), float(match[3])
         except ValueError:
             raise MeasureError(f"garbled code line: {line.strip()!r}") from None
-        currents.append((code, value))
+        currents.append((match[1] or "", code, value))
     return currents
+
+
+def levels(currents):
+    """The (code, amperes) pairs of each level, in the order the levels first appear."""
+    found = {}
+    for level, code, value in currents:
+        found.setdefault(level, []).append((code, value))
+    if not found:
+        raise MeasureError("no code line")
+    if "" in found and len(found) > 1:
+        raise MeasureError(f"code lines with and without a level prefix ({', '.join(sorted(found)[1:])})")
+    return found
 
 
 def figures(currents):
@@ -60,16 +74,41 @@ def figures(currents):
             "step_min_lsb": min(steps), "inl_abs_lsb": abs(inl[worst_inl]), "inl_code": worst_inl}
 
 
+def worst(found):
+    """The worst DNL, INL and least step over the levels, each with its code."""
+    dnl = max(found.values(), key=lambda level: level["dnl_abs_lsb"])
+    inl = max(found.values(), key=lambda level: level["inl_abs_lsb"])
+    step = min(found.values(), key=lambda level: level["step_min_lsb"])
+    return {"dnl_abs_lsb": dnl["dnl_abs_lsb"], "dnl_code": dnl["dnl_code"], "step_min_lsb": step["step_min_lsb"],
+            "inl_abs_lsb": inl["inl_abs_lsb"], "inl_code": inl["inl_code"]}
+
+
+def report(text):
+    """The printed figures of a log: those of a single level as they are, or each level's under its prefix and the
+    worst over the levels without one."""
+    found = {level: figures(currents) for level, currents in levels(parse(text)).items()}
+    if list(found) == [""]:
+        return found[""]
+    printed = {f"{level}_{name}": value for level, figures_of in found.items() for name, value in figures_of.items()}
+    return printed | worst(found)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m venro.measure.dac",
                                      description="DNL, INL and the least step of the 32 code currents in a run log.")
-    parser.add_argument("log", help="a log with one 'code_N = amperes' line a code")
+    parser.add_argument("log", nargs="?", help="a log with one '[LEVEL_]code_N = amperes' line a code and level, "
+                                               "by default run.log in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     try:
-        path = Path(args.log)
+        if args.log:
+            path = Path(args.log)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        else:
+            raise MeasureError("no log given and SIGNOFF_DIR is not set")
         if not path.is_file():
             raise MeasureError(f"no run log at {path}")
-        found = figures(parse(path.read_text(errors="replace")))
+        found = report(path.read_text(errors="replace"))
     except MeasureError as error:
         print(f"python -m venro.measure.dac: {error}", file=sys.stderr)
         return 1
