@@ -211,7 +211,7 @@ Bench
 
 The compliance lies 0.28 V or more below the low level of 0.90 V. At code 31 no unit is dumped, so ``vdd`` carries only the reference.
 
-.. list-table:: Schematic over 30 mismatch samples at tt, from ``signoff run -j 2 -D tail_dac_layout= signoff/vco.toml``, as ``make signoff`` runs it
+.. list-table:: Schematic over 30 mismatch samples at tt, from ``signoff run -j 2 -D tail_dac_layout= signoff/vco.toml``
    :header-rows: 1
 
    * - Row
@@ -240,7 +240,40 @@ Checks of the bench
 
 ``tests/test_dac_schematic.py`` netlists the schematic with xschem and compares it device for device with the sizes of the library, with its ports in order, and counts the terminals on each net. The same test on a copy whose bit 4 has 15 units finds the missing unit.
 
+Layout
+------
+
+``venro.layout.dac`` draws ``tail_dac`` from the library sizes that the schematic shares. The mirror array is the one of ``mirror_cc``, placed whole with its dummy ring and p-tap ring, and its six drain buses in metal3 run upright on its right. The five bits stand in a column to the right of the buses, the MSB lowest. Each bus turns right into its bit's block above the buses to its right, so that no two buses cross.
+
+A block holds the on switch, from the bit's node to ct, and the dump switch, from the node to vdd, side by side, each with 2^n fingers of 3 um by 0.15 um for bit n. The node bars of the two switches are joined above them, and the bus enters on the left of the on switch's bar. The inverter sits below, with its output under the dump switch's gate and its input led to the on switch's gate, and its n-tap joins the dump switch's far bar, which is vdd. Each block has a p-tap ring of its own, and a metal1 spine ties the rings to the array's. The reference bus leaves below the array and meets the gate bus, which makes the reference diode-connected at the iref pin. The common source sheet of the array is tied to the ring over its upper side.
+
+ct is a metal4 bus and vdd a metal3 bus to the right of the column. The pins are ct on metal4, iref and vdd on metal3, the codes on metal2 and vss on the array's ring.
+
 Sign-off
 --------
 
-``signoff/vco.toml`` lists ``tail_dac`` and the macro ``vco_dualband``, which has no layout yet. The layout of ``tail_dac`` is ``build/gds/tail_dac.gds``, through the entry ``tail_dac_layout`` of its ``[vars]``. Until that file exists, ``make signoff`` empties the entry, so the cell counts as not laid out. DRC, LVS and extraction then have nothing to judge, and each DAC row is judged on the schematic as its item ``ROW/schematic``, while the row itself stays open in ``signoff/pending``. Once the GDS is built, the same command judges the rows on the netlist extracted with wire resistance, and LVS compares the layout with ``build/xschem/tail_dac.spice``.
+``signoff/vco.toml`` lists ``tail_dac`` and the macro ``vco_dualband``, which has no layout yet. ``tail_dac`` is clean in Magic's full rules and the kit's KLayout deck, and LVS matches its layout with ``build/xschem/tail_dac.spice``. Its rows are judged on the netlist extracted with capacitance only. The netlist extracted with wire resistance holds about 10000 resistors, and its 30 samples took 42 core-minutes in one run, which the CI budget cannot carry. The array's wiring resistance is judged in the rows of ``mirror_cc``, where it moves a group by less than 0.1 %.
+
+.. list-table:: Extracted ``tail_dac`` over 30 mismatch samples at tt
+   :header-rows: 1
+
+   * - Row
+     - Capacitance only, ``signoff run signoff/vco.toml``
+     - With wire resistance, one run outside CI
+     - Limit
+   * - ``dac_dnl``
+     - 0.0872 LSB, sample 10
+     - 0.0911 LSB, sample 10
+     - at most 0.5 LSB
+   * - ``dac_monotonic``
+     - 0.913 LSB, sample 10
+     - 0.909 LSB, sample 10
+     - at least 0
+   * - ``dac_inl`` (stretch)
+     - 0.0472 LSB, sample 10
+     - 0.0532 LSB, sample 10
+     - at most 0.5 LSB
+
+The run with capacitance only took 1 min 3 s on 8 cores, and the one with wire resistance 5 min 54 s.
+
+Two faults are planted in ``signoff/vco.toml``. ``dac_lsb_open`` patches the layout generator alone, so that the LSB's drain bus stops short of its switches, and LVS finds the open net. ``dac_msb_15_units`` patches the generator and the schematic together, so that the MSB keeps 15 units and its sixteenth joins the reference, and ``dac_dnl`` reads 1.09 LSB at tt sample 27. Both were caught in the same run.
