@@ -186,18 +186,23 @@ def test_gm_by_hand(tmp_path, nominal):
     assert nominal["gm_a_ms"] == pytest.approx(model, rel=0.03)
 
 
-@pytest.mark.parametrize("side", ["a", "b"])
-def test_unequal_devices(tmp_path, side):
+def unequal_sides(tmp_path, name, text, body, side):
+    """The bench's figures on a cell whose side carries half the width of the other, checked to follow that side."""
     other = "b" if side == "a" else "a"
-    text = resized(cell_text(), side, 0.5)
-    cell = tmp_path / "pair_nr_unequal.spice"
+    cell = tmp_path / f"{name}_unequal.spice"
     cell.write_text(text)
-    found = figures(simulate(tmp_path, "bench", bench_body(cell)), FIGURES)
-
+    found = figures(simulate(tmp_path, "bench", body(cell)), FIGURES)
     assert found["offset_mv"] == pytest.approx(abs(found["vgs_a_v"] - found["vgs_b_v"]) * 1e3, rel=1e-6)
     assert found["offset_mv"] > 10
     assert found[f"vgs_{side}_v"] > found[f"vgs_{other}_v"]
     assert found[f"gm_{side}_ms"] < found[f"gm_{other}_ms"]
+    return cell, found
+
+
+@pytest.mark.parametrize("side", ["a", "b"])
+def test_unequal_devices(tmp_path, side):
+    text = resized(cell_text(), side, 0.5)
+    cell, found = unequal_sides(tmp_path, "pair_nr", text, bench_body, side)
 
     # each gm figure belongs to its own side
     names = {one: instances(text, one) for one in SIDES}

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from test_pair_bench import ERROR, cards, figures, kit_instances, run, simulate
+from test_pair_bench import ERROR, cards, figures, kit_instances, run, simulate, unequal_sides
 from venro.layout import library
 
 from pathlib import Path
@@ -134,16 +134,8 @@ def test_gm_by_hand(tmp_path, nominal):
 
 @pytest.mark.parametrize("side", ["a", "b"])
 def test_unequal_devices(tmp_path, side):
-    other = "b" if side == "a" else "a"
     text = resized(cell_text(), side, 0.5)
-    cell = tmp_path / "pair_cc_unequal.spice"
-    cell.write_text(text)
-    found = figures(simulate(tmp_path, "bench", bench_body(cell)), FIGURES)
-
-    assert found["offset_mv"] == pytest.approx(abs(found["vgs_a_v"] - found["vgs_b_v"]) * 1e3, rel=1e-6)
-    assert found["offset_mv"] > 10
-    assert found[f"vgs_{side}_v"] > found[f"vgs_{other}_v"]
-    assert found[f"gm_{side}_ms"] < found[f"gm_{other}_ms"]
+    cell, found = unequal_sides(tmp_path, "pair_cc", text, bench_body, side)
 
     # each gm figure belongs to its own side
     names = {one: instances(text, one) for one in SIDES}
