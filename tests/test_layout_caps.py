@@ -1,9 +1,11 @@
 import dataclasses
+import math
 import re
 from pathlib import Path
 
 import pytest
 
+from venro.analysis import devices
 from venro.layout import GeneratorError, library, mim, varactor
 from venro.layout.views import PORTS, views, write
 
@@ -21,7 +23,7 @@ EXPECTED_PORTS = {
     "c1_mim": ["top", "bot"],
     "c2_mim": ["top", "bot"],
 }
-VARACTOR = re.compile(r"^X\S+ (\S+) (\S+) (\S+) sky130_fd_pr__cap_var_lvt w=(\S+) l=(\S+)$", re.M)
+VARACTOR = re.compile(r"^X\S+ (\S+) (\S+) (\S+) sky130_fd_pr__cap_var_lvt w=(\S+) l=(\S+) m=(\d+)$", re.M)
 MIM = re.compile(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$", re.M)
 SWITCH = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) nf=(\d+)$", re.M)
 
@@ -166,12 +168,14 @@ def test_varactor_schematics_take_the_library_sizes():
         sizes = library.CELLS[cell]
         _, spice = views(cell)
         found = VARACTOR.findall(spice)
-        assert {(w, l) for *_, w, l in found} == {(f"{sizes['width']:g}", f"{sizes['length']:g}")}
-        nets = [tuple(one[:3]) for one in found]
-        assert nets.count((sizes["c0a"], sizes["c1a"], "sub")) == sizes["fingers"]
-        assert nets.count((sizes["c0b"], sizes["c1b"], "sub")) == sizes["fingers"]
-        assert nets.count((sizes["c1a"], sizes["c1a"], "sub")) == 2 * sizes["dummies"]
-        assert len(nets) == 2 * sizes["fingers"] + 2 * sizes["dummies"]
+        assert {(w, l) for *_, w, l, _ in found} == {(f"{sizes['width']:g}", f"{sizes['length']:g}")}
+        counts = {}
+        for *nets, _, _, count in found:
+            counts[tuple(nets)] = counts.get(tuple(nets), 0) + int(count)
+        assert counts == {(sizes["c0a"], sizes["c1a"], "sub"): sizes["fingers"],
+                          (sizes["c0b"], sizes["c1b"], "sub"): sizes["fingers"],
+                          (sizes["c1a"], sizes["c1a"], "sub"): 2 * sizes["dummies"]}
+        assert len(spice.splitlines()) == len(found) + len(MIM.findall(spice)) + 3
     sizes = library.CELLS["cb_varactor"]
     blocks = MIM.findall(views("cb_varactor")[1])
     units = 2 ** sizes["block_bits"] - 1
@@ -206,3 +210,17 @@ def test_upper_layers_are_painted_after_the_shared_ones():
     assert max(n for n, layer in enumerate(layers) if layer == "mimcap") < layers.index("via3") < layers.index("mimcapcontact")
     with pytest.raises(ValueError, match="unknown layer"):
         mim.Layout("test").paint("metal5", mim.Box(0, 0, 10, 10))
+
+
+def test_a_grouped_varactor_equals_its_repeated_fingers():
+    # the schematics give each half one kit varactor with m, so ngspice must scale the kit's charge expression by m
+    sizes = library.CELLS["cv_pair"]
+    finger = f"sky130_fd_pr__cap_var_lvt w={sizes['width']:g} l={sizes['length']:g}"
+    repeated = [f"xr{index} r tune 0 {finger}" for index in range(sizes["fingers"])]
+    lines = [*devices.header("grouped varactor", "tt", 27), "vr r 0 dc 0.9 ac 1", "vg g 0 dc 0.9 ac 1",
+             "vtune tune 0 0.3", *repeated, f"xg g tune 0 {finger} m={sizes['fingers']}", ".control",
+             "ac lin 1 2e9 2e9", "let repeated = imag(-i(vr))", "let grouped = imag(-i(vg))",
+             "print repeated grouped", ".endc", ".end"]
+    values = devices.simulate("grouped_varactor", "\n".join(lines) + "\n", ["repeated", "grouped"])
+    assert values["repeated"] > 0
+    assert math.isclose(values["grouped"], values["repeated"], rel_tol=1e-6)
