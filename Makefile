@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 VENV ?= .venv
 PY := $(VENV)/bin/python
-CELLS := ring_ptap ring_ntap ring_dnw pair_nr pair_cc varactor_array cv_pair cb_varactor mim_bank cn_mim c1_mim c2_mim band_switch res_bias_gate res_bias_band mirror_cc tail_dac
-STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr pair_cc res_bias_gate res_bias_band mirror_cc
+CELLS := ring_ptap ring_ntap ring_dnw pair_nr pair_cc varactor_array cv_pair cb_varactor mim_bank cn_mim c1_mim c2_mim band_switch res_bias_gate res_bias_band res_bias_mid mirror_cc tail_dac
+STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr pair_cc res_bias_gate res_bias_band res_bias_mid mirror_cc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SCHEMATICS := tail_dac

@@ -1295,9 +1295,9 @@ The same test runs both benches on a stand-in cell of ideal parts, with unequal 
 Bias resistors
 --------------
 
-``res_bias_gate`` and ``res_bias_band`` are the macro's high-value resistors, drawn by ``venro.layout.resistor``. Each holds one ``sky130_fd_pr__res_xhigh_po`` body of 2 kohm per square, upright between two heads, in a closed p-tap ring of its own. Each head is 2.16 um of ``xpolycontact`` with an mcon strip and metal1 over it, and the ring's tap keeps 0.48 um from the resistor and its heads. The value in ohms and the body width are the parameters, and the generator chooses the length of the body.
+``res_bias_gate``, ``res_bias_band`` and ``res_bias_mid`` are the macro's high-value resistors, drawn by ``venro.layout.resistor``. Each holds one ``sky130_fd_pr__res_xhigh_po`` body of 2 kohm per square, upright between two heads, in a closed p-tap ring of its own. Each head is 2.16 um of ``xpolycontact`` with an mcon strip and metal1 over it, and the ring's tap keeps 0.48 um from the resistor and its heads. The value in ohms and the body width are the parameters, and the generator chooses the length of the body.
 
-In the macro benches ``res_bias_gate`` is Rg, which biases the gates from vb through the centre tap of the two halves of Lg. ``res_bias_band`` is one of the two returns that hold the band switch's terminals at the band pin's level.
+In the macro benches ``res_bias_gate`` is Rg, which biases the gates from vb through the centre tap of the two halves of Lg. ``res_bias_band`` is one of the two returns that hold the band switch's terminals at the band pin's level. ``res_bias_mid`` is one leg of the two dividers from vdd to vss whose taps, cbp and cbn, hold the band-select varactors behind the DC block at mid-supply. Four legs are placed in the macro.
 
 Parameters
 ~~~~~~~~~~
@@ -1326,12 +1326,21 @@ Parameters
      - 6.34 um
      - ``sky130_fd_pr__res_xhigh_po_0p69``
      - 30.48 um2
+   * - ``res_bias_mid``
+     - 200 kohm
+     - 0.69 um
+     - 63.24 um
+     - 63.4 um
+     - ``sky130_fd_pr__res_xhigh_po_0p69``
+     - 171.99 um2
 
 The areas are the figures of ``signoff run signoff/primitives.toml``. The width must be one of the kit's discrete widths, 0.35, 0.69, 1.41, 2.85 and 5.73 um. A width or a value that cannot be drawn stops the generator with a message that names ``width`` or ``ohms``.
 
+The generator draws the body straight, up to 100 um, and has no folded body. ``res_bias_mid`` therefore stands 2.48 um wide and 69.35 um tall, which is less than the 93.39 um height of ``tail_dac``. A folded body would make it squarer, but it would need a generator that draws one.
+
 The simulated models are those of the kit's combined library, in which each width-specific device calls ``sky130_fd_pr__res_xhigh_po`` of ``continuous/models_resistors.spice``. That model gives the body as rs (l - 0.0592) / weff and each head as 188.2 / (weff + 1.41), in ohms with lengths in um, where weff = w - 0.056 and rs = 2000 ohm per square from ``continuous/parameters_res_nom.spice``. Below 0.69 um the model also takes 0.0672 um of weff off for each um of width below 0.69. At 0.69 um each head is 92.07 ohm. The generator solves this for l and draws the body 0.16 um shorter, since Magic extracts l as the drawn body plus 0.16 um (``l=l+0.16`` in the device lines of the kit's ``sky130A.tech``). The value is met at the model's nominal 25 C with no voltage across the body. The model of the same name in ``libs.ref/sky130_fd_pr/spice`` has the same terms, but the width-specific devices there call another base model with one head element of 403 ohm at 0.69 um, which is not what is simulated.
 
-The width of 0.69 um was chosen as follows. No DC current flows in either resistor in the macro, and a return carries at most 90 uA at the start of a band step, so current sets no width. Matching sets none either, since the two returns carry no DC current and Rg is a single resistor, but 0.69 um is the narrowest width that the kit's model takes without its correction for current crowding, and its body mismatch at 10 kohm is 3.1 % for one sigma against 6.7 % at 0.35 um (from 0.0464 / sqrt(w l) in ``continuous/models_global.spice``). Area grows quickly above it. At 10 kohm the cell measures 15.70, 22.62, 40.59, 92.13 and 257.41 um2 at the five widths, from ``python -m venro.layout --out cells --set width=W res_bias_gate``, ``make gds`` and ``signoff run signoff/primitives.toml --only drc,lvs``, which passed DRC and LVS at every width. The body's capacitance to the substrate, 0.106 fF/um2 in the kit's model, stays below 0.6 fF in both cells at 0.69 um.
+The width of 0.69 um was chosen as follows. No DC current flows in Rg or the returns in the macro, each leg of the mid-supply dividers carries 4.5 uA, and a return carries at most 90 uA at the start of a band step, so current sets no width. Matching sets none either, since the two returns carry no DC current, Rg is a single resistor and the two legs of a divider, 63.4 um long, differ by 0.70 % for one sigma, but 0.69 um is the narrowest width that the kit's model takes without its correction for current crowding, and its body mismatch at 10 kohm is 3.1 % for one sigma against 6.7 % at 0.35 um (from 0.0464 / sqrt(w l) in ``continuous/models_global.spice``). Area grows quickly above it. At 10 kohm the cell measures 15.70, 22.62, 40.59, 92.13 and 257.41 um2 at the five widths, from ``python -m venro.layout --out cells --set width=W res_bias_gate``, ``make gds`` and ``signoff run signoff/primitives.toml --only drc,lvs``, which passed DRC and LVS at every width. The body's capacitance to the substrate, 0.106 fF/um2 in the kit's model, stays below 0.6 fF in ``res_bias_gate`` and ``res_bias_band`` at 0.69 um and is 4.6 fF in ``res_bias_mid``.
 
 Ports
 ~~~~~
@@ -1343,16 +1352,20 @@ Ports
      - Connection
      - ``res_bias_gate`` in the macro
      - ``res_bias_band`` in the macro
+     - ``res_bias_mid`` in the macro
    * - a
      - metal1 over the lower head
      - vb
      - band
+     - the upper node of the leg, vdd or the tap
    * - b
      - metal1 over the upper head
      - centre tap of Lg
      - a terminal of the band switch
+     - the lower node of the leg, the tap or vss
    * - sub
      - metal1 of the p-tap ring, and the kit device's substrate terminal
+     - vss
      - vss
      - vss
 
@@ -1380,14 +1393,14 @@ The ring's metal1 is closed, so wiring from a head leaves over the ring in metal
 Checks
 ~~~~~~
 
-Both cells pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS with one device and three ports, in ``signoff run signoff/primitives.toml``. LVS compares the body's length, and on a scratch copy of the schematic with l doubled it reported the difference. Magic extracts each body as ``sky130_fd_pr__res_xhigh_po_0p69`` with the l of the schematic, and adds 0.8 fF of wiring from each head to the substrate. The structure check, ``python -m venro.check``, requires a closed p-tap ring around the poly of every resistor body, which it finds by the kit's poly resistor marker (66/13).
+All three cells pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS with one device and three ports, in ``signoff run signoff/primitives.toml``. LVS compares the body's length, and on a scratch copy of the schematic with l doubled it reported the difference. Magic extracts each body as ``sky130_fd_pr__res_xhigh_po_0p69`` with the l of the schematic, and adds 0.8 fF of wiring from each head to the substrate. The structure check, ``python -m venro.check``, requires a closed p-tap ring around the poly of every resistor body, which it finds by the kit's poly resistor marker (66/13).
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The benches ``benches/res_bias_gate.sp`` and ``benches/res_bias_band.sp`` hold both heads near vdd, where vb, the band pin and the off switch's terminals sit, with 10 mV between them, and read the resistance from the current. The kit's voltage terms change the value by less than 0.01 % at 10 mV. The body's substrate term lowers it by 0.1 % with the heads at 1.8 V.
+The benches ``benches/res_bias_gate.sp`` and ``benches/res_bias_band.sp`` hold both heads near vdd, where vb, the band pin and the off switch's terminals sit, with 10 mV between them, and read the resistance from the current. ``benches/res_bias_mid.sp`` does the same with both heads at mid-supply, the level of the divider's tap. The kit's voltage terms change the value by less than 0.01 % at 10 mV. The body's substrate term lowers it by 0.1 % with the heads at 1.8 V.
 
-ngspice does not apply the temperature coefficients of a resistor model to a resistor whose value is an expression of node voltages, and the kit's body is such a resistor, so ngspice holds the body at its 25 C value at every temperature and moves only the heads. This is the kit's open issue "ngspice does not apply tc1, tc2 to resistors with equation for r". Each bench therefore multiplies the simulated value by the body's factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 from the kit's model ``resbody``. The factor also scales the heads, which hold 1 % of the value, so each figure lies within 0.2 % of the kit's model. ``gate_kohm`` and ``band_kohm`` are the corrected figures, and ``gate_flat_kohm`` and ``band_flat_kohm`` are the values as ngspice gives them.
+ngspice does not apply the temperature coefficients of a resistor model to a resistor whose value is an expression of node voltages, and the kit's body is such a resistor, so ngspice holds the body at its 25 C value at every temperature and moves only the heads. This is the kit's open issue "ngspice does not apply tc1, tc2 to resistors with equation for r". Each bench therefore multiplies the simulated value by the body's factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 from the kit's model ``resbody``. The factor also scales the heads, which hold 1 % of the value, so each figure lies within 0.2 % of the kit's model. ``gate_kohm``, ``band_kohm`` and ``mid_kohm`` are the corrected figures, and ``gate_flat_kohm``, ``band_flat_kohm`` and ``mid_flat_kohm`` are the values as ngspice gives them.
 
 .. list-table:: Figures on the extracted netlists
    :header-rows: 1
@@ -1427,6 +1440,20 @@ ngspice does not apply the temperature coefficients of a resistor model to a res
      - 19.973
      - 19.965
      - kohm
+   * - ``mid_kohm``
+     - 198.917
+     - 198.917
+     - 198.917
+     - 234.271
+     - 172.208
+     - kohm
+   * - ``mid_flat_kohm``
+     - 199.902
+     - 199.902
+     - 199.902
+     - 199.897
+     - 199.889
+     - kohm
 
 These figures were printed by ``signoff run signoff/primitives.toml``. The process corners do not move the resistors, and ``signoff`` notes that no corner sets the kit's resistor sections. Those sections move rs by 300 ohm per square either way, 15 %, which the five corners leave out.
 
@@ -1452,6 +1479,10 @@ Limits
      - ``band_kohm``
      - at most 24.3 kohm
      - a switch terminal's time constant within the 60 ns that the plan gives for its settling
+   * - ``res_mid_value``
+     - ``mid_kohm``
+     - 160 to 240 kohm
+     - twice the Cb bias resistance of the sizing's transistor-level runs, within 20 %
 
 In the odd mode the centre tap of Lg is a virtual ground and Rg carries no signal. In the even mode both gates move together, and each finds only Rg in series with the two halves of Lg in parallel between itself and vb. Rg suppresses the even mode when that branch is resistive, so the limit asks for Rg at ten times the reactance of Lg / 2, with the sizing's Lg of 15.13 nH a side, at 2.6 GHz, the higher of the two bands, where that reactance is larger. This gives 1.236 kohm.
 
@@ -1459,12 +1490,14 @@ With the switch off, in the high band, each terminal follows its output through 
 
 When the band pin steps, each terminal moves through its return into Cband, the switch's off capacitance and the terminal's wiring. The largest of these over the corners and the MIM sections of the sizing is 2.465 pF, against the 2.8 pF that the plan names. The plan gives about 60 ns for the terminals to settle after a band change, which is one time constant of its 20 kohm on 2.8 pF. The row holds the time constant at the largest terminal capacitance to that figure, which gives at most 60 ns / 2.465 pF = 24.3 kohm after rounding inward. One time constant leaves 37 % of the step. The switch bench opens its window 250 ns after the band change, more than four time constants later, and that bench decides whether the macro needs more. Settling to 95 % of the step within 60 ns would need at most 8.11 kohm, which the loss row forbids.
 
-``tests/test_res_bias_limits.py`` derives these limits from the sizing table, the device table and the rows of ``signoff/primitives.toml``, and fails when a row no longer holds its derived limit. It also checks the share of the returns against the power that the device table's loss bench found in them, 37.609 uW against 37.648 uW by hand at tt, 200 um and 0.9 V. The figures above were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_limits.py``.
+The sizing's transistor-level runs held cbp and cbn at mid-supply behind 100 kohm each (``RBIAS`` in ``venro/analysis/transient.py``). Two legs of 200 kohm in parallel give the same 100 kohm at the tap, so the macro keeps the bias of those runs. The row allows 20 % either way about 200 kohm, which holds the body's temperature spread, +17.8 % at -40 C and -13.4 % at 85 C against 27 C from the kit's ``resbody`` coefficients. The two legs of a divider are the same cell, so the tap stays at mid-supply whatever their common value, and the row judges only the impedance behind it. The kit's resistor sections, which move rs by 15 % and which no corner sets, are not part of the band.
+
+``tests/test_res_bias_limits.py`` derives these limits from the sizing table, the device table and the rows of ``signoff/primitives.toml``, and fails when a row no longer holds its derived limit. It also checks the share of the returns against the power that the device table's loss bench found in them, 37.609 uW against 37.648 uW by hand at tt, 200 um and 0.9 V. It holds ``res_mid_value`` to twice ``RBIAS`` with 20 % either way, and the body's temperature spread inside that band. The figures above were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_limits.py``.
 
 Missed rows
 ~~~~~~~~~~~
 
-``res_bias_gate`` meets its row at every corner. ``res_bias_band`` meets ``res_band_settle``, with 23.41 kohm at cold against at most 24.3 kohm, and misses ``res_band_loss``.
+``res_bias_gate`` meets its row at every corner, and ``res_bias_mid`` meets ``res_mid_value`` at every corner, with 172.21 kohm at hot and 234.27 kohm at cold. ``res_bias_band`` meets ``res_band_settle``, with 23.41 kohm at cold against at most 24.3 kohm, and misses ``res_band_loss``.
 
 .. list-table::
    :header-rows: 1
@@ -1514,8 +1547,16 @@ Check against the kit
      - 19.8798
      - 19.8807
      - kohm
+   * - ``res_bias_mid`` schematic, tt
+     - 198.9179
+     - 198.9178
+     - kohm
+   * - ``res_bias_mid`` extracted, tt
+     - 198.9169
+     - 198.9178
+     - kohm
 
-At 0.69 um and tt the body of ``res_bias_band`` is 9.907 squares of 2000 ohm and each head 92.07 ohm. The test requires agreement within 0.2 %, so a factor of two fails, and the -40 C figure must lie above the 25 C one and the 85 C figure below it. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_bench.py``.
+At 0.69 um and tt the body of ``res_bias_band`` is 9.907 squares of 2000 ohm, that of ``res_bias_mid`` 99.907 squares, and each head 92.07 ohm. The hand figure of ``res_bias_mid`` takes the substrate term at mid-supply, where its bench holds the heads. The test requires agreement within 0.2 %, so a factor of two fails, and the -40 C figure must lie above the 25 C one and the 85 C figure below it. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_bench.py``.
 
 mirror_cc
 ---------

@@ -8,7 +8,7 @@ from venro.layout.magic import Layout, Placement
 from test_layout_caps import refused
 from venro.layout.views import PORTS, views
 
-CELLS = ("res_bias_gate", "res_bias_band")
+CELLS = ("res_bias_gate", "res_bias_band", "res_bias_mid")
 DEVICE = re.compile(r"^Xr a b sub (sky130_fd_pr__res_xhigh_po_\dp\d\d) w=(\S+) l=(\S+)$", re.M)
 
 
@@ -26,6 +26,9 @@ def test_ports_and_the_kit_device(cell):
 def test_the_library_values_are_those_of_the_macro_benches():
     assert library.CELLS["res_bias_gate"]["ohms"] == transient.RG
     assert library.CELLS["res_bias_band"]["ohms"] == transient.RETURN == devices.RETURN_OHM
+
+    # two legs in parallel give the Cb bias of the macro benches
+    assert library.CELLS["res_bias_mid"]["ohms"] == 2 * transient.RBIAS
 
 
 @pytest.mark.parametrize("ohms, width", [(10e3, 0.69), (20e3, 0.69), (20e3, 0.35), (50e3, 1.41), (3e3, 2.85), (2e3, 5.73)])

@@ -12,9 +12,11 @@ from venro.layout import resistor
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-CELLS = ("res_bias_gate", "res_bias_band")
-FIGURE = {"res_bias_gate": "gate", "res_bias_band": "band"}
+CELLS = ("res_bias_gate", "res_bias_band", "res_bias_mid")
+FIGURE = {"res_bias_gate": "gate", "res_bias_band": "band", "res_bias_mid": "mid"}
 VDD = 1.8
+# the heads' potential in each bench
+COMMON = {"res_bias_gate": VDD, "res_bias_band": VDD, "res_bias_mid": VDD / 2}
 # the bench against the kit's formula; the deck's temperature correction takes the heads along, 1 % of the value
 HAND = 2e-3
 # substrate term of the kit's body, sub1 to sub5 of sky130_fd_pr__res_xhigh_po
@@ -80,7 +82,7 @@ def schematic(cell):
 def test_the_schematic_reads_the_sheet_and_heads_at_tt(tmp_path, cell):
     sizes = resistor.checked_sizes(cell)
     figure, flat = bench(tmp_path, cell, schematic(cell))
-    hand = hand_ohms(sizes) / 1e3
+    hand = hand_ohms(sizes, COMMON[cell]) / 1e3
     squares = (sizes.model_length_um - resistor.LENGTH_LOSS / 1000) / (resistor.effective_width_nm(sizes.width_nm) / 1000)
     print(f"\n{cell} at tt: bench {figure:.4f} kOhm ({flat:.4f} kOhm as ngspice gives it), by hand {hand:.4f} kOhm, "
           f"{squares:.3f} squares of {resistor.SHEET_OHMS:g} ohm and two heads of {resistor.head_ohms(sizes.width_nm):.2f} ohm")
@@ -123,7 +125,7 @@ def test_the_extracted_cell_is_the_kit_device_of_the_schematic(tmp_path, cell, e
     assert len(devices) == 1 and devices[0][0] == sizes.model, devices
     assert f"l={sizes.model_length_um:g}" in devices[0][1].split()
     figure, _ = bench(tmp_path, cell, extracted[cell])
-    hand = hand_ohms(sizes) / 1e3
+    hand = hand_ohms(sizes, COMMON[cell]) / 1e3
     print(f"\n{cell} extracted at tt: bench {figure:.4f} kOhm, by hand {hand:.4f} kOhm")
     assert figure == pytest.approx(hand, rel=HAND)
 

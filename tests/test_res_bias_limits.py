@@ -7,7 +7,8 @@ import tomllib
 from pathlib import Path
 
 from test_caps_bench_limits import BANK_HERTZ, CONFIG, crossing, greatest, mismatches, spec_rows
-from venro.analysis import devices, sizing
+from test_res_bias_bench import TC1, TC2, TNOM
+from venro.analysis import devices, sizing, transient
 
 DEVICES = Path(__file__).resolve().parents[1] / "venro" / "analysis" / "data" / "devices.toml"
 
@@ -21,6 +22,9 @@ SETTLE_CONSTANTS = 1
 KOHM = 1e3
 # the search for the least return stays within these resistances
 RETURN_RANGE = (1e2, 1e7)
+# a leg of the Cb divider may stray this far from twice the Cb bias of the sizing's transistor-level runs
+MID_SPREAD = 0.2
+TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
 def terminal_share(values, parts, chosen):
@@ -142,3 +146,38 @@ def test_the_gate_and_settling_limits_by_hand(table):
 def test_a_table_without_the_band_switch_or_the_fixed_reading_is_refused(change, says):
     with pytest.raises(AssertionError, match=says):
         growth({"variant": "switched", "reading": "fixed", "sizing": {}} | change, None, "tt", 20e3, 1.0, 10.0)
+
+
+def mid_limits(bias=transient.RBIAS):
+    leg = 2 * bias
+    return {"res_mid_value": ("res_bias_mid", "mid_kohm", leg * (1 - MID_SPREAD) / KOHM, leg * (1 + MID_SPREAD) / KOHM)}
+
+
+def body_factor(temp):
+    rise = temp - TNOM
+    return 1 + (TC1[0] + TC1[1] * 2000.0) * rise + TC2 * rise**2
+
+
+def test_the_mid_row_holds_twice_the_cb_bias():
+    wanted = mid_limits()
+    print(f"\nres_mid_value: {wanted['res_mid_value'][2]:.4g} to {wanted['res_mid_value'][3]:.4g} kOhm")
+    assert not (problems := mismatches(spec_rows(CONFIG.read_text()), wanted)), "\n".join(problems)
+
+
+def test_the_body_s_temperature_spread_lies_inside_the_mid_spread():
+    typical = body_factor(27.0)
+    spread = [body_factor(temp) / typical - 1 for temp in TEMPERATURES]
+    print(f"\nbody at -40, 27 and 85 C against 27 C: {', '.join(f'{value:+.2%}' for value in spread)}")
+    assert min(spread) > -MID_SPREAD and max(spread) < MID_SPREAD
+    assert spread[0] > 0 > spread[2]
+
+
+@pytest.mark.parametrize("change, says", [({"min": 161.7}, "min"), ({"max": 237.5}, "max"),
+                                          ({"min": 150.0}, "min"), ({"max": 250.0}, "max"),
+                                          ({"figure": "res_bias_gate.gate_kohm"}, "judges")])
+def test_a_mid_row_past_its_limits_or_on_another_figure_is_caught(change, says):
+    row = {"name": "res_mid_value", "figure": "res_bias_mid.mid_kohm", "cell": "res_bias_mid", "min": 160, "max": 240}
+    assert not mismatches({"res_mid_value": row}, mid_limits())
+    problems = mismatches({"res_mid_value": row | change}, mid_limits())
+    assert len(problems) == 1 and says in problems[0], problems
+    assert mismatches({}, mid_limits()) == ["res_mid_value: no such row"]

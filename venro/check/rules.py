@@ -50,5 +50,6 @@ RULES = {
     "pair_cc": Rules(ptap_ring=True, dummy_ends=True, dummy_rows=True),
     "res_bias_gate": Rules(resistor=True),
     "res_bias_band": Rules(resistor=True),
+    "res_bias_mid": Rules(resistor=True),
     "mirror_cc": Rules(ptap_ring=True, dummy_ring=True),
 }

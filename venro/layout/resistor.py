@@ -196,3 +196,7 @@ def res_bias_gate(overrides=None):
 def res_bias_band(overrides=None):
     return _cell("res_bias_band", overrides)
 
+
+def res_bias_mid(overrides=None):
+    return _cell("res_bias_mid", overrides)
+

@@ -23,6 +23,7 @@ PORTS = {
     "band_switch": ["outp", "outn", "band", "vdd", "vss"],
     "res_bias_gate": resistor.PORTS,
     "res_bias_band": resistor.PORTS,
+    "res_bias_mid": resistor.PORTS,
     "mirror_cc": mirror.ports(library.CELLS["mirror_cc"]),
     "tail_dac": dac.PORTS,
 }
@@ -43,6 +44,7 @@ BUILDERS = {
     "band_switch": (mim.GENERATOR, mim.band_switch),
     "res_bias_gate": (resistor.GENERATOR, resistor.res_bias_gate),
     "res_bias_band": (resistor.GENERATOR, resistor.res_bias_band),
+    "res_bias_mid": (resistor.GENERATOR, resistor.res_bias_mid),
     "mirror_cc": (mirror.GENERATOR, mirror.mirror_cc),
     "tail_dac": (dac.GENERATOR, dac.tail_dac),
 }
@@ -51,6 +53,7 @@ BUILDERS = {
 SCHEMATIC_SIZES = {
     "res_bias_gate": resistor.schematic_sizes,
     "res_bias_band": resistor.schematic_sizes,
+    "res_bias_mid": resistor.schematic_sizes,
     "band_switch": mim.band_switch_schematic,
 }
 
