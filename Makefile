@@ -5,9 +5,10 @@ CELLS := ring_ptap ring_ntap ring_dnw pair_nr pair_cc varactor_array cv_pair cb_
 STRUCTURED := ring_ptap ring_ntap ring_dnw pair_nr pair_cc res_bias_gate res_bias_band res_bias_mid mirror_cc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-SCHEMATICS := tail_dac
+SCHEMATICS := tail_dac vco_dualband
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_subckt 1; set lvs_netlist 1"
+# the macro places the symbols of xschem/, which are netlisted as primitives and not descended into
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
 SIGNOFF_FLAGS ?=
 
 .PHONY: all venv views cells gds schematics check test pytest signoff release clean
@@ -39,6 +40,8 @@ build/gds/%.gds: cells/%.tcl
 
 # LVS netlists of the xschem schematics
 schematics: $(SCHEMATICS:%=build/xschem/%.spice)
+
+build/xschem/vco_dualband.spice: $(wildcard xschem/*.sym)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem

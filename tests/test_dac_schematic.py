@@ -25,7 +25,8 @@ def netlist(folder, schematic=SCHEMATIC):
     rcfile = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/xschem/xschemrc")
     assert rcfile.is_file(), f"no xschemrc of the kit at {rcfile}"
     done = subprocess.run([program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                           "--tcl", "set top_subckt 1; set lvs_netlist 1", "-o", str(folder), str(schematic)],
+                           "--tcl", f"set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{schematic.parent}",
+                           "-o", str(folder), str(schematic)],
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
     path = folder / f"{schematic.stem}.spice"
     assert done.returncode == 0 and path.is_file(), f"xschem failed (exit {done.returncode}): {done.stderr[-500:]}"

@@ -41,7 +41,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | `benches` | ngspice decks that `signoff` runs |
 | `signoff` | sign-off configurations, the locked limits and the list of open items |
 | `tests` | pytest tests, own cases, fixtures and planted faults |
-| `doc` | design review, primitives, the tail DAC, analysis and studies |
+| `doc` | design review, primitives, the tail DAC, the macro, analysis and studies |
 
 ## Open items
 
