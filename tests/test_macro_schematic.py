@@ -28,8 +28,8 @@ CONNECTIONS = {
     "xc1n": ("c1_mim", {"top": "outn", "bot": "vss"}),
     "xc2p": ("c2_mim", {"top": "l2p", "bot": "vss"}),
     "xc2n": ("c2_mim", {"top": "l2n", "bot": "vss"}),
-    "xrgp": ("res_bias_gate", {"a": "vb", "b": "gp", "sub": "vss"}),
-    "xrgn": ("res_bias_gate", {"a": "vb", "b": "gn", "sub": "vss"}),
+    "xrgp": ("res_bias_mid", {"a": "vb", "b": "gp", "sub": "vss"}),
+    "xrgn": ("res_bias_mid", {"a": "vb", "b": "gn", "sub": "vss"}),
     "xrmtp": ("res_bias_mid", {"a": "vdd", "b": "cbp", "sub": "vss"}),
     "xrmbp": ("res_bias_mid", {"a": "cbp", "b": "vss", "sub": "vss"}),
     "xrmtn": ("res_bias_mid", {"a": "vdd", "b": "cbn", "sub": "vss"}),
@@ -173,7 +173,7 @@ def test_a_missing_symbol_is_refused(tmp_path):
 @pytest.mark.parametrize("change, says", [
     ({"xcv": ("cv_pair", {"outp": "outn", "outn": "outp", "vtune": "vtune", "sub": "vss"})},
      "xcv.outn: on outp, not on outn"),
-    ({"xrgp": ("res_bias_gate", {"a": "gp", "b": "vb", "sub": "vss"})}, "xrgp.a: on gp, not on vb"),
+    ({"xrgp": ("res_bias_mid", {"a": "gp", "b": "vb", "sub": "vss"})}, "xrgp.a: on gp, not on vb"),
     ({"xrmbn": ("res_bias_gate", {"a": "cbn", "b": "vss", "sub": "vss"})}, "xrmbn: a res_bias_gate, not a res_bias_mid"),
     ({"xextra": ("c1_mim", {"top": "outp", "bot": "vss"})}, "xextra: not in the macro"),
 ])

@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} -120 -360 3 0 {name=l40 lab=vss}
 C {c2_mim.sym} 20 -400 0 0 {name=xc2n}
 C {devices/lab_pin.sym} 20 -440 1 0 {name=l41 lab=l2n}
 C {devices/lab_pin.sym} 20 -360 3 0 {name=l42 lab=vss}
-C {res_bias_gate.sym} 200 -450 0 0 {name=xrgp}
+C {res_bias_mid.sym} 200 -450 0 0 {name=xrgp}
 C {devices/lab_pin.sym} 200 -490 1 0 {name=l43 lab=vb}
 C {devices/lab_pin.sym} 200 -410 3 0 {name=l44 lab=gp}
 C {devices/lab_pin.sym} 240 -450 0 1 {name=l45 lab=vss}
-C {res_bias_gate.sym} 360 -450 0 0 {name=xrgn}
+C {res_bias_mid.sym} 360 -450 0 0 {name=xrgn}
 C {devices/lab_pin.sym} 360 -490 1 0 {name=l46 lab=vb}
 C {devices/lab_pin.sym} 360 -410 3 0 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 400 -450 0 1 {name=l48 lab=vss}
