@@ -39,7 +39,7 @@ Findings against the plan
      - With Cn at a quarter the low band still grows at 10 to 14 per us and reaches 90 % after 0.5 to 1.4 us, yet a bench that ends at 300 ns reports about 290 ns.
      - high
      - t0 is the 50 % point of the code step, every osc run lasts at least 1 us, the final value is the mean envelope of the last 100 ns, and no figure is printed unless the last two 50 ns windows agree within 2 % and the amplitude is at least 0.1 V.
-     - Not built yet. The fault ``cn_quarter`` and the osc bench are open.
+     - The osc bench, ``benches/osc.sp`` with ``venro/measure/osc.py``, steps the code with its 50 % point at t0, runs 1005 ns and prints t90 only under these rules. ``tests/test_measure_macro.py`` holds each rule just past its limit (``test_osc_settling_limit``, ``test_osc_amplitude_limit``, ``test_osc_rejection_limit``) and t90 against an envelope of known growth (``test_osc_prints_t90_of_a_known_growth``). The fault ``cn_quarter`` is not planted yet and stays open.
    * - 6
      - The first bench set needs about 177 core-minutes before DRC, LVS and extraction, 89 minutes on 2 cores, and a phase-noise record long enough for 1 MHz takes 33 minutes a run.
      - high
@@ -49,7 +49,7 @@ Findings against the plan
      - As C1 rises the high band hops from 2.69 GHz to 2.16 GHz, and zero crossings report a 24 % range that passes every high-band tune row.
      - medium
      - Tones are assigned by their FFT peak inside the band windows, rejection is printed at every vtune point, and the range counts only in-band points with monotonic frequency. Case R1 below tightens this further.
-     - Not built yet. The recorded mode-hop case in ``tests/cases`` and the tune bench are open.
+     - The tune bench, ``benches/tune.sp`` with ``venro/measure/tune.py``, assigns each point by its FFT peak and prints rejection at every point. The recorded case ``tests/cases/mode_hop/high_c1_sweep.toml`` repeats the review's end points, 2.690 GHz falling to 2.158 GHz as C1 rises, and zero crossings read 21.9 % of range over it. At 300 fF a point ``fine_range()`` gives no range (``test_recorded_hop_reads_as_range_by_zero_crossings_and_gives_no_fine_range``), and at 100 fF a point the two points in the low window fail the rejection row (``test_recorded_slide_at_fine_steps_fails_the_rejection_row``). The recorded tone slides rather than hops, since no second mode grew in those runs.
    * - 8
      - If the output short or the open LSB branch is planted in a net table that writes both views, LVS stays clean and the fault is missed.
      - medium
@@ -59,7 +59,7 @@ Findings against the plan
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan. Each holds for the plan as written. None could be simulated, because the macro, its benches and the sizing study do not exist yet. The arithmetic of cases R4 and R5 was recomputed with a short Python calculation and agrees with the case. The rule of each case is written into the bench definitions in ``doc/benches.rst``, and each stays open in ``signoff/pending`` under the rows it affects.
+These cases were found by reading the plan. Each holds for the plan as written. None could be simulated when they were found, because the macro, its benches and the sizing study did not exist yet. The arithmetic of cases R4 and R5 was recomputed with a short Python calculation and agrees with the case. The rule of each case is written into the bench definitions in ``doc/benches.rst``, and each stays open in ``signoff/pending`` under the rows it affects.
 
 .. list-table::
    :header-rows: 1
@@ -74,12 +74,12 @@ These cases were found by reading the plan. Each holds for the plan as written. 
      - A jump to the third mode at the top of vtune lands inside the low window, so three monotonic points read 16 % of range where the continuous range is about 2 %.
      - high
      - vtune is swept in 0.2 V steps, no range is printed where neighbouring points differ by more than 4 %, and a second mode inside the selected window counts against rejection.
-     - Not built yet. Rows ``tune_low_range`` and ``tune_high_range`` are open.
+     - The tune bench steps vtune by 0.2 V and ``fine_range()`` prints no range across a step of more than 4 % (``test_tune_jump_limit``). On the macro's schematic the high band's neighbouring points lie up to 7.6 % apart on one mode, so ``tune_high_range`` has no figure and stays open (``doc/benches.rst``).
    * - R2
      - At vtune = 1.8 V both band roots grow and either tone is stable, so a code step can start the macro in the wrong band while the osc bench, run at one vtune, passes.
      - high
      - The osc bench runs from the kick at vtune 0, 0.9 and 1.8 V and reports the worst. t90 is printed only when the settled tone lies in the selected band with 30 dB of rejection.
-     - Not built yet. Rows ``startup_low`` and ``startup_high`` are open.
+     - The osc bench runs each band from a kT/C kick at vtune 0, 0.9 and 1.8 V and prints the worst t90, and none unless all three settle in their own band with 30 dB of rejection (``test_osc_takes_the_largest_t90_and_supply``, ``test_osc_tone_in_the_other_band_prints_no_t90``). ``startup_high`` stays open on the schematic (``doc/benches.rst``).
    * - R3
      - No sizing rule or bench sets coarse[1:0], so three of the four coarse states are never designed for, although a 10 % change of tank capacitance can stop the selected root or start the other.
      - high
@@ -89,12 +89,12 @@ These cases were found by reading the plan. Each holds for the plan as written. 
      - A root that decays at 10 per us falls by only 26 dB in 300 ns, so a band change can miss 30 dB of rejection while an FFT window that starts at 300 ns still reads about 30 dB.
      - high
      - Every other root decays at 15 per us or more (39 dB in 300 ns), and the switch bench centres its 100 ns window 300 ns after the band change.
-     - Not built yet. The sizing study and rows ``band_switch_to_low`` and ``band_switch_to_high`` are open.
+     - The sizing study requires a decay of 15 per us on every other root. The switch bench, ``benches/switch.sp`` with ``venro/measure/switch.py``, centres its 100 ns window 300 ns after the band change (``test_switch_deck_matches_its_post``, ``test_switch_prints_the_rejection_of_the_new_band``).
    * - R5
      - A 1 mV kick is 27 times the kT/C noise of a 3 pF tank (37 uV), so a macro that reads 290 ns on the bench starts in about 420 ns from noise.
      - high
      - The osc bench kicks at the tank's kT/C noise level, and the selected root grows at 40 per us or more (31.7 per us is the bare minimum to grow from 37 uV to 0.5 V in 300 ns).
-     - Not built yet. The sizing study and rows ``startup_low`` and ``startup_high`` are open.
+     - The osc bench kicks by the kT/C voltage of one side's tank capacitance at each run's temperature (``test_osc_kicks_at_the_kt_over_c_of_each_run``), and the sizing study requires growth of 40 per us.
 
 Review of the band switch
 -------------------------

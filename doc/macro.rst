@@ -40,7 +40,7 @@ The schematic is drawn in six groups. The core pair ``pair_nr`` has both drains 
      - top gp or gn, bot outp or outn
      - gate network
    * - ``xrgp``, ``xrgn``
-     - ``res_bias_gate``
+     - ``res_bias_mid``
      - a vb, b gp or gn, sub vss
      - gate network
    * - ``xcb``
@@ -59,6 +59,11 @@ The schematic is drawn in six groups. The core pair ``pair_nr`` has both drains 
      - ``res_bias_mid``
      - a vdd, b cbn, and a cbn, b vss, sub vss
      - bias
+
+Gate bias
+---------
+
+Each gate is biased from vb through a ``res_bias_mid`` of 200 kohm. The centre tap of Lg lies outside the macro, so Rg cannot sit there, and a resistor from each gate to vb loads the gate network in the odd mode as well. With ``res_bias_gate`` of 10 kohm in that place, a run of the prototype netlist at ff in the high band at vtune 0.9 V decayed from its kick to 1e-12 V within 200 ns, and with 200 kohm it grew to 0.9 V. The 200 kohm leg adds about 2 % to the loss of Lg, whose own parallel resistance is 4.18 kohm. The gates draw no DC current, so they sit at vb.
 
 Ports
 -----
