@@ -1,7 +1,8 @@
 * pair_cc at 2.382 mA a device, the drains at vdd as the tank's centre tap holds them
 
+* the deep n-well that isolates the pair's p-well is held at vdd
 vdd vdd 0 {vdd}
-xdut da db s 0 pair_cc
+xdut da db s vdd pair_cc
 
 * the drain of A is held at vdd, which also holds the gate of B, and the drain of B is held by vdb, so the pair
 * cannot latch; a tail of twice 2.382 mA is shared by the two devices

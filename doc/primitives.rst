@@ -263,18 +263,22 @@ The model's gm refers to its internal vgs, which lies about 1 mV below the termi
 pair_cc
 -------
 
-``pair_cc`` is a cross-coupled pair of two ``sky130_fd_pr__nfet_01v8`` devices, A and B. The gate of each device is on the drain of the other, and both sources are one net. The pair sits on the substrate inside one p-tap ring. The library instance uses the VCO device of the chosen sizing, 80 um per device in fingers of 5 um at a length of 0.15 um, at the sizing's current of 2.382 mA a device, so that it can be set beside ``pair_nr`` as the classic core of an LC oscillator.
+``pair_cc`` is a cross-coupled pair of two ``sky130_fd_pr__nfet_01v8_lvt`` devices, A and B. The gate of each device is on the drain of the other, and both sources are one net. The pair sits in one p-well, which a deep n-well ring isolates from the substrate and a p-tap ring ties to the sources, so the body of each device is its source. Because the sources are one net, a single p-well under both devices is correct here, where ``pair_nr`` needs a p-well for each source. The library instance has 40 fingers of 5 um by 0.45 um a device, 200 um of width and 90 um2 of gate, at the sizing's current of 2.382 mA a device. It has about the gm of the sizing's device, 80 um at 0.15 um, with a lower threshold and 7.5 times the gate area, so that it meets its Vgs and offset rows.
 
-In such an oscillator the tank's centre tap holds both drains, and with them both gates, at vdd, and the tail pulls twice the device current from the common source. The pair switches the tail between the devices once the oscillation is large.
+In an LC oscillator built on the pair, the tank's centre tap holds both drains, and with them both gates, at vdd, and the tail pulls twice the device current from the common source. The pair switches the tail between the devices once the oscillation is large.
 
 Layout
 ~~~~~~
 
-The fingers stand in one row as four groups of half a device each, in the order A B B A, so the centroids of A and B coincide at the middle of the row. Each group begins and ends on a source strip, which neighbouring groups share, so a device needs a multiple of four fingers. One dummy gate at each end of the row is tied with its outer diffusion to the row's end source through li and a poly pad above the row. The gates of B are joined by a poly bar above the row over their two groups, and the gates of A by a bar below the row across its whole length, which the fingers of B stop short of. A dummy row of the same fingers under the same gate positions lies beyond each gate bar. Its gates meet in a poly bar on the ring's side, and li from that bar and from every contact of the row runs into the ring's li, so both dummy rows sit on ``sub``.
+The fingers stand in one row as four groups of half a device each, in the order A B B A, so the centroids of A and B coincide at the middle of the row. Each group begins and ends on a source strip, which neighbouring groups share, so a device needs a multiple of four fingers. One dummy gate at each end of the row is tied with its outer diffusion to the row's end source through li and a poly pad above the row. The gates of B are joined by a poly bar above the row over their two groups, and the gates of A by a bar below the row across its whole length, which the fingers of B stop short of. A dummy row of the same fingers under the same gate positions lies beyond each gate bar. Its gates meet in a poly bar on the ring's side, and li from that bar and from every contact of the row runs into the ring's li. li from the outer strip at each end of the device row runs into the ring as well, so the ring, the p-well and both dummy rows sit on ``s``. Every gate, dummies included, is drawn as the kit's low-threshold nfet.
 
-Three metal2 bars run along the row over the fingers, ``da`` at the top, ``s`` in the middle and ``db`` at the bottom, and each source and drain strip rises into its own bar through via1. The ``da`` bar reaches up over the gate bar of B and the ``db`` bar down over that of A, each with a line of via1 cuts. Each port label sits on the middle of its bar. When the pair is switched the whole tail flows through one device, so the generator sizes the strips, their cuts and the bars for the tail current of 4.764 mA in either device, within the average DC limits that the kit's technology LEF gives at a junction temperature of 90 C. The cell covers 311.92 um2 in ``signoff run signoff/primitives.toml``. LVS passes with 74 devices and 4 ports, and DRC finds nothing in the kit's KLayout deck or in Magic's full rules.
+The p-tap ring lies in a p-well that reaches 0.13 um beyond it. Around the p-well, the generator of ``ring_dnw`` draws the deep n-well, the n-well ring over its edge and the n-tap ring, whose metal1 carries the port ``dnw``. ``ring_dnw`` has no p-tap ring outside the deep n-well, so the cell has no substrate port.
 
-The structure check, ``python -m venro.check build/gds/pair_cc.gds``, requires the p-tap ring to be closed around all diffusion, tied-off devices at both ends of each of the three rows, and a row of tied-off devices as the outermost row above and below, reaching past both ends of the device row.
+Three metal2 bars run along the row over the fingers, ``da`` at the top, ``s`` in the middle and ``db`` at the bottom, and each source and drain strip rises into its own bar through via1. The ``da`` bar reaches up over the gate bar of B and the ``db`` bar down over that of A, each with a line of via1 cuts. The drain bars are as wide as their current needs, 0.86 um, and the ``s`` bar takes the room left between them, 2.88 um. A metal3 strap of the same width lies over the ``s`` bar and joins it through a column of via2 cuts in each of the 82 gaps between strips. The port ``s`` sits on the strap and the drain ports on their bars, each at the middle of the row. The groups of A lie at the ends of the row, farther from the port than those of B, and the strap keeps the source drop that this leaves to A small. The via2 cuts stand in separate columns because Magic's resistance extraction joins the two metals of one contact region at a single point. In two earlier drawings, both extracted with wire resistance, A read 3.0 mV more Vgs than B at tt with the ``s`` bar 0.86 um wide and no strap, and 0.89 mV with the strap joined by one via2 region along the whole row.
+
+When the pair is switched the whole tail flows through one device, so the generator sizes the strips, their cuts, the bars and the strap's via2 columns for the tail current of 4.764 mA in either device, within the average DC limits that the kit's technology LEF gives at a junction temperature of 90 C. Each via2 column is sized as if it alone carried the half of the tail that reaches the port from one side. The cell measures 64.39 um by 22.03 um, 1418.5 um2 in ``signoff run -j2 signoff/primitives.toml``. LVS passes with 170 devices and 4 ports, and DRC finds nothing in the kit's KLayout deck or in Magic's full rules.
+
+The structure check, ``python -m venro.check build/gds/pair_cc.gds``, requires a closed deep n-well ring, one isolated p-well inside it, a p-tap ring closed around all diffusion and on the net that the label ``s`` names, tied-off devices at both ends of each of the three rows, and a row of tied-off devices as the outermost row above and below, reaching past both ends of the device row. It finds the ring's net by extracting the connectivity of the layout from tap to metal3, with the port labels on metal1, metal2 and metal3.
 
 Parameters
 ~~~~~~~~~~
@@ -285,18 +289,21 @@ Parameters
    * - Parameter
      - Library instance
      - Limit
+   * - ``model``
+     - ``nfet_01v8_lvt``
+     - ``nfet_01v8`` or ``nfet_01v8_lvt``
    * - ``width``, ``length`` of a finger
-     - 5 um, 0.15 um
-     - at least 0.42 um and 0.15 um, on the 5 nm grid, and fingers wide enough for the three bars
+     - 5 um, 0.45 um
+     - at least 0.42 um and 0.15 um, on the 5 nm grid, and fingers wide enough for two drain bars of one via1 cut and an ``s`` bar of one via2 cut, 1.25 um
    * - ``fingers`` of each device
-     - 16, in groups of 8
+     - 40, in groups of 20
      - a multiple of 4
    * - ``dummies`` at each end of the row
      - 1
      - at least 1
    * - ``current``, the tail
      - 4.764 mA
-     - what the strips and the bars over the fingers carry
+     - what the strips, the bars and the strap's via2 columns carry
 
 Ports
 ~~~~~
@@ -311,16 +318,16 @@ Ports
    * - ``db``
      - drain of B and gate of A
    * - ``s``
-     - sources of A and B, gates and diffusion of the end dummies
-   * - ``sub``
-     - the p-tap ring, the substrate and the dummy rows
+     - sources and bodies of A and B, the p-tap ring, the end dummies and the dummy rows
+   * - ``dnw``
+     - deep n-well, its n-well ring and n-tap ring
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The bench ``benches/pair_cc.sp`` holds the drain of A, and so the gate of B, at vdd, and holds the drain of B with a voltage source, which keeps the pair from latching. A tail of 4.764 mA is drawn from ``s``. The control script moves the source on the drain of B until B carries 2.382 mA, which leaves the same current in A. With both devices at equal current, ``offset_mv`` is the magnitude of V(db) - V(da), which is Vgs(A) - Vgs(B), the offset referred to the gates. ``vgs_a_v`` and ``vgs_b_v`` are read at that point. A search that does not settle within 20 steps, or settles more than 0.5 V from vdd, prints an error and no figure.
+The bench ``benches/pair_cc.sp`` holds the drain of A, and so the gate of B, at vdd, and holds the drain of B with a voltage source, which keeps the pair from latching. The deep n-well is held at vdd. A tail of 4.764 mA is drawn from ``s``. The control script moves the source on the drain of B until B carries 2.382 mA, which leaves the same current in A. With both devices at equal current, ``offset_mv`` is the magnitude of V(db) - V(da), which is Vgs(A) - Vgs(B), the offset referred to the gates. ``vgs_a_v`` and ``vgs_b_v`` are read at that point. A search that does not settle within 20 steps, or settles more than 0.5 V from vdd, prints an error and no figure.
 
-The drains then differ by the offset, so the figure exceeds the difference of the thresholds by gds/(gm - gds), about 5 % at tt with the device table's gds of 1.20 mS.
+The drains then differ by the offset, so the figure exceeds the difference of the thresholds by gds/(gm - gds), about 1.6 % at tt with the model's gds of 0.347 mS for device A.
 
 gm is taken from two AC runs at 1 kHz. The source is held at AC ground by 1 F. For ``gm_a_ms`` the drain of B carries 1 V and the drain of A is held through 1 F behind a meter, and for ``gm_b_ms`` the roles are exchanged, with a 1 kH inductor keeping the DC hold of ``da`` open at 1 kHz.
 
@@ -337,54 +344,54 @@ gm is taken from two AC runs at 1 kHz. The source is held at AC ground by 1 F. F
      - Unit
    * - ``gm_a_ms``, ``gm_b_ms``
      - schematic
-     - 23.44
-     - 22.82
-     - 25.93
-     - 26.71
-     - 21.51
+     - 22.33
+     - 21.94
+     - 22.71
+     - 26.31
+     - 20.02
      - mS
    * - ``gm_a_ms``
      - extracted
-     - 22.02
-     - 21.50
-     - 24.10
-     - 24.87
-     - 20.31
+     - 21.81
+     - 21.44
+     - 22.17
+     - 25.60
+     - 19.60
      - mS
    * - ``gm_b_ms``
      - extracted
-     - 22.09
-     - 21.56
-     - 24.19
-     - 24.96
-     - 20.37
+     - 21.83
+     - 21.46
+     - 22.19
+     - 25.63
+     - 19.62
      - mS
    * - ``vgs_a_v``, ``vgs_b_v``
      - schematic
-     - 0.943
-     - 0.991
-     - 0.870
-     - 0.954
-     - 0.934
+     - 0.7077
+     - 0.7352
+     - 0.6805
+     - 0.7257
+     - 0.6946
      - V
    * - ``vgs_a_v``
      - extracted
-     - 0.9495
-     - 0.9994
-     - 0.8747
-     - 0.9601
-     - 0.9407
+     - 0.7110
+     - 0.7394
+     - 0.6828
+     - 0.7290
+     - 0.6979
      - V
    * - ``vgs_b_v``
      - extracted
-     - 0.9491
-     - 0.9991
-     - 0.8743
-     - 0.9598
-     - 0.9404
+     - 0.7108
+     - 0.7392
+     - 0.6826
+     - 0.7288
+     - 0.6977
      - V
 
-The schematic figures were printed by ``signoff sim signoff/primitives.toml pair_cc --schematic`` and the extracted ones by ``signoff run signoff/primitives.toml``, where the pair is extracted with wire resistance (``parasitics = "rc"``) as ``pair_nr`` is. The wiring lowers gm by 6 to 7 % and raises Vgs by 5 to 8 mV. It also leaves A with 0.33 to 0.37 mV more Vgs than B and 0.3 % less gm at every corner. The groups of A lie at the ends of the row, farther along the ``s`` bar from its port than those of B.
+The schematic figures were printed by ``signoff sim -j2 signoff/primitives.toml pair_cc --schematic`` and the extracted ones by ``signoff run -j2 signoff/primitives.toml``, where the pair is extracted with wire resistance (``parasitics = "rc"``) as ``pair_nr`` is. The wiring lowers gm by 2.1 to 2.7 % and raises Vgs by 2.3 to 4.3 mV. It also leaves A with 0.21 mV more Vgs than B and 0.1 % less gm at every corner, the drop along the ``s`` bar and strap that is left to the groups of A at the ends of the row.
 
 .. list-table:: Offset over 30 mismatch samples at tt
    :header-rows: 1
@@ -394,23 +401,23 @@ The schematic figures were printed by ``signoff sim signoff/primitives.toml pair
      - Extracted
      - Unit
    * - sigma of Vgs(A) - Vgs(B), signed
-     - 2.37
-     - 2.21
+     - 0.92
+     - 0.68
      - mV
    * - mean of Vgs(A) - Vgs(B), signed
-     - -0.20
-     - -0.20
+     - -0.06
+     - 0.35
      - mV
    * - largest ``offset_mv``
-     - 5.74
-     - 6.07
+     - 2.24
+     - 1.97
      - mV
    * - samples above the limit of 3.0 mV
-     - 8
-     - 4
+     - 0
+     - 0
      -
 
-The statistics of the signed offset were computed from the ``vgs_a_v`` and ``vgs_b_v`` lines of the 30 sample logs of the same two runs.
+The statistics of the signed offset were computed from the ``vgs_a_v`` and ``vgs_b_v`` lines of the 30 sample logs of the same two runs. The largest extracted figure is that of sample 8, the largest on the schematic that of sample 26.
 
 Limits
 ~~~~~~
@@ -439,14 +446,14 @@ The sizing study assumed 22.62 mS for its device of 80 um at 2.382 mA at tt, as 
 
 With the drains at vdd, the common source sits at vdd - Vgs, where the tail draws its current. The macro plans the tail's node near 1.0 V at full current, and, as for ``pair_nr``, a Vgs of at most 0.85 V keeps it at 0.95 V or more, so the tail loses at most 50 mV of its headroom. The drains, not the sources, carry the oscillation here, so the reach of the fine-tune varactors sets no lower limit.
 
-The tank returns both drains to the centre tap, so at DC the drains and the gates share one level, and an offset splits the tail between the devices, by dI/I = (gm/Id) dVgs. The schematic gives gm/Id = 23.44 mS / 2.382 mA = 9.84 /V at tt. Taking the common-mode impedance at the drains equal to the differential one, as for ``pair_nr``, each single-ended amplitude follows its side's current, so the amplitude imbalance equals dI/I. Giving the whole 3 % budget to the pair sets the offset limit at 0.03 / 9.84 /V = 3.0 mV, judged in every sample as the macro's rows are. The bench's figure errs high by about 5 %, as said above, which the limit does not allow for.
+The tank returns both drains to the centre tap, so at DC the drains and the gates share one level, and an offset splits the tail between the devices, by dI/I = (gm/Id) dVgs. Taking the common-mode impedance at the drains equal to the differential one, as for ``pair_nr``, each single-ended amplitude follows its side's current, so the amplitude imbalance equals dI/I. The limit gives the whole 3 % budget to the pair at the gm/Id of the earlier design below, 9.84 /V, which sets it at 0.03 / 9.84 /V = 3.0 mV, judged in every sample as the macro's rows are. The present pair's gm/Id of 9.37 /V at tt would allow 3.2 mV, so the limit holds it with a little to spare, and the bench's figure errs high by the 1.6 % said above.
 
-Missed rows
-~~~~~~~~~~~
+Sign-off
+~~~~~~~~
 
-Both Vgs rows are missed at every corner, worst at ss with 0.999 V on the extracted netlist. The pair sits on the substrate, so its common source, about 0.86 V above ``sub`` at tt, raises the threshold from 0.708 V, the device table's figure with the body on the source, to 0.826 V. The tail would lose about 0.15 V of its headroom at tt and 0.2 V at ss, three to four times the allowance. ``pair_nr`` avoids this with its isolated p-wells.
+Every row of ``pair_cc`` is met at every corner, and the offset row in all 30 samples, on the netlist extracted with wire resistance. The least gm is 19.60 mS at hot against 18.1 mS, the greatest Vgs 0.739 V at ss against 0.85 V, and the largest offset 1.97 mV against 3.0 mV. DRC and LVS are clean, and none of the cell's rows stands in ``signoff/pending``.
 
-The offset row is missed by 4 of the 30 samples on the extracted netlist, worst 6.07 mV, and by 8 on the schematic. The spread is the kit's threshold mismatch on 12 um2 of gate a device. For all 30 samples to stay within 3.0 mV with a probability of 90 %, sigma would have to fall to about 1.0 mV, which needs about 4.6 times the gate area, since the kit's mismatch falls with the square root of the area. Both rows stand in ``signoff/pending``, and so does the cell.
+An earlier design of the cell put 16 fingers of 5 um by 0.15 um of ``sky130_fd_pr__nfet_01v8`` a device on the substrate. Its sources sat about 0.86 V above the substrate, which raised its Vgs to 0.999 V at ss, and its 12 um2 of gate a device gave a worst offset of 6.07 mV over 30 samples.
 
 Hand check of gm
 ~~~~~~~~~~~~~~~~
@@ -460,25 +467,28 @@ Hand check of gm
      - Value
      - Unit
    * - bench, ``gm_a_ms``
-     - 23.444
+     - 22.326
      - mS
    * - by hand, terminal Vgs
-     - 23.443
+     - 22.325
      - mS
    * - model gm, summed over the instances
-     - 23.990
+     - 22.521
      - mS
    * - model gm, degenerated by the kit's source resistance
-     - 23.534
+     - 22.358
      - mS
-   * - threshold, vth
-     - 0.826
+   * - model gds, summed over the instances
+     - 0.347
+     - mS
+   * - threshold, vth, with the body on the source
+     - 0.522
      - V
-   * - source above the substrate
-     - 0.857
+   * - V(s)
+     - 1.092
      - V
    * - gm/Id
-     - 9.84
+     - 9.37
      - /V
 
 The test requires the hand and bench figures to agree within 0.5 %, the degenerated model's gm and the bench within 1 %, and the bench and the model's gm within 3 %, so a factor of two fails. It runs the bench on copies of the cell with one device at half width, in both orders, and checks that the narrower device reads the larger Vgs and the smaller gm, that each gm figure matches the degenerated model's gm of its own device within 1 %, and that the offset is the difference of the two Vgs figures. A cell that is missing prints no figure. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_pair_cc_bench.py``.

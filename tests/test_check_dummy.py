@@ -37,9 +37,39 @@ def check_pair_cc(tmp_path, capsys, **options):
 def test_dummy_rows_above_and_below(tmp_path, capsys):
     status, out = check_pair_cc(tmp_path, capsys)
     assert status == 0, out
-    assert "ok   pair_cc pair_cc: dummy row below the devices (6 tied off)" in out
-    assert "ok   pair_cc pair_cc: dummy row above the devices (6 tied off)" in out
+    assert "ok   pair_cc island 1: dummy row below the devices (6 tied off)" in out
+    assert "ok   pair_cc island 1: dummy row above the devices (6 tied off)" in out
     assert "ok   pair_cc p-tap ring: guard ring closed" in out
+    assert "ok   pair_cc deep n-well ring: deep n-well ring closed" in out
+    assert "ok   pair_cc p-well islands: found 1 in the deep n-well" in out
+    assert "ok   pair_cc p-tap ring net: guard ring at (6.075, 8.750) on s" in out
+
+
+def test_pair_cc_outside_a_deep_nwell(tmp_path, capsys):
+    status, out = check_pair_cc(tmp_path, capsys, isolated=False)
+    assert status == 1
+    assert "FAIL pair_cc deep n-well ring: deep n-well ring missing: no dnwell 64/18 shape" in out
+    assert "FAIL pair_cc p-well islands: found 0 in the deep n-well, expected 1" in out
+
+
+@pytest.mark.parametrize("label, says", [
+    (None, "guard ring at (6.075, 8.750) on no labelled net, expected s"),
+    ("sub", "guard ring at (6.075, 8.750) on the net of sub, expected s alone"),
+])
+def test_pair_cc_ring_off_the_sources(tmp_path, capsys, label, says):
+    status, out = check_pair_cc(tmp_path, capsys, ring_label=label)
+    assert status == 1
+    assert f"FAIL pair_cc p-tap ring net: {says}" in out
+    assert out.splitlines()[-1] == "STRUCTURE FAIL pair_cc"
+
+
+def test_pair_cc_ring_on_two_labelled_nets(tmp_path, capsys):
+    drawing = cases.pair_cc()
+    drawing.label("sub", 0.75, 4.0)
+    status = main([str(drawing.write(tmp_path / "pair_cc.gds"))])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "FAIL pair_cc p-tap ring net: guard ring at (6.075, 8.750) on the net of s, sub, expected s alone" in out
 
 
 @pytest.mark.parametrize("options, says", [
@@ -51,7 +81,7 @@ def test_dummy_rows_above_and_below(tmp_path, capsys):
 def test_dummy_row_faults(tmp_path, capsys, options, says):
     status, out = check_pair_cc(tmp_path, capsys, **options)
     assert status == 1
-    assert f"FAIL pair_cc pair_cc: {says}" in out
+    assert f"FAIL pair_cc island 1: {says}" in out
     assert out.splitlines()[-1] == "STRUCTURE FAIL pair_cc"
 
 

@@ -15,7 +15,7 @@ GENERATORS = {"ring_ptap": "venro.layout.rings", "ring_ntap": "venro.layout.ring
               "band_switch": "venro.layout.mim", "res_bias_gate": "venro.layout.resistor",
               "res_bias_band": "venro.layout.resistor"}
 # pins off metal1: the pairs' drain and source buses, the band switch's top plates and its band line
-PIN_LAYERS = {("pair_nr", "d"): "metal3", ("pair_cc", "da"): "metal2", ("pair_cc", "db"): "metal2", ("pair_cc", "s"): "metal2",
+PIN_LAYERS = {("pair_nr", "d"): "metal3", ("pair_cc", "da"): "metal2", ("pair_cc", "db"): "metal2", ("pair_cc", "s"): "metal3",
               ("band_switch", "outp"): "metal4", ("band_switch", "outn"): "metal4", ("band_switch", "band"): "metal2"}
 GENERATORS["mirror_cc"] = "venro.layout.mirror"
 GENERATORS["tail_dac"] = "venro.layout.dac"

@@ -63,7 +63,7 @@ def cards(text):
     return re.sub(r"\n\+", " ", text).splitlines()
 
 
-def kit_instances(text, cell, nodes):
+def kit_instances(text, cell, nodes, device=DEVICE):
     """Names of the kit nfets of cell whose nodes are the given ones, in order, none with a multiplier."""
     inside, found = False, []
     for card in cards(text):
@@ -78,10 +78,10 @@ def kit_instances(text, cell, nodes):
         elif inside and head.startswith("x"):
             plain = [word.lower() for word in words if "=" not in word]
             parameters = {word.split("=")[0].lower() for word in words if "=" in word}
-            if plain[-1] == DEVICE and plain[1:-1] == list(nodes):
+            if plain[-1] == device and plain[1:-1] == list(nodes):
                 assert not parameters & {"m", "mult"}, f"{words[0]} carries a multiplier, which this test does not sum"
                 found.append(head)
-    assert found, f"{cell} holds no {DEVICE} on {' '.join(nodes)}"
+    assert found, f"{cell} holds no {device} on {' '.join(nodes)}"
     return found
 
 

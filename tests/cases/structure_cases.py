@@ -206,9 +206,10 @@ def dummy_row(drawing, left, bottom, count, untied=()):
     return right
 
 
-def pair_cc(above=True, below=True, untied=(), short=False):
-    """A device row between two rows of dummies in one p-tap ring. untied names gates of the upper dummy row left
-    floating, and short draws the lower dummy row two gates shorter than the device row."""
+def pair_cc(above=True, below=True, untied=(), short=False, isolated=True, ring_label="s"):
+    """A device row between two rows of dummies in one p-tap ring, in a p-well that a deep n-well ring isolates. untied
+    names gates of the upper dummy row left floating, and short draws the lower dummy row two gates shorter than the
+    device row. ring_label names the label on the ring's metal1, and isolated=False leaves out the deep n-well ring."""
     drawing = Drawing("pair_cc")
     fingers = 4
     count = fingers + 2
@@ -217,7 +218,9 @@ def pair_cc(above=True, below=True, untied=(), short=False):
         dummy_row(drawing, 3.0, 13.0, count, untied)
     if below:
         dummy_row(drawing, 4.0 if short else 3.0, 3.0, count - 2 if short else count)
-    ptap_ring(drawing, 0.5, 0.0, right + 2.5, 17.5)
+    tap_port(drawing, ptap_ring(drawing, 0.5, 0.0, right + 2.5, 17.5), ring_label)
+    if isolated:
+        dnw_ring(drawing, -1.5, -2.0, right + 4.5, 19.5)
     return drawing
 
 

@@ -59,6 +59,8 @@ def check_file(path):
         findings += rings.ntap_ring(layers)
     if rules.resistor:
         findings += rings.resistor_ring(layers)
+    if rules.ring_net:
+        findings += devices.ring_net(layers, rules.ring_net)
 
     if rules.tap_port:
         ring = layers.ptap() if rules.ptap_ring else layers.ntap()

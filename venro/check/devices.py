@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from venro.check.findings import failed, passed
+from venro.check.rings import where
 
 CONNECTIONS = [
     ("poly", "licon1"),
@@ -14,7 +15,11 @@ CONNECTIONS = [
     ("mcon", "met1"),
     ("met1", "via"),
     ("via", "met2"),
+    ("met2", "via2"),
+    ("via2", "met3"),
 ]
+# port labels of magic's GDS, on the metal that they name
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 
 @dataclass(frozen=True)
@@ -28,11 +33,12 @@ class Mos:
         return self.gate.width() <= self.gate.height()
 
 
-def extract(layers):
-    """MOS devices of the flat cell, each marked as a dummy when its gate net is its source or drain net."""
+def connectivity(layers):
+    """The cell's devices and nets, with the port labels naming the nets. Returns (netlist extractor, regions, MOS
+    extractors)."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layers.layout, layers.cell, []))
     regions = {}
-    for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell"):
+    for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "nwell"):
         index = layers.index(name)
         regions[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
 
@@ -50,12 +56,21 @@ def extract(layers):
         extractors.append(db.DeviceExtractorMOS3Transistor(kind))
         l2n.extract_devices(extractors[-1], {"SD": kind_sd, "G": kind_gate, "P": regions["poly"]})
 
-    for name in ("poly", "sd_NMOS", "sd_PMOS", "tap", "licon1", "li1", "mcon", "met1", "via", "met2"):
+    for name in ("poly", "sd_NMOS", "sd_PMOS", "tap", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3"):
         l2n.connect(regions[name])
     for first, second in CONNECTIONS:
         l2n.connect(regions[first], regions[second])
+    for metal, (layer, datatype) in LABELS.items():
+        index = layers.layout.find_layer(db.LayerInfo(layer, datatype))
+        if index is not None:
+            l2n.connect(regions[metal], l2n.make_text_layer(index, f"{metal}_label"))
     l2n.extract_netlist()
+    return l2n, regions, extractors
 
+
+def extract(layers):
+    """MOS devices of the flat cell, each marked as a dummy when its gate net is its source or drain net."""
+    l2n, _, extractors = connectivity(layers)
     entries = list(l2n.each_log_entry())
     for extractor in extractors:
         entries.extend(extractor.each_log_entry())
@@ -226,4 +241,27 @@ def ring_rows(name, lines):
             findings.append(failed(name, f"dummy column missing: row {number} stops short of the array's ends"))
     if not any(not finding.passed for finding in findings):
         findings.append(passed(name, f"dummies at both ends of rows 2 to {len(lines) - 1}"))
+    return findings
+
+
+def ring_net(layers, port):
+    """Every closed p-tap ring sits on the net that the port's label names."""
+    l2n, regions, _ = connectivity(layers)
+    rings = [polygon for polygon in layers.ptap().each() if polygon.holes()]
+    if not rings:
+        return [failed("p-tap ring net", "guard ring missing: no closed p-tap ring")]
+    findings = []
+    for polygon in rings:
+        inside = db.Region(polygon).sized(-1)
+        point = next(inside.each()).point_hull(0) if not inside.is_empty() else polygon.point_hull(0)
+        net = l2n.probe_net(regions["tap"], point)
+        names = sorted(set((net.name or "").split(","))) if net is not None else []
+        place = where(db.Region(polygon), layers)
+        if names == [port]:
+            findings.append(passed("p-tap ring net", f"guard ring at {place} on {port}"))
+        elif names in ([], [""]):
+            findings.append(failed("p-tap ring net", f"guard ring at {place} on no labelled net, expected {port}"))
+        else:
+            findings.append(failed("p-tap ring net", f"guard ring at {place} on the net of {', '.join(names)}, "
+                                                     f"expected {port} alone"))
     return findings

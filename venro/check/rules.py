@@ -12,6 +12,7 @@ class Rules:
     dummy_ring: bool = False
     tap_port: str = ""
     resistor: bool = False
+    ring_net: str = ""
 
     def layers(self):
         names = set()
@@ -29,6 +30,8 @@ class Rules:
             names |= {"tap", "licon1", "li1", "mcon", "met1"}
         if self.resistor:
             names |= {"tap", "psdm", "poly", "polyres"}
+        if self.ring_net:
+            names |= {"tap", "psdm", "licon1", "li1"}
         return sorted(names)
 
 
@@ -42,12 +45,13 @@ class Rules:
 # tap_port names the one port of a cell that holds no device, which must sit on
 # the metal of its tap ring; signoff's LVS refuses such a cell, so this stands in.
 # resistor asks for a closed p-tap ring around the poly of every resistor body.
+# ring_net names the port whose labelled net every closed p-tap ring must be on.
 RULES = {
     "ring_ptap": Rules(ptap_ring=True, tap_port="sub"),
     "ring_ntap": Rules(ntap_ring=True, tap_port="well"),
     "ring_dnw": Rules(dnw_ring=True, tap_port="dnw"),
     "pair_nr": Rules(dnw_ring=True, pwell_islands=4, dummy_ends=True),
-    "pair_cc": Rules(ptap_ring=True, dummy_ends=True, dummy_rows=True),
+    "pair_cc": Rules(ptap_ring=True, dnw_ring=True, pwell_islands=1, dummy_ends=True, dummy_rows=True, ring_net="s"),
     "res_bias_gate": Rules(resistor=True),
     "res_bias_band": Rules(resistor=True),
     "mirror_cc": Rules(ptap_ring=True, dummy_ring=True),

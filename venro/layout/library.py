@@ -75,10 +75,11 @@ CELLS = {
     "ring_dnw": {"width": 5.0, "height": 5.0},
     # current is the DC current of each device, which the wiring is sized for
     "pair_nr": {"width": 5.0, "length": 0.15, "fingers": 16, "islands": 4, "dummies": 1, "current": 2.35},
-    # the sizing's VCO device as a cross-coupled pair, fingers per device; current is the tail, which the pair
-    # can steer whole into either device, so each device's wiring is sized for all of it
-    "pair_cc": {"width": DEVICE_FINGER, "length": 0.15, "fingers": round(_SIZED["width"] * 1e6 / DEVICE_FINGER), "dummies": 1,
-                "current": round(2 * _SIZED["current"] * 1e3, 4)},
+    # a cross-coupled pair at the sizing's device current, fingers per device; current is the tail, which the pair
+    # can steer whole into either device, so each device's wiring is sized for all of it. The devices are low-threshold
+    # and longer than the sizing's, with 7.5 times its gate area, to meet the pair's Vgs and offset rows at the sizing's gm
+    "pair_cc": {"width": DEVICE_FINGER, "length": 0.45, "fingers": 40, "dummies": 1,
+                "current": round(2 * _SIZED["current"] * 1e3, 4), "model": "nfet_01v8_lvt"},
     # varactors: finger width and length, fingers per half, dummy fingers at each end, and the net of each half's
     # gate (c0) and well (c1); halves with one well net share an n-well
     "varactor_array": {"width": 10.0, "length": 0.5, "fingers": 4, "dummies": 1,

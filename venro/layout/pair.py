@@ -416,6 +416,8 @@ ORDER = "abba"
 CROSS = {"a": ("da", "db"), "b": ("db", "da")}
 # a gate bar clears the other device's finger ends by the poly spacing
 BAR_GAP = rules.POLY_EXTENSION_OVER_GATE + rules.POLY_SPACING + rules.POLY_ENCLOSURE_OF_CONTACT + MARGIN
+# the kit's nfets that the pair can be drawn in, and the Magic type painted over their gates
+MODELS = {"nfet_01v8": None, "nfet_01v8_lvt": "nfetlvt"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -425,6 +427,7 @@ class CrossSizes:
     fingers: int
     dummies: int
     current: float
+    model: str
 
     @property
     def pitch(self):
@@ -472,7 +475,10 @@ def cross_sizes(overrides=None):
         fingers=library.count("fingers", given["fingers"], 4),
         dummies=library.count("dummies", given["dummies"], 1),
         current=library.current_ma("current", given["current"]),
+        model=given["model"],
     )
+    if not isinstance(sizes.model, str) or sizes.model not in MODELS:
+        raise GeneratorError(f"model: {sizes.model!r} is not one of {', '.join(MODELS)}")
     if sizes.fingers % 4:
         raise GeneratorError(f"fingers: {sizes.fingers} per device cannot form A B B A from groups that begin and end on a "
                              "source; give a multiple of 4")
@@ -489,7 +495,8 @@ class CrossDrawn:
 
 
 class CrossPair:
-    """The device row from (0, 0), its gate bars above (B) and below (A), a dummy row beyond each, all in one p-tap ring."""
+    """The device row from (0, 0), its gate bars above (B) and below (A), a dummy row beyond each, all in one p-tap ring on
+    the sources, in a p-well isolated by a deep n-well ring."""
 
     def __init__(self, sizes):
         self.sizes = sizes
@@ -512,10 +519,14 @@ class CrossPair:
         self._end_dummies()
         for side in ("above", "below"):
             self._dummy_row(side)
+        self._low_threshold()
         contents = self._contents()
         self._ring_ties(contents)
         self.ring = rings.ptap_ring(self.layout, contents, contents=contents)
+        self.well = self.ring.grown(rules.PTAP_SPACING_TO_NWELL)
+        self.layout.paint("pwell", self.well)
         self._wiring()
+        _, self.taps = rings.dnw_ring(self.layout, self.well)
 
     def contact_x(self, strip):
         return rules.DIFF_ENCLOSURE_OF_CONTACT + strip * self.sizes.pitch
@@ -633,6 +644,14 @@ class CrossPair:
                 paint("locali", Box(contact.x0, high, contact.x1, contact.y1 + rules.LI_ENCLOSURE_OF_CONTACT))
         self.tie[side] = (low, high)
 
+    def _low_threshold(self):
+        kind = MODELS[self.sizes.model]
+        if kind is None:
+            return
+        for boxes in self.fingers.values():
+            for box in boxes:
+                self.layout.paint(kind, box)
+
     def _contents(self):
         extent = self.layout.extent
         found = (extent("ndiff").grown(rules.DIFF_SPACING)
@@ -642,11 +661,16 @@ class CrossPair:
         return Box(-snap(-found.x0), -snap(-found.y0), snap(found.x1), snap(found.y1))
 
     def _ring_ties(self, contents):
-        """li from each dummy row's bar contact out to the ring's li on the top and bottom sides."""
+        """li from each dummy row's bar contact out to the ring's li on the top and bottom sides, and from the outer strip
+        at each end of the device row to the ring's left and right sides, which puts the ring and the dummy rows on the
+        sources."""
+        paint, s = self.layout.paint, self.sizes
         low, _ = self.tie["above"]
-        self.layout.paint("locali", Box(contents.x0, low, contents.x1, contents.y1))
+        paint("locali", Box(contents.x0, low, contents.x1, contents.y1))
         _, high = self.tie["below"]
-        self.layout.paint("locali", Box(contents.x0, contents.y0, contents.x1, high))
+        paint("locali", Box(contents.x0, contents.y0, contents.x1, high))
+        paint("locali", Box(contents.x0, 0, self.contact_x(0) + rules.CONTACT, s.width))
+        paint("locali", Box(self.contact_x(s.strips - 1), 0, contents.x1, s.width))
 
     def _wiring(self):
         """Metal2 bars over the row, da at the top, s in the middle and db at the bottom, each rising or falling to a gate bar."""
@@ -674,12 +698,20 @@ class CrossPair:
             cuts = wiring.cuts_for("via1", max(s.strip_current(strip) for strip in members))
             heights[net] = wiring.snap(max(wiring.width_for("metal2", bar_current(net, centre, centre)), wiring.span("via1", cuts)),
                                        2 * rules.GRID)
+        strap = wiring.snap(wiring.span("via2", 1) + 2 * VIA2_INSET, 2 * rules.GRID)
+        heights["s"] = max(heights["s"], strap)
         room = s.width - 2 * inset - sum(heights.values()) - 2 * rules.METAL2_SPACING
-        if s.width - 2 * inset - 3 * wiring.span("via1", 1) - 2 * rules.METAL2_SPACING < 0:
-            raise GeneratorError(f"width: {s.width / 1000:g} um fingers hold no three metal2 bars of one via1 cut over the row")
+        if s.width - 2 * inset - 2 * wiring.span("via1", 1) - strap - 2 * rules.METAL2_SPACING < 0:
+            raise GeneratorError(f"width: {s.width / 1000:g} um fingers hold no two drain bars of one via1 cut and an s bar of one "
+                                 "via2 cut over the row")
         if room < 0:
             raise GeneratorError(f"current: {s.current:g} mA needs metal2 bars of {heights['da'] / 1000:g}, {heights['s'] / 1000:g} and "
                                  f"{heights['db'] / 1000:g} um over the row, more than {s.width / 1000:g} um fingers hold")
+
+        # the s bar takes the room that the drain bars leave, and a metal3 strap over it joins it by via2 along the row.
+        # The sources of A at the ends of the row lie farther from the port than those of B, and the drop along a bar
+        # of the drain bars' width would put about 3 mV of offset on A.
+        heights["s"] += room // (2 * rules.GRID) * (2 * rules.GRID)
         top, bottom = s.width - inset, inset
         middle = snap((bottom + heights["db"] + top - heights["da"] - heights["s"]) // 2)
         spans = {"da": (top - heights["da"], top), "s": (middle, middle + heights["s"]), "db": (bottom, bottom + heights["db"])}
@@ -688,8 +720,13 @@ class CrossPair:
             bar = Box(self.diff.x0, y0, self.diff.x1, y1)
             paint("metal2", bar)
             pin = Box(centre - (y1 - y0) // 2, y0, centre + (y1 - y0) // 2, y1)
-            self.layout.pin(net, "metal2", pin)
-            self.legs.append(Leg(net, "bar", "metal2", bar_current(net, pin.x0, pin.x1), bar, along_y=False, owner=f"the {net} bar"))
+            current = bar_current(net, pin.x0, pin.x1)
+            self.legs.append(Leg(net, "bar", "metal2", current, bar, along_y=False, owner=f"the {net} bar"))
+            if net == "s":
+                paint("metal3", bar)
+                self.legs += [Leg(net, "strap", "metal3", current, bar, along_y=False, owner="the s strap"),
+                              self._strap_vias(y0, y1, current, centre)]
+            self.layout.pin(net, "metal3" if net == "s" else "metal2", pin)
             for strip in strips[net]:
                 left, right = self.strip_metal(strip)
                 via = Box(left, y0, right, y1)
@@ -707,6 +744,22 @@ class CrossPair:
             paint("via1", Box(other.x0 + VIA_SURROUND, other.y0, other.x1 - VIA_SURROUND, other.y1))
 
 
+    def _strap_vias(self, y0, y1, current, centre):
+        """A column of via2 cuts in every gap between strips. Returns the leg of the column nearest the port, sized for
+        all the current that reaches the port from one side.
+
+        Magic's resistance extraction joins the two metals of one contact region at a single point, so one region along
+        the whole row would leave the strap out of the extracted netlist."""
+        region = rules.VIA2 + 2 * rules.METAL_ENCLOSURE_OF_VIA2
+        vias = []
+        for strip in range(self.sizes.strips - 1):
+            middle = (self.strip_metal(strip)[1] + self.strip_metal(strip + 1)[0]) // 2 // rules.GRID * rules.GRID
+            vias.append(Box(middle - region // 2, y0 + VIA2_INSET, middle + region // 2, y1 - VIA2_INSET))
+            self.layout.paint("via2", vias[-1])
+        nearest = min(vias, key=lambda via: abs(via.centre[0] - centre))
+        return Leg("s", "strap via", "via2", current, nearest, owner="the s strap")
+
+
 def pair_cc(overrides=None):
     return cross_drawn(overrides).layout
 
@@ -714,7 +767,7 @@ def pair_cc(overrides=None):
 def cross_drawn(overrides=None):
     sizes = cross_sizes(overrides)
     cell = CrossPair(sizes)
-    cell.layout.pin("sub", "metal1", rings.label_box(cell.ring))
+    cell.layout.pin("dnw", "metal1", rings.label_box(cell.taps))
     for leg in cell.legs:
         if leg.limit + 1e-9 < leg.current:
             raise GeneratorError(f"current: {sizes.current:g} mA of tail puts {leg.current:.3f} mA through the {leg.path} "

@@ -12,7 +12,7 @@ PORTS = {
     "ring_ntap": ["well"],
     "ring_dnw": ["dnw"],
     "pair_nr": ["d", "gp", "gn", "outp", "outn", "dnw"],
-    "pair_cc": ["da", "db", "s", "sub"],
+    "pair_cc": ["da", "db", "s", "dnw"],
     "varactor_array": varactor.ports(library.CELLS["varactor_array"]),
     "cv_pair": varactor.ports(library.CELLS["cv_pair"]),
     "cb_varactor": ["gp", "gn"] + varactor.ports(library.CELLS["cb_varactor"]),
