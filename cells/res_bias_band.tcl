@@ -6,37 +6,48 @@ cellname rename (UNNAMED) res_bias_band
 proc rect {layer x0 y0 x1 y1} {box ${x0}um ${y0}um ${x1}um ${y1}um; paint $layer}
 proc pin {name index layer x0 y0 x1 y1} {box ${x0}um ${y0}um ${x1}um ${y1}um; label $name c $layer; port make $index}
 
-rect psubdiff 0.000 0.000 2.230 0.290
-rect psubdiff 0.000 11.750 2.230 12.040
-rect psubdiff 0.000 0.290 0.290 11.750
-rect psubdiff 1.940 0.290 2.230 11.750
-rect xpolyres 0.770 2.930 1.460 9.110
-rect locali 0.000 0.000 2.230 0.290
-rect locali 0.000 11.750 2.230 12.040
-rect locali 0.000 0.290 0.290 11.750
-rect locali 1.940 0.290 2.230 11.750
+rect psubdiff 0.000 0.000 3.920 0.290
+rect psubdiff 0.000 13.410 3.920 13.700
+rect psubdiff 0.000 0.290 0.290 13.410
+rect psubdiff 3.630 0.290 3.920 13.410
+rect xpolyres 2.460 2.930 3.150 8.035
+rect ppolyres 0.770 2.930 1.460 10.770
+rect locali 0.000 0.000 3.920 0.290
+rect locali 0.000 13.410 3.920 13.700
+rect locali 0.000 0.290 0.290 13.410
+rect locali 3.630 0.290 3.920 13.410
 rect metal1 0.820 0.800 1.410 2.900
-rect metal1 0.820 9.140 1.410 11.240
-rect metal1 0.000 0.000 2.230 0.290
-rect metal1 0.000 11.750 2.230 12.040
-rect metal1 0.000 0.290 0.290 11.750
-rect metal1 1.940 0.290 2.230 11.750
-rect psubdiffcont 0.430 0.060 1.800 0.230
-rect psubdiffcont 0.430 11.810 1.800 11.980
-rect psubdiffcont 0.060 0.120 0.230 11.920
-rect psubdiffcont 2.000 0.120 2.170 11.920
+rect metal1 0.820 10.800 1.410 12.900
+rect metal1 2.510 0.800 3.100 2.900
+rect metal1 2.510 8.065 3.100 10.165
+rect metal1 1.550 0.800 2.370 12.900
+rect metal1 0.820 10.800 2.370 12.900
+rect metal1 1.550 0.800 3.100 2.900
+rect metal1 0.000 0.000 3.920 0.290
+rect metal1 0.000 13.410 3.920 13.700
+rect metal1 0.000 0.290 0.290 13.410
+rect metal1 3.630 0.290 3.920 13.410
+rect psubdiffcont 0.430 0.060 3.490 0.230
+rect psubdiffcont 0.430 13.470 3.490 13.640
+rect psubdiffcont 0.060 0.120 0.230 13.580
+rect psubdiffcont 3.690 0.120 3.860 13.580
 rect xpolycontact 0.770 0.770 1.460 2.930
-rect xpolycontact 0.770 9.110 1.460 11.270
+rect xpolycontact 0.770 10.770 1.460 12.930
+rect xpolycontact 2.460 0.770 3.150 2.930
+rect xpolycontact 2.460 8.035 3.150 10.195
 rect viali 0.850 0.860 1.380 2.840
-rect viali 0.850 9.200 1.380 11.180
-rect viali 0.430 0.060 1.800 0.230
-rect viali 0.430 11.810 1.800 11.980
-rect viali 0.060 0.120 0.230 11.920
-rect viali 2.000 0.120 2.170 11.920
+rect viali 0.850 10.860 1.380 12.840
+rect viali 2.540 0.860 3.070 2.840
+rect viali 2.540 8.125 3.070 10.105
+rect viali 0.430 0.060 3.490 0.230
+rect viali 0.430 13.470 3.490 13.640
+rect viali 0.060 0.120 0.230 13.580
+rect viali 3.690 0.120 3.860 13.580
 
 pin a 1 metal1 0.820 0.800 1.410 2.900
-pin b 2 metal1 0.820 9.140 1.410 11.240
-pin sub 3 metal1 0.000 5.875 0.290 6.165
+pin b 2 metal1 2.510 8.065 3.100 10.165
+pin sub 3 metal1 0.000 6.705 0.290 6.995
+pin t 4 metal1 1.550 0.800 2.370 12.900
 
 select top cell
 file mkdir build/mag build/gds

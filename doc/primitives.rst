@@ -1107,7 +1107,7 @@ The test also extracts ``varactor_array`` and the three fixed MIMs from ``build/
 Band switch
 -----------
 
-``band_switch`` is the tank band switch of the macro. Each output carries Cband, three ``sky130_fd_pr__cap_mim_m3_1`` units in one fixed bank over a metal3 bus, whose bottom plates form the terminal ta on the outp side and tb on the outn side. A series ``sky130_fd_pr__nfet_01v8`` joins ta and tb, and an inverter drives its gate from ``band``, so that band = 0 V turns the switch on and switches Cband onto the outputs in the low band. The switch and the inverter share one p-tap ring on ``vss``. Two returns, ``res_bias_band`` resistors of 20 kOhm from ta and tb to ``band``, hold the terminals at 0 V with the switch on and at vdd with it off.
+``band_switch`` is the tank band switch of the macro. Each output carries Cband, three ``sky130_fd_pr__cap_mim_m3_1`` units in one fixed bank over a metal3 bus, whose bottom plates form the terminal ta on the outp side and tb on the outn side. A series ``sky130_fd_pr__nfet_01v8`` joins ta and tb, and an inverter drives its gate from ``band``, so that band = 0 V turns the switch on and switches Cband onto the outputs in the low band. The switch and the inverter share one p-tap ring on ``vss``. Two returns, ``res_bias_band`` resistors of 20.8 kohm at tt from ta and tb to ``band``, hold the terminals at 0 V with the switch on and at vdd with it off. Each return's trim lies at its ``band`` end, and the junction of its trim and body is left unconnected.
 
 The two banks sit side by side, the outp bank mirrored to the left of the centre line. Each bank's bottom plates meet in a metal3 bus of 6 um below its row, and its top plates in metal4, which carries the pin. The switch lies centred below the banks with its fingers upright. The strips of ta rise to a bar above the device and those of tb fall across the gate's poly bar to a bar below it, each bar being metal1 under metal2 joined by via1 along its length. A metal3 riser from the left half of the upper bar meets the outp bank's bus, and one from the right half of the lower bar crosses the device to the outn bank's bus, so that each path is wide from the strips to the plates. The inverter sits beside the gate contact inside the switch's ring, and the returns stand in their own rings on either side, each with its upper head on its side's bus and its lower head on the metal2 band line below the cell.
 
@@ -1203,11 +1203,11 @@ These figures were printed on the extracted netlists by ``signoff run signoff/pr
      - 3.715
      - ohm
    * - ``c_off_ff``
-     - 225.4, 222.6
-     - 230.0, 227.0
-     - 220.2, 217.6
-     - 224.9, 222.1
-     - 225.6, 222.8
+     - 225.7, 222.9
+     - 230.3, 227.4
+     - 220.5, 217.9
+     - 225.2, 222.5
+     - 226.0, 223.2
      - fF
    * - ``threshold_v``
      - 0.868
@@ -1217,14 +1217,16 @@ These figures were printed on the extracted netlists by ``signoff run signoff/pr
      - 0.901
      - V
    * - ``loss_off_uw``
-     - 19.00, 19.25
-     - 19.26, 19.44
-     - 18.73, 19.05
-     - 18.96, 19.25
-     - 19.03, 19.26
+     - 18.80, 18.32
+     - 19.27, 18.50
+     - 18.34, 18.13
+     - 18.83, 18.40
+     - 18.76, 18.24
      - uW
 
 One corner of ``band_switch.sp`` took about 8 s and one of ``band_switch_loss.sp`` about 30 s, single-threaded, and each side's power changed by less than 0.02 % between the last two spans.
+
+The returns with their trims raised ``c_off_ff`` by 0.3 to 0.4 fF at every corner against the single body of 20 kohm, and lowered ``loss_off_uw`` by 0.20 uW on the first side and 0.93 uW on the second at tt. The other figures did not change in their printed digits.
 
 Limits
 ~~~~~~
@@ -1266,7 +1268,7 @@ The off capacitance is what the per-side model adds to the output in the high ba
 Missed rows
 ~~~~~~~~~~~
 
-``band_c_off`` stands in ``signoff/pending`` with 230.0 fF at ss against at most 203.2 fF. The extracted cell carries 46.2 fF between ta and tb, which counts twice with the terminals in antiphase, and 31 to 34 fF from each terminal to the substrate, where the sizing took 15.7 fF of terminal wiring from ``mim_bank``. Most of the coupling between the terminals lies between the neighbouring contact strips of the switch's 48 fingers. Its top-plate wiring is only 6.1 fF to the substrate against the 79.7 fF of the sizing, and 91.2 fF lie between each output and its terminal beside Cband, the metal4 over the MIM that Magic counts on top of the kit's model. The row can be met by a sizing that takes this cell's wiring, which the sizing study's wiring table does not hold yet.
+``band_c_off`` stands in ``signoff/pending`` with 230.3 fF at ss against at most 203.2 fF. The extracted cell carries 46.2 fF between ta and tb, which counts twice with the terminals in antiphase, and 31 to 34 fF from each terminal to the substrate, where the sizing took 15.7 fF of terminal wiring from ``mim_bank``. Most of the coupling between the terminals lies between the neighbouring contact strips of the switch's 48 fingers. Its top-plate wiring is only 6.1 fF to the substrate against the 79.7 fF of the sizing, and 91.2 fF lie between each output and its terminal beside Cband, the metal4 over the MIM that Magic counts on top of the kit's model. The row can be met by a sizing that takes this cell's wiring, which the sizing study's wiring table does not hold yet.
 
 Before the returns were drawn, the terminals had no DC path but the switch's junctions and sat near 0 V. With band at vdd they swung below ground and the junctions conducted, which gave 290.3 fF of off capacitance at hot and a loss that did not settle at four corners.
 
@@ -1295,9 +1297,11 @@ The same test runs both benches on a stand-in cell of ideal parts, with unequal 
 Bias resistors
 --------------
 
-``res_bias_gate`` and ``res_bias_band`` are the macro's high-value resistors, drawn by ``venro.layout.resistor``. Each holds one ``sky130_fd_pr__res_xhigh_po`` body of 2 kohm per square, upright between two heads, in a closed p-tap ring of its own. Each head is 2.16 um of ``xpolycontact`` with an mcon strip and metal1 over it, and the ring's tap keeps 0.48 um from the resistor and its heads. The value in ohms and the body width are the parameters, and the generator chooses the length of the body.
+``res_bias_gate`` and ``res_bias_band`` are the macro's high-value resistors, drawn by ``venro.layout.resistor``. ``res_bias_gate`` holds one ``sky130_fd_pr__res_xhigh_po`` body of 2 kohm per square, upright between two heads, in a closed p-tap ring of its own. ``res_bias_band`` holds such a body in series with a trim, a ``sky130_fd_pr__res_high_po`` body of 325 ohm per square, in one ring. The trim was added because the temperature coefficient of the xhigh_po body alone spans more than the two rows of ``res_bias_band`` allow.
 
-In the macro benches ``res_bias_gate`` is Rg, which biases the gates from vb through the centre tap of the two halves of Lg. ``res_bias_band`` is one of the two returns that hold the band switch's terminals at the band pin's level.
+Each head is 2.16 um of ``xpolycontact`` with an mcon strip and metal1 over it, and the ring's tap keeps 0.48 um from the resistors and their heads. In ``res_bias_band`` the trim stands upright from ``a`` in the first column, and the body stands 1 um to its right, up to ``b``. A metal1 strap 0.82 um wide runs between the columns from the trim's upper head to the body's lower head and carries the port ``t``. It keeps 0.14 um from the metal of ``a`` and ``b`` at any length of either body. The gap of 1 um keeps the RPM layer that Magic grows 0.29 um around the trim more than the 0.2 um of rpm.7 from the xhigh_po body. The value in ohms of the body, the body width and the value of the trim are the parameters, and the generator chooses the lengths. A trim of zero draws the plain resistor of ``res_bias_gate``.
+
+In the macro benches ``res_bias_gate`` is Rg, which biases the gates from vb through the centre tap of the two halves of Lg. ``res_bias_band`` is one of the two returns that hold the band switch's terminals at the band pin's level. Its trim lies at the band pin's end, where the signal is small, so that the strap's capacitance to the substrate does not hang behind the trim from the swinging terminal. With the trim at the terminal's end instead, ``signoff run signoff/primitives.toml`` gave 21.0 uW for the band switch's ``loss_off_uw`` at ss, against 19.27 uW as drawn.
 
 Parameters
 ~~~~~~~~~~
@@ -1305,33 +1309,43 @@ Parameters
 .. list-table::
    :header-rows: 1
 
-   * - Cell
+   * - Cell and part
      - Value
      - Width
      - Drawn body
      - Kit ``l``
      - Device
-     - Area
    * - ``res_bias_gate``
      - 10 kohm
      - 0.69 um
      - 3.01 um
      - 3.17 um
      - ``sky130_fd_pr__res_xhigh_po_0p69``
-     - 22.62 um2
-   * - ``res_bias_band``
-     - 20 kohm
+   * - ``res_bias_band``, body (``ohms``)
+     - 16.6 kohm
      - 0.69 um
-     - 6.18 um
-     - 6.34 um
+     - 5.105 um
+     - 5.265 um
      - ``sky130_fd_pr__res_xhigh_po_0p69``
-     - 30.48 um2
+   * - ``res_bias_band``, trim (``trim``)
+     - 4.3 kohm
+     - 0.69 um
+     - 7.84 um
+     - 8.0 um
+     - ``sky130_fd_pr__res_high_po_0p69``
 
-The areas are the figures of ``signoff run signoff/primitives.toml``. The width must be one of the kit's discrete widths, 0.35, 0.69, 1.41, 2.85 and 5.73 um. A width or a value that cannot be drawn stops the generator with a message that names ``width`` or ``ohms``.
+The cells cover 22.62 um2 and 58.17 um2 in ``signoff run signoff/primitives.toml``. Both parts of ``res_bias_band`` take the cell's width, which must be one of the kit's discrete widths, 0.35, 0.69, 1.41, 2.85 and 5.73 um. A width or a value that cannot be drawn stops the generator with a message that names ``width``, ``ohms`` or ``trim``. ``res_bias_gate`` has no ``trim``, and ``res_bias_band`` refuses a trim of zero, since its port ``t`` would be missing.
 
-The simulated models are those of the kit's combined library, in which each width-specific device calls ``sky130_fd_pr__res_xhigh_po`` of ``continuous/models_resistors.spice``. That model gives the body as rs (l - 0.0592) / weff and each head as 188.2 / (weff + 1.41), in ohms with lengths in um, where weff = w - 0.056 and rs = 2000 ohm per square from ``continuous/parameters_res_nom.spice``. Below 0.69 um the model also takes 0.0672 um of weff off for each um of width below 0.69. At 0.69 um each head is 92.07 ohm. The generator solves this for l and draws the body 0.16 um shorter, since Magic extracts l as the drawn body plus 0.16 um (``l=l+0.16`` in the device lines of the kit's ``sky130A.tech``). The value is met at the model's nominal 25 C with no voltage across the body. The model of the same name in ``libs.ref/sky130_fd_pr/spice`` has the same terms, but the width-specific devices there call another base model with one head element of 403 ohm at 0.69 um, which is not what is simulated.
+The simulated models are those of the kit's combined library, in which each width-specific device calls the base model of the same name in ``continuous/models_resistors.spice``. The xhigh_po model gives the body as rs (l - 0.0592) / weff and each head as 188.2 / (weff + 1.41), in ohms with lengths in um, where weff = w - 0.056 and rs = 2000 ohm per square from ``continuous/parameters_res_nom.spice``. Below 0.69 um the model also takes 0.0672 um of weff off for each um of width below 0.69. At 0.69 um each head is 92.07 ohm. The high_po model gives the body as 325 (l + 0.247) / weff and both heads together as one element of 345.8312 / (weff + 0.1558), where weff = w - 0.001 less the same term below 0.69 um. At 0.69 um the heads are 409.36 ohm. The generator solves each model for l and draws the body 0.16 um shorter, since Magic extracts l as the drawn body plus 0.16 um for both devices (``l=l+0.16`` in the device lines of the kit's ``sky130A.tech``). The body's value is met at its model's nominal 25 C and the trim's at its model's 30 C, with no voltage across them. The xhigh_po model of the same name in ``libs.ref/sky130_fd_pr/spice`` has the same terms, but the width-specific devices there call another base model with one head element of 403 ohm at 0.69 um, which is not what is simulated.
 
-The width of 0.69 um was chosen as follows. No DC current flows in either resistor in the macro, and a return carries at most 90 uA at the start of a band step, so current sets no width. Matching sets none either, since the two returns carry no DC current and Rg is a single resistor, but 0.69 um is the narrowest width that the kit's model takes without its correction for current crowding, and its body mismatch at 10 kohm is 3.1 % for one sigma against 6.7 % at 0.35 um (from 0.0464 / sqrt(w l) in ``continuous/models_global.spice``). Area grows quickly above it. At 10 kohm the cell measures 15.70, 22.62, 40.59, 92.13 and 257.41 um2 at the five widths, from ``python -m venro.layout --out cells --set width=W res_bias_gate``, ``make gds`` and ``signoff run signoff/primitives.toml --only drc,lvs``, which passed DRC and LVS at every width. The body's capacitance to the substrate, 0.106 fF/um2 in the kit's model, stays below 0.6 fF in both cells at 0.69 um.
+The width of 0.69 um was chosen as follows. No DC current flows in either resistor in the macro, and a return carries at most 90 uA at the start of a band step, so current sets no width. Matching sets none either, since the two returns carry no DC current and Rg is a single resistor, but 0.69 um is the narrowest width that the kit's model takes without its correction for current crowding, and its body mismatch at 10 kohm is 3.1 % for one sigma against 6.7 % at 0.35 um (from 0.0464 / sqrt(w l) in ``continuous/models_global.spice``). Area grows quickly above it. At 10 kohm the cell measures 15.70, 22.62, 40.59, 92.13 and 257.41 um2 at the five widths, from ``python -m venro.layout --out cells --set width=W res_bias_gate``, ``make gds`` and ``signoff run signoff/primitives.toml --only drc,lvs``, which passed DRC and LVS at every width. The body's capacitance to the substrate, 0.106 fF/um2 over w (l + 2.08) in the kit's model, stays below 0.6 fF in both cells at 0.69 um, and that of the trim, from the same term, is 0.74 fF.
+
+Choice of the trim
+~~~~~~~~~~~~~~~~~~
+
+The xhigh_po body has tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3 and tc2 = 2.7e-6 about 25 C, so its value falls by the factor 0.8615 at 85 C and rises by 1.172 at -40 C for any length. Its cold figure is then 1.361 times its hot one, while the rows allow 24.3 / 18.1 = 1.3425. A single body of 20 kohm read 17.20 kohm at hot and 23.41 kohm at cold, and the nominal value that meets the loss row at hot, 20.92 kohm, reads 24.6 kohm at cold.
+
+The trim's body has tc1 = 0.514e-3 and tc2 = 1.22e-6 about 30 C (``tc1sky130_fd_pr__res_generic_pobody`` and ``tc2sky130_fd_pr__res_generic_pobody``) and its heads have none, so it rises by 3.2 % at 85 C and falls by 3.0 % at -40 C. A trim of about a quarter of the body brings the cold figure down to 1.263 times the hot one. The body of 16.6 kohm and the trim of 4.3 kohm put the figures 0.61 kohm above the loss row at hot and 0.68 kohm below the settling row at cold. A longer trim with a shorter body would widen both margins, but it would bring the returns' lower heads in ``band_switch`` below its switch's ring, and the band line, which runs below both, would move down. At 4.3 kohm the lower heads stay 0.1 um above the bottom of the switch's ring, so ``band_switch`` keeps its outline and its area of 5643.9 um2.
 
 Ports
 ~~~~~
@@ -1344,22 +1358,26 @@ Ports
      - ``res_bias_gate`` in the macro
      - ``res_bias_band`` in the macro
    * - a
-     - metal1 over the lower head
+     - metal1 over the lower head of the first column, the trim's in ``res_bias_band``
      - vb
      - band
    * - b
-     - metal1 over the upper head
+     - metal1 over the body's upper head
      - centre tap of Lg
      - a terminal of the band switch
    * - sub
-     - metal1 of the p-tap ring, and the kit device's substrate terminal
+     - metal1 of the p-tap ring, and the kit devices' substrate terminal
      - vss
      - vss
+   * - t
+     - the metal1 strap at the junction of the trim and the body, ``res_bias_band`` only
+     -
+     - unconnected
 
 Resistors inside other cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The band switch places two returns inside its own cell. ``resistor.sizes_for(ohms, width_um)`` gives the sizes for a value, ``resistor.checked_sizes(cell_or_dict, overrides)`` those of a library cell or of a dict with ``ohms`` and ``width``, and ``resistor.Sizes(width_nm, length_nm)`` takes a drawn body directly. ``resistor.part(sizes)`` returns a ``Part`` in its own frame, with the ring's outer corner at the origin.
+The band switch places two returns inside its own cell and leaves each strap unconnected. ``resistor.sizes_for(ohms, width_um, trim)`` gives the sizes for a body value and a trim value, the trim zero for none. ``resistor.checked_sizes(cell_or_dict, overrides)`` gives those of a library cell or of a dict with ``ohms``, ``width`` and perhaps ``trim``, and ``resistor.Sizes(width_nm, length_nm, trim_length_nm)`` takes drawn lengths directly. ``resistor.part(sizes)`` returns a ``Part`` in its own frame, with the ring's outer corner at the origin.
 
 .. list-table::
    :header-rows: 1
@@ -1369,7 +1387,9 @@ The band switch places two returns inside its own cell. ``resistor.sizes_for(ohm
    * - ``layout``
      - the shapes of the resistor and its ring, to place with ``Layout.place``
    * - ``a``, ``b``
-     - the metal1 boxes over the lower and upper head
+     - the metal1 boxes of the ports ``a`` and ``b``
+   * - ``t``
+     - the metal1 strap at the junction, or None without a trim
    * - ``ring``
      - the outer edge of the p-tap ring
    * - ``sub``
@@ -1380,14 +1400,28 @@ The ring's metal1 is closed, so wiring from a head leaves over the ring in metal
 Checks
 ~~~~~~
 
-Both cells pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS with one device and three ports, in ``signoff run signoff/primitives.toml``. LVS compares the body's length, and on a scratch copy of the schematic with l doubled it reported the difference. Magic extracts each body as ``sky130_fd_pr__res_xhigh_po_0p69`` with the l of the schematic, and adds 0.8 fF of wiring from each head to the substrate. The structure check, ``python -m venro.check``, requires a closed p-tap ring around the poly of every resistor body, which it finds by the kit's poly resistor marker (66/13).
+Both cells pass DRC in the kit's KLayout deck and in Magic's full rules in ``signoff run signoff/primitives.toml``. LVS passes with one device and three ports for ``res_bias_gate`` and with two devices and four ports for ``res_bias_band``. LVS compares the body's length, and on a scratch copy of the schematic of ``res_bias_gate`` with l doubled it reported the difference. Magic extracts each body as ``sky130_fd_pr__res_xhigh_po_0p69`` and the trim as ``sky130_fd_pr__res_high_po_0p69``, each with the l of the schematic. It adds 0.8 fF of wiring from each head of ``res_bias_gate`` to the substrate, and 4.27 fF in ``res_bias_band``, of which 2.38 fF lies between the strap and the substrate. The structure check, ``python -m venro.check``, requires a closed p-tap ring around the poly of every resistor body, which it finds by the kit's poly resistor marker (66/13).
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The benches ``benches/res_bias_gate.sp`` and ``benches/res_bias_band.sp`` hold both heads near vdd, where vb, the band pin and the off switch's terminals sit, with 10 mV between them, and read the resistance from the current. The kit's voltage terms change the value by less than 0.01 % at 10 mV. The body's substrate term lowers it by 0.1 % with the heads at 1.8 V.
+The benches ``benches/res_bias_gate.sp`` and ``benches/res_bias_band.sp`` hold ``a`` and ``b`` near vdd, where vb, the band pin and the off switch's terminals sit, with 10 mV between them, and read the resistance from the current. The kit's voltage terms change the value by less than 0.01 % at 10 mV. The body's substrate term lowers it by 0.1 % with the heads at 1.8 V.
 
-ngspice does not apply the temperature coefficients of a resistor model to a resistor whose value is an expression of node voltages, and the kit's body is such a resistor, so ngspice holds the body at its 25 C value at every temperature and moves only the heads. This is the kit's open issue "ngspice does not apply tc1, tc2 to resistors with equation for r". Each bench therefore multiplies the simulated value by the body's factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 from the kit's model ``resbody``. The factor also scales the heads, which hold 1 % of the value, so each figure lies within 0.2 % of the kit's model. ``gate_kohm`` and ``band_kohm`` are the corrected figures, and ``gate_flat_kohm`` and ``band_flat_kohm`` are the values as ngspice gives them.
+ngspice does not apply the temperature coefficients of a resistor model to a resistor whose value is an expression of node voltages, and the xhigh_po body is such a resistor, so ngspice holds the body at its 25 C value at every temperature and moves only its heads. This is the kit's open issue "ngspice does not apply tc1, tc2 to resistors with equation for r". Each bench therefore multiplies the simulated value of the xhigh_po part by the body's factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 from the kit's model ``resbody``. The high_po trim is a plain resistor, which ngspice moves with temperature itself. ``benches/res_bias_band.sp`` reads the trim from ``a`` to ``t`` and the body from ``t`` to ``b`` from V(t), and corrects only the body. The factor also scales the body's heads, which hold 1.1 % of the body's value, so each figure lies within 0.2 % of the kit's model.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Reading
+   * - ``gate_kohm``, ``band_kohm``
+     - the cell's value, the body corrected
+   * - ``gate_flat_kohm``, ``band_flat_kohm``
+     - the value as ngspice gives it
+   * - ``band_body_kohm``
+     - the body of ``res_bias_band`` from ``t`` to ``b``, corrected
+   * - ``band_trim_kohm``
+     - the trim of ``res_bias_band`` from ``a`` to ``t``
 
 .. list-table:: Figures on the extracted netlists
    :header-rows: 1
@@ -1414,21 +1448,35 @@ ngspice does not apply the temperature coefficients of a resistor model to a res
      - 9.975
      - kohm
    * - ``band_kohm``
-     - 19.880
-     - 19.880
-     - 19.880
-     - 23.408
-     - 17.200
+     - 20.802
+     - 20.736
+     - 20.871
+     - 23.620
+     - 18.705
      - kohm
    * - ``band_flat_kohm``
-     - 19.978
-     - 19.978
-     - 19.978
-     - 19.973
-     - 19.965
+     - 20.884
+     - 20.818
+     - 20.952
+     - 20.768
+     - 21.001
+     - kohm
+   * - ``band_body_kohm``
+     - 16.509
+     - 16.509
+     - 16.509
+     - 19.438
+     - 14.282
+     - kohm
+   * - ``band_trim_kohm``
+     - 4.294
+     - 4.227
+     - 4.362
+     - 4.183
+     - 4.424
      - kohm
 
-These figures were printed by ``signoff run signoff/primitives.toml``. The process corners do not move the resistors, and ``signoff`` notes that no corner sets the kit's resistor sections. Those sections move rs by 300 ohm per square either way, 15 %, which the five corners leave out.
+These figures were printed by ``signoff run signoff/primitives.toml``. ``signoff`` notes that no corner sets the kit's resistor sections, which move rs by 300 ohm per square either way for the body, 15 %, and which the five corners leave out. The process corners move only the trim, by -1.5 % at ss and +1.6 % at ff, since the kit's poly width offset ``sw_polycd`` enters the trim's weff.
 
 Limits
 ~~~~~~
@@ -1461,32 +1509,20 @@ When the band pin steps, each terminal moves through its return into Cband, the 
 
 ``tests/test_res_bias_limits.py`` derives these limits from the sizing table, the device table and the rows of ``signoff/primitives.toml``, and fails when a row no longer holds its derived limit. It also checks the share of the returns against the power that the device table's loss bench found in them, 37.609 uW against 37.648 uW by hand at tt, 200 um and 0.9 V. The figures above were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_limits.py``.
 
-Missed rows
-~~~~~~~~~~~
+Results
+~~~~~~~
 
-``res_bias_gate`` meets its row at every corner. ``res_bias_band`` meets ``res_band_settle``, with 23.41 kohm at cold against at most 24.3 kohm, and misses ``res_band_loss``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Worst figure
-     - Limit
-   * - ``res_band_loss``
-     - 17.20 kohm at hot
-     - at least 18.1 kohm
-
-The loss row is missed at hot because the kit's body loses 14 % between 25 C and 85 C and gains 18 % between 25 C and -40 C. A nominal value that meets the loss row at hot, 20.92 kohm, reads 24.6 kohm at cold, above the settling row, so no single value of the returns meets both over the kit's temperature range with the sizing's Cband. The returns need more growth margin at hot in the sizing, a resistor of a smaller temperature coefficient than the one that the library's ``res_bias`` draws, or a settling allowance longer than the plan's.
+Both cells meet their rows at every corner in ``signoff run signoff/primitives.toml``. ``res_bias_band`` reads 18.705 kohm at hot against at least 18.1 kohm and 23.620 kohm at cold against at most 24.3 kohm. The macro benches take each return as an ideal 20 kohm, which lies between the hot and cold figures of the drawn return.
 
 Check against the kit
 ~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_res_bias_bench.py`` runs each bench with the kit's combined models on the cell's schematic at tt, at -40 C and at 85 C, and on the netlists that ``signoff extract`` writes from ``build/gds``. It compares each figure with the kit's model worked by hand, rs times the squares (l - 0.0592) / weff with the substrate term, plus two heads, each with its temperature coefficients. The test also checks that the generator's numbers are those of the kit's files and that the kit's extraction rule adds 0.16 um at every width, and it runs the bench on a schematic with half the body, on a missing cell and on a garbled cell.
+``tests/test_res_bias_bench.py`` runs each bench with the kit's combined models on the cell's schematic at tt, at -40 C and at 85 C, and on the netlists that ``signoff extract`` writes from ``build/gds``. It compares each figure with the kit's models worked by hand. The body is rs times the squares (l - 0.0592) / weff with the substrate term, plus two heads, each with its temperature coefficients. The trim is 325 ohm times the squares (l + 0.247) / (w - 0.001) with its coefficients about 30 C, plus its heads. At -40 C and 85 C the test compares the body and the trim of ``res_bias_band`` apart as well, and requires the cold figure to lie above the 25 C one and the hot figure below it. The body's factor applied to the whole value, as the bench of a single body does, misses the hand figure by 3.4 % at 85 C, and the test requires that miss to exceed 1 %. The test also checks that the generator's numbers are those of the kit's files and that the kit's extraction rules add 0.16 um to both devices at every width. It runs the bench on a schematic with half the body, on one with half the trim, and on a missing and a garbled cell of each kind.
 
 .. list-table:: Bench against the kit
    :header-rows: 1
 
-   * - Cell and netlist
+   * - Cell, netlist and part
      - Bench
      - By hand
      - Unit
@@ -1495,27 +1531,39 @@ Check against the kit
      - 9.9395
      - kohm
    * - ``res_bias_band`` schematic, tt
-     - 19.8799
-     - 19.8807
+     - 20.8022
+     - 20.8030
+     - kohm
+   * - ``res_bias_band`` schematic, tt, trim
+     - 4.2935
+     - 4.2935
      - kohm
    * - ``res_bias_band`` schematic, -40 C
-     - 23.4082
-     - 23.3773
+     - 23.6204
+     - 23.5895
+     - kohm
+   * - ``res_bias_band`` schematic, -40 C, body and trim
+     - 19.4377 and 4.1827
+     - 19.4068 and 4.1827
      - kohm
    * - ``res_bias_band`` schematic, 85 C
-     - 17.2004
-     - 17.2240
+     - 18.7054
+     - 18.7290
+     - kohm
+   * - ``res_bias_band`` schematic, 85 C, body and trim
+     - 14.2816 and 4.4238
+     - 14.3052 and 4.4238
      - kohm
    * - ``res_bias_gate`` extracted, tt
      - 9.9386
      - 9.9395
      - kohm
    * - ``res_bias_band`` extracted, tt
-     - 19.8798
-     - 19.8807
+     - 20.8021
+     - 20.8030
      - kohm
 
-At 0.69 um and tt the body of ``res_bias_band`` is 9.907 squares of 2000 ohm and each head 92.07 ohm. The test requires agreement within 0.2 %, so a factor of two fails, and the -40 C figure must lie above the 25 C one and the 85 C figure below it. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_bench.py``.
+At 0.69 um and tt the body of ``res_bias_band`` is 8.211 squares of 2000 ohm with two heads of 92.07 ohm, and the trim 11.970 squares of 325 ohm with 409.36 ohm of heads. The test requires agreement within 0.2 %, so a factor of two fails. The body's figures lie 0.16 % off the hand figures at -40 C and 85 C because the bench's factor also scales the heads, which ngspice has already moved. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_res_bias_bench.py``.
 
 mirror_cc
 ---------

@@ -52,8 +52,11 @@ def test_schematic_takes_the_library_sizes():
     assert re.search(r"^Xinvn gate band vss vss sky130_fd_pr__nfet_01v8 ", spice, re.M)
     assert re.search(r"^Xinvp gate band vdd vdd sky130_fd_pr__pfet_01v8 ", spice, re.M)
     returns = resistor.checked_sizes("res_bias_band")
-    found = re.findall(rf"^X\S+ band (t[ab]) vss {returns.model} w=(\S+) l=(\S+)$", spice, re.M)
-    assert sorted(found) == [(terminal, f"{returns.width_nm / 1000:g}", f"{returns.model_length_um:g}") for terminal in ("ta", "tb")]
+    width = f"{returns.width_nm / 1000:g}"
+    trims = re.findall(rf"^X\S+ band (\S+) vss {returns.trim_model} w=(\S+) l=(\S+)$", spice, re.M)
+    bodies = re.findall(rf"^X\S+ (\S+) (t[ab]) vss {returns.model} w=(\S+) l=(\S+)$", spice, re.M)
+    assert sorted(trims) == [(f"trim{side}", width, f"{returns.trim_model_length_um:g}") for side in "ab"]
+    assert sorted(bodies) == [(f"trim{side}", f"t{side}", width, f"{returns.model_length_um:g}") for side in "ab"]
 
 
 def test_switch_strips_alternate_between_its_bars():
@@ -79,9 +82,9 @@ def test_ring_closes_round_every_device():
     inside = db.Region()
     for ring in rings:
         inside += db.Region(ring).holes()
-    assert (region(layout, "ndiff", "pdiff", "poly", "xpolyres", "xpolycontact") - inside).is_empty()
+    assert (region(layout, "ndiff", "pdiff", "poly", "xpolyres", "ppolyres", "xpolycontact") - inside).is_empty()
     for ring in rings:
-        assert not (region(layout, "xpolyres") & db.Region(ring).holes()).is_empty() or \
+        assert not (region(layout, "xpolyres", "ppolyres") & db.Region(ring).holes()).is_empty() or \
             not (region(layout, "ndiff") & db.Region(ring).holes()).is_empty()
 
 

@@ -8,14 +8,15 @@ from pathlib import Path
 import pytest
 
 from test_caps_bench import ERROR, SPICEINIT, kit_root, printed
-from venro.layout import resistor
+from venro.analysis import transient
+from venro.layout import library, resistor
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CELLS = ("res_bias_gate", "res_bias_band")
 FIGURE = {"res_bias_gate": "gate", "res_bias_band": "band"}
 VDD = 1.8
-# the bench against the kit's formula; the deck's temperature correction takes the heads along, 1 % of the value
+# the bench against the kit's formula; the deck's temperature correction takes the body's heads along, 1 % of the value
 HAND = 2e-3
 # substrate term of the kit's body, sub1 to sub5 of sky130_fd_pr__res_xhigh_po
 SUBSTRATE = (1.2, 41.26e-3, 8.697e-3, 24.0, 39.86)
@@ -24,6 +25,12 @@ TC1 = (-1.47e-3, -5e-7)
 TC2 = 2.7e-6
 HEAD_TC = (-4.3e-4, -1.3e-5)
 TNOM = 25.0
+# those of the trim's body, tc1sky130_fd_pr__res_generic_pobody and tc2 about the tnom of sky130_fd_pr__res_high_po;
+# its heads have none
+TRIM_TC = (0.514e-3, 1.22e-6)
+TRIM_TNOM = 30.0
+# the macro benches' stand-in for a return
+RETURN_OHMS = 20e3
 
 
 def simulate(folder, name, body, temp=27):
@@ -43,18 +50,29 @@ def simulate(folder, name, body, temp=27):
     return text
 
 
-def bench(folder, cell, netlist, temp=27):
-    """(figure, flat figure) in kOhm of benches/CELL.sp on a netlist that defines the cell."""
+def figures(folder, cell, netlist, temp=27):
+    """Every figure in kOhm that benches/CELL.sp prints on a netlist that defines the cell."""
     deck = (BENCHES / f"{cell}.sp").read_text().split("\n", 1)[1]
     found = printed(simulate(folder, cell, f"{netlist}\n{deck}", temp))
     name = FIGURE[cell]
-    assert len(found.get(f"{name}_kohm", [])) == 1 and len(found.get(f"{name}_flat_kohm", [])) == 1, found
-    return found[f"{name}_kohm"][0], found[f"{name}_flat_kohm"][0]
+    names = [f"{name}_kohm", f"{name}_flat_kohm"] + ([f"{name}_body_kohm", f"{name}_trim_kohm"] if cell == "res_bias_band" else [])
+    assert all(len(found.get(figure, [])) == 1 for figure in names), found
+    return {figure[len(name) + 1:]: found[figure][0] for figure in names}
+
+
+def bench(folder, cell, netlist, temp=27):
+    """(figure, flat figure) in kOhm of benches/CELL.sp on a netlist that defines the cell."""
+    found = figures(folder, cell, netlist, temp)
+    return found["kohm"], found["flat_kohm"]
 
 
 def hand_ohms(sizes, common=VDD, temp=27):
-    """Two heads and the body's sheet resistance times its squares, from the kit's model, with the substrate term
-    at the heads' potential and the temperature coefficients."""
+    """The body from the kit's model, two heads and its sheet resistance times its squares with the substrate term
+    at the heads' potential, each with its temperature coefficients, and the trim."""
+    return body_at(sizes, common, temp) + trim_at(sizes, temp)
+
+
+def body_at(sizes, common=VDD, temp=27):
     rise = temp - TNOM
     return heads_at(sizes, temp) + flat_body(sizes, common) * (1 + (TC1[0] + TC1[1] * resistor.SHEET_OHMS) * rise + TC2 * rise**2)
 
@@ -68,6 +86,24 @@ def flat_body(sizes, common=VDD):
 def heads_at(sizes, temp):
     rise = temp - TNOM
     return 2 * resistor.head_ohms(sizes.width_nm) * (1 + HEAD_TC[0] * rise + HEAD_TC[1] * rise**2)
+
+
+def trim_at(sizes, temp):
+    """325 ohm per square times the trim's squares, moved by its coefficients, and its heads."""
+    if not sizes.trim_length_nm:
+        return 0.0
+    rise = temp - TRIM_TNOM
+    return trim_heads(sizes) + 325.0 * trim_squares(sizes) * (1 + TRIM_TC[0] * rise + TRIM_TC[1] * rise**2)
+
+
+def trim_squares(sizes):
+    """(l + 0.247) / (w - 0.001), in um."""
+    return (sizes.trim_model_length_um + 0.247) / (sizes.width_nm / 1000 - 0.001)
+
+
+def trim_heads(sizes):
+    """Both heads, 345.8312 ohm um over w - 0.001 + 0.1558 um."""
+    return 345.8312 / (sizes.width_nm / 1000 - 0.001 + 0.1558)
 
 
 def schematic(cell):
@@ -88,18 +124,50 @@ def test_the_schematic_reads_the_sheet_and_heads_at_tt(tmp_path, cell):
 
 
 @pytest.mark.parametrize("temp", [-40, 85])
-def test_cold_and_hot_follow_the_body_s_coefficients(tmp_path, temp):
+def test_cold_and_hot_follow_the_coefficients_of_each_part(tmp_path, temp):
     cell = "res_bias_band"
     sizes = resistor.checked_sizes(cell)
-    figure, flat = bench(tmp_path, cell, schematic(cell), temp)
+    found = figures(tmp_path, cell, schematic(cell), temp)
     hand = hand_ohms(sizes, temp=temp) / 1e3
-    typical = hand_ohms(sizes) / 1e3
-    print(f"\n{cell} at {temp} C: bench {figure:.4f} kOhm, by hand {hand:.4f} kOhm, flat {flat:.4f} kOhm")
-    assert figure == pytest.approx(hand, rel=HAND)
-    assert (figure > typical) == (temp < 27)
+    nominal = hand_ohms(sizes, temp=25) / 1e3
+    print(f"\n{cell} at {temp} C: bench {found['kohm']:.4f} kOhm (body {found['body_kohm']:.4f}, trim "
+          f"{found['trim_kohm']:.4f}), by hand {hand:.4f} kOhm (body {body_at(sizes, temp=temp) / 1e3:.4f}, trim "
+          f"{trim_at(sizes, temp) / 1e3:.4f}), flat {found['flat_kohm']:.4f} kOhm, {nominal:.4f} kOhm at 25 C by hand")
+    assert found["kohm"] == pytest.approx(hand, rel=HAND)
+    assert found["body_kohm"] == pytest.approx(body_at(sizes, temp=temp) / 1e3, rel=HAND)
+    assert found["trim_kohm"] == pytest.approx(trim_at(sizes, temp) / 1e3, rel=HAND)
+    assert found["kohm"] == pytest.approx(found["body_kohm"] + found["trim_kohm"], rel=1e-6)
+    assert (found["kohm"] > nominal) == (temp < 25)
 
-    # ngspice holds the body flat and moves the heads alone
-    assert flat * 1e3 == pytest.approx(flat_body(sizes) + heads_at(sizes, temp), rel=HAND)
+    # ngspice holds the body flat and moves its heads and the trim
+    assert found["flat_kohm"] * 1e3 == pytest.approx(flat_body(sizes) + heads_at(sizes, temp) + trim_at(sizes, temp), rel=HAND)
+
+    # the body's factor on the whole value, as the bench of a plain body applies it, misses by more than the test allows
+    factor = 1 + (TC1[0] + TC1[1] * resistor.SHEET_OHMS) * (temp - TNOM) + TC2 * (temp - TNOM)**2
+    assert found["flat_kohm"] * factor != pytest.approx(hand, rel=5 * HAND)
+
+
+def test_the_trim_reads_its_sheet_and_squares(tmp_path):
+    cell = "res_bias_band"
+    sizes = resistor.checked_sizes(cell)
+    found = figures(tmp_path, cell, schematic(cell))
+    hand = trim_at(sizes, 27) / 1e3
+    print(f"\ntrim at tt: bench {found['trim_kohm']:.4f} kOhm, by hand {hand:.4f} kOhm, {trim_squares(sizes):.3f} squares "
+          f"of 325 ohm and heads of {trim_heads(sizes):.2f} ohm")
+    assert found["trim_kohm"] == pytest.approx(hand, rel=HAND)
+    assert sizes.trim_ohms / 1e3 == pytest.approx(trim_at(sizes, TRIM_TNOM) / 1e3, rel=1e-9)
+
+    # a trim of half the length reads far from the hand figure of the drawn one
+    half, count = re.subn(r"(?m)^(Xtrim .* l=)\S+$", lambda line: f"{line[1]}{sizes.trim_model_length_um / 2:g}", schematic(cell))
+    assert count == 1
+    shorter = figures(tmp_path / "half", cell, half)
+    assert shorter["trim_kohm"] != pytest.approx(hand, rel=0.3)
+
+
+def test_the_macro_benches_return_lies_between_hot_and_cold():
+    sizes = resistor.checked_sizes("res_bias_band")
+    assert hand_ohms(sizes, temp=85) < RETURN_OHMS < hand_ohms(sizes, temp=-40)
+    assert transient.RETURN == RETURN_OHMS
 
 
 @pytest.fixture(scope="module")
@@ -119,9 +187,11 @@ def extracted(tmp_path_factory):
 @pytest.mark.parametrize("cell", CELLS)
 def test_the_extracted_cell_is_the_kit_device_of_the_schematic(tmp_path, cell, extracted):
     sizes = resistor.checked_sizes(cell)
-    devices = re.findall(r"(?m)^X\S+ \S+ \S+ \S+ (\S+)(.*)$", extracted[cell])
-    assert len(devices) == 1 and devices[0][0] == sizes.model, devices
-    assert f"l={sizes.model_length_um:g}" in devices[0][1].split()
+    devices = sorted(re.findall(r"(?m)^X\S+ \S+ \S+ \S+ (\S+)(.*)$", extracted[cell]))
+    wanted = [(sizes.model, sizes.model_length_um)] + ([(sizes.trim_model, sizes.trim_model_length_um)] if sizes.trim_length_nm else [])
+    assert [model for model, _ in devices] == sorted(model for model, _ in wanted), devices
+    for model, length in wanted:
+        assert f"l={length:g}" in dict(devices)[model].split()
     figure, _ = bench(tmp_path, cell, extracted[cell])
     hand = hand_ohms(sizes) / 1e3
     print(f"\n{cell} extracted at tt: bench {figure:.4f} kOhm, by hand {hand:.4f} kOhm")
@@ -136,11 +206,13 @@ def test_a_resistor_of_half_the_length_is_caught(tmp_path):
     assert figure != pytest.approx(hand_ohms(sizes) / 1e3, rel=0.3)
 
 
-def test_a_missing_or_garbled_cell_fails(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_missing_or_garbled_cell_fails(tmp_path, cell):
+    ports = " ".join(resistor.ports(library.CELLS[cell]))
     with pytest.raises(AssertionError, match="ngspice failed"):
-        bench(tmp_path / "missing", "res_bias_gate", "")
+        bench(tmp_path / "missing", cell, "")
     with pytest.raises(AssertionError, match="ngspice failed"):
-        bench(tmp_path / "garbled", "res_bias_gate", ".subckt res_bias_gate a b sub\nrx a\n.ends")
+        bench(tmp_path / "garbled", cell, f".subckt {cell} {ports}\nrx a\n.ends")
 
 
 @pytest.mark.parametrize("name, pattern", [
@@ -152,6 +224,14 @@ def test_a_missing_or_garbled_cell_fails(tmp_path):
     ("substrate", r"sub1 = 1\.2 ;.*\n\+ sub2 = 41\.26e-3 ;.*\n\+ sub3 = 8\.697e-3 ;.*\n\+ sub4 = 24 ;.*\n\+ sub5 = 39\.86 ;"),
     ("coefficients", r"\.model resbody r tc1 = \{-1\.47e-3-5e-7\*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2 = 2\.7e-6 tnom = 25"),
     ("heads", r"\.model reshead r tc1 = -4\.3e-4 tc2 = -1\.3e-5 tnom = 25"),
+    ("trim sheet", r"sw_sky130_fd_pr__res_high_po_rs = \{325\.0\+"),
+    ("trim length", r"leff = \{l\+0\.247\}"),
+    ("trim width", r"rbody_dw = \{-0\.001\+sw_polycd\*2e6\}"),
+    ("trim heads", r"\+ rhead_ps = 345\.8312\n"),
+    ("trim effective width", r"\+ weff = \{w\+rbody_dw-0\.0672\*max\(0\.69-w,0\)\+2\*sw_polycd\}"),
+    ("trim elements", r"rhead r0 rb rhead_model w = \{weff\+0\.1558\} l = 1\nrbody rb r1 rbody_model w = \{weff\} l = \{leff\}"),
+    ("trim coefficients", r"tc1sky130_fd_pr__res_generic_pobody= 0\.514e-3\n\.param   tc2sky130_fd_pr__res_generic_pobody= 0\.122e-5"),
+    ("trim model", r"\+ tc1 = \{tc1sky130_fd_pr__res_generic_pobody\} tc2 = \{tc2sky130_fd_pr__res_generic_pobody\} tnom = 30"),
 ])
 def test_the_numbers_are_the_kit_s(name, pattern):
     continuous = kit_root() / "continuous"
@@ -159,12 +239,15 @@ def test_the_numbers_are_the_kit_s(name, pattern):
     assert re.search(pattern, text), f"the kit's {name} term is not as the generator and the tests take it"
     assert (resistor.SHEET_OHMS, resistor.LENGTH_LOSS, resistor.WIDTH_LOSS, resistor.CROWDING, resistor.CROWDING_WIDTH,
             resistor.HEAD_OHM_UM, resistor.HEAD_WIDTH) == (2000.0, 59.2, 56, 0.0672, 690, 188.2, 1410)
+    assert (resistor.TRIM_SHEET_OHMS, resistor.TRIM_LENGTH_GAIN, resistor.TRIM_WIDTH_LOSS, resistor.TRIM_HEAD_OHM_UM,
+            resistor.TRIM_HEAD_WIDTH) == (325.0, 247, 1, 345.8312, 155.8)
 
 
 def test_magic_extracts_the_drawn_body_plus_the_growth():
     tech = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.tech").read_text()
     for width in resistor.WIDTHS:
-        model = resistor.Sizes(width, 1000).model
-        line = re.search(rf"device rsubcircuit {model}\s+uhrpoly\s*\\\s*\n(.*)", tech)
-        assert line and "l=l+0.16" in line[1], f"no extraction rule of {model} with l=l+0.16"
+        sizes = resistor.Sizes(width, 1000, 1000)
+        for model, layer in ((sizes.model, "uhrpoly"), (sizes.trim_model, "xhrpoly")):
+            line = re.search(rf"device rsubcircuit {model}\s+{layer}\s*\\\s*\n(.*)", tech)
+            assert line and "l=l+0.16" in line[1], f"no extraction rule of {model} with l=l+0.16"
     assert resistor.EXTRACTED_GROWTH == 160

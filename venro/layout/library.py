@@ -100,9 +100,10 @@ CELLS = {
                     "switch_width": SWITCH_FINGER, "switch_length": 0.15,
                     "switch_fingers": round(_SIZED["switch_width"] * 1e6 / SWITCH_FINGER),
                     "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15},
-    # bias resistors: value in ohms and the kit's body width; the gate bias Rg from vb and the band switch's returns
+    # bias resistors: value in ohms and the kit's body width; the gate bias Rg from vb and the band switch's returns,
+    # the returns with a high_po trim of trim ohms in series, which flattens their temperature curve
     "res_bias_gate": {"ohms": 10e3, "width": 0.69},
-    "res_bias_band": {"ohms": 20e3, "width": 0.69},
+    "res_bias_band": {"ohms": 16.6e3, "width": 0.69, "trim": 4.3e3},
     "cn_mim": fixed_mim(_SIZED["Cn"]),
     "c1_mim": fixed_mim(_SIZED["C1_mim"]),
     "c2_mim": fixed_mim(_SIZED["C2"]),

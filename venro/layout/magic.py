@@ -70,7 +70,7 @@ class Placement:
 # plain layers go first and contacts last, so that no later paint overwrites a contact
 PAINT_ORDER = [
     "dnwell", "nwell", "pwell",
-    "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "xpolyres",
+    "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "xpolyres", "ppolyres",
     "locali", "metal1", "metal2", "metal3",
     "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "xpolycontact", "viali", "via1", "via2",
 ]

@@ -408,9 +408,10 @@ def return_sizes():
 
 
 def band_switch_schematic(cell, overrides=None):
-    """The returns' device and kit length, which the band switch's schematic adds to its sizes."""
+    """The devices and kit lengths of the returns' body and trim, which the band switch's schematic adds to its sizes."""
     sizes = return_sizes()
-    return {"return_model": sizes.model, "return_width": sizes.width_nm / 1000, "return_length": sizes.model_length_um}
+    return {"return_model": sizes.model, "return_width": sizes.width_nm / 1000, "return_length": sizes.model_length_um,
+            "return_trim_model": sizes.trim_model, "return_trim_length": sizes.trim_model_length_um}
 
 
 @dataclasses.dataclass

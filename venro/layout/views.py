@@ -21,8 +21,8 @@ PORTS = {
     "c1_mim": mim.ports(library.CELLS["c1_mim"]),
     "c2_mim": mim.ports(library.CELLS["c2_mim"]),
     "band_switch": ["outp", "outn", "band", "vdd", "vss"],
-    "res_bias_gate": resistor.PORTS,
-    "res_bias_band": resistor.PORTS,
+    "res_bias_gate": resistor.ports(library.CELLS["res_bias_gate"]),
+    "res_bias_band": resistor.ports(library.CELLS["res_bias_band"]),
     "mirror_cc": mirror.ports(library.CELLS["mirror_cc"]),
     "tail_dac": dac.PORTS,
 }
