@@ -75,10 +75,11 @@ CELLS = {
     "ring_dnw": {"width": 5.0, "height": 5.0},
     # current is the DC current of each device, which the wiring is sized for
     "pair_nr": {"width": 5.0, "length": 0.15, "fingers": 16, "islands": 4, "dummies": 1, "current": 2.35},
-    # the sizing's VCO device as a cross-coupled pair, fingers per device; current is the tail, which the pair
-    # can steer whole into either device, so each device's wiring is sized for all of it
-    "pair_cc": {"width": DEVICE_FINGER, "length": 0.15, "fingers": round(_SIZED["width"] * 1e6 / DEVICE_FINGER), "dummies": 1,
-                "current": round(2 * _SIZED["current"] * 1e3, 4)},
+    # a cross-coupled pair at the sizing's device current, fingers per device; current is the tail, which the pair
+    # can steer whole into either device, so each device's wiring is sized for all of it. The devices are low-threshold
+    # and longer than the sizing's, with 7.5 times its gate area, to meet the pair's Vgs and offset rows at the sizing's gm
+    "pair_cc": {"width": DEVICE_FINGER, "length": 0.45, "fingers": 40, "dummies": 1,
+                "current": round(2 * _SIZED["current"] * 1e3, 4), "model": "nfet_01v8_lvt"},
     # varactors: finger width and length, fingers per half, dummy fingers at each end, and the net of each half's
     # gate (c0) and well (c1); halves with one well net share an n-well
     "varactor_array": {"width": 10.0, "length": 0.5, "fingers": 4, "dummies": 1,
@@ -100,10 +101,11 @@ CELLS = {
                     "switch_width": SWITCH_FINGER, "switch_length": 0.15,
                     "switch_fingers": round(_SIZED["switch_width"] * 1e6 / SWITCH_FINGER),
                     "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15},
-    # bias resistors: value in ohms and the kit's body width; the gate bias Rg from vb, the band switch's returns and
-    # a leg of the dividers that hold cbp and cbn at mid-supply
+    # bias resistors: value in ohms and the kit's body width; the gate bias Rg, the band switch's returns with a high_po
+    # trim of trim ohms in series, which flattens their temperature curve, and a leg of the dividers that hold cbp and
+    # cbn at mid-supply
     "res_bias_gate": {"ohms": 10e3, "width": 0.69},
-    "res_bias_band": {"ohms": 20e3, "width": 0.69},
+    "res_bias_band": {"ohms": 16.6e3, "width": 0.69, "trim": 4.3e3},
     "res_bias_mid": {"ohms": 200e3, "width": 0.69},
     "cn_mim": fixed_mim(_SIZED["Cn"]),
     "c1_mim": fixed_mim(_SIZED["C1_mim"]),
