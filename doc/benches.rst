@@ -1,7 +1,7 @@
 Macro benches
 =============
 
-The benches of ``vco_dualband`` run on its extracted netlist at the five corners of ``signoff/vco.limits.toml``. Their decks and post scripts are described under Benches as built, at the end of this page. This page holds the definitions that they must follow, including the rules added by the second review of the plan (cases R1 to R5 of ``doc/design_review.rst``).
+The benches of ``vco_dualband`` run on its extracted netlist at the five corners of ``signoff/vco.limits.toml``, and on its xschem schematic until its layout is drawn. Their decks and post scripts are described under Benches as built, at the end of this page. This page holds the definitions that they must follow, including the rules added by the second review of the plan (cases R1 to R5 of ``doc/design_review.rst``).
 
 Settings
 --------
@@ -13,16 +13,16 @@ Settings
      - Settings
      - Figures
    * - osc
-     - code steps from 0 to 31 at t0, the 50 % point of the step, with a differential kick at the tank's kT/C noise level. One run of at least 1 us for each band, vtune (0, 0.9 and 1.8 V) and coarse code.
+     - code steps from 0 to 31 at t0, the 50 % point of the step, with a differential kick at the tank's kT/C noise level. One run of at least 1 us for each band and vtune (0, 0.9 and 1.8 V).
      - ``low_t90_ns``, ``low_idd_ma``, ``high_t90_ns``, ``high_idd_ma``
    * - tune
-     - vtune from 0 to 1.8 V in 0.2 V steps at each coarse code, each point started near its settled state. FFT of the last 100 ns with a Hann window.
+     - vtune from 0 to 1.8 V in 0.2 V steps, each point started near its settled state. FFT of the last 100 ns with a Hann window.
      - ``low_amp_v``, ``low_reject_db``, ``low_range_pct``, ``low_fmin_ghz``, ``low_fmax_ghz`` and the same for high
    * - switch
-     - oscillating in one band, the band pin changes. FFT of a 100 ns window centred 300 ns after the change, at each coarse code.
+     - oscillating in one band, the band pin changes. FFT of a 100 ns window centred 300 ns after the change.
      - ``to_low_reject_db``, ``to_high_reject_db``
 
-Each bench reports the worst figure over its vtune points and coarse codes. The rows that place 1.8 GHz and 2.6 GHz inside the bands are judged at coarse code 0.
+Each bench reports the worst figure over its vtune points. The macro has no coarse code since the band switch replaced the coarse bank.
 
 Band assignment and rejection
 -----------------------------
@@ -42,7 +42,7 @@ t90 is the time after t0 from which the envelope stays at or above 90 % of its f
 Sizing rules
 ------------
 
-The sizing study applies its root conditions at all four coarse codes, besides every corner, both MIM corners and the whole vtune span. The selected root grows at 40 per us or more, enough to reach 0.5 V from the kT/C level of a 3 pF tank within 300 ns with margin, and every other root decays at 15 per us or more, which leaves the old tone 39 dB down 300 ns after a band change.
+The sizing study applies its root conditions at every corner, both MIM corners and the whole vtune span. The selected root grows at 40 per us or more, enough to reach 0.5 V from the kT/C level of a 3 pF tank within 300 ns with margin, and every other root decays at 15 per us or more, which leaves the old tone 39 dB down 300 ns after a band change.
 
 A missing figure fails its row, and no bench prints a stand-in value.
 

@@ -1,6 +1,6 @@
 # Venro
 
-Venro is a library of SKY130 analog layout primitives and a dual-band LC VCO macro built from them. The macro oscillates at 1.8 GHz or 2.6 GHz from a 1.8 V supply, with a fine-tuning pin, a band pin, a coarse MIM bank and a 5-bit tail-current DAC. Every layout is drawn by a Python generator that writes Magic Tcl, every schematic is written from a template of its own or drawn in xschem, and every block is signed off after extraction at five corners.
+Venro is a library of SKY130 analog layout primitives and a dual-band LC VCO macro built from them. The macro oscillates at 1.8 GHz or 2.6 GHz from a 1.8 V supply, with a fine-tuning pin, a band pin that also switches a MIM capacitor onto the tank, and a 5-bit tail-current DAC. Every layout is drawn by a Python generator that writes Magic Tcl, every schematic is written from a template of its own or drawn in xschem, and every block is signed off after extraction at five corners.
 
 ## Getting started
 
@@ -41,7 +41,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | `benches` | ngspice decks that `signoff` runs |
 | `signoff` | sign-off configurations, the locked limits and the list of open items |
 | `tests` | pytest tests, own cases, fixtures and planted faults |
-| `doc` | design review, primitives, the tail DAC, the macro, analysis and studies |
+| `doc` | design review, primitives, the tail DAC, the macro and its benches, analysis, studies and the CI budget |
 
 ## Open items
 
