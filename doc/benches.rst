@@ -106,30 +106,118 @@ Short form
 
 One corner thus simulates 6.03 us of osc, 2.76 us of tune and 1.30 us of switch. The osc kick is a 15 ps current pulse that steps v(outp,outn) by the square root of k T / C, with T taken from ``temper`` at the run's temperature. C is one side's tank capacitance at tt for the chosen sizing from ``venro.analysis.transient.elements()``, which is 3.564, 2.569 and 2.496 pF in the low band and 1.526, 0.530 and 0.457 pF in the high band at vtune 0, 0.9 and 1.8 V, or 34 to 95 uV at 27 C. The tune and switch kicks aim at the settled amplitudes of the osc runs at tt, 0.50 V and 0.95 V at vtune 0 and 0.60 V and 1.1 V at vtune 0.9 V in the low and high band.
 
-Figures on the prototype netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three decks were run once at tt and 27 C on a prototype netlist of the macro, made from the primitives' netlists for development before the schematic existed. Each deck ran in a scratch copy that adds ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt``, ``.temp 27``, ``.param vdd=1.8`` and the prototype's netlists, as ``ngspice -b DECK`` on one core with signoff's start-up settings, two decks at a time. The figures are those printed by ``.venv/bin/python -m venro.measure.osc FOLDER`` and its two siblings on the files of those runs.
+``signoff run signoff/vco.toml`` runs the three benches on the xschem schematic of the macro at the five corners. The figures below are those of the 8-core ``.ci/run`` of ``doc/ci_budget.rst``, at commit 0628d6c. A dash is a figure that the bench did not print, for the reason given below the table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - ngspice time
-     - Figures
-   * - osc
-     - 687 s
-     - ``low_t90_ns`` 20.08, ``low_idd_ma`` 4.910, ``high_t90_ns`` 676.9, ``high_idd_ma`` 4.909
-   * - tune
-     - 309 s
-     - ``low_amp_v`` 0.4908, ``low_reject_db`` 53.93, ``low_range_pct`` 7.432, ``low_fmin_ghz`` 1.8023, ``low_fmax_ghz`` 1.9414, ``high_amp_v`` 0.4187, ``high_reject_db`` 52.96, and no high range
-   * - switch
-     - 177 s
-     - ``to_low_reject_db`` 53.92, ``to_high_reject_db`` 53.81
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - cold
+     - hot
+     - Unit
+   * - ``tune.low_amp_v``
+     - 0.521
+     - 0.551
+     - 0.485
+     - 0.565
+     - 0.485
+     - V
+   * - ``tune.low_reject_db``
+     - 53.6
+     - 53.7
+     - 53.7
+     - 53.7
+     - 53.5
+     - dB
+   * - ``tune.low_range_pct``
+     - 7.45
+     - 6.85
+     - 7.87
+     - 7.44
+     - 7.43
+     - %
+   * - ``tune.low_fmin_ghz``, ``tune.low_fmax_ghz``
+     - 1.7931, 1.9317
+     -
+     -
+     -
+     -
+     - GHz
+   * - ``tune.high_amp_v``
+     - 0.865
+     - 0.979
+     - 9.7e-11
+     - 1.030
+     - 0.274
+     - V
+   * - ``tune.high_reject_db``
+     - 44.6
+     - 53.7
+     - \-
+     - 53.3
+     - 32.2
+     - dB
+   * - ``tune.high_range_pct``
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+     - %
+   * - ``osc.low_t90_ns``
+     - 22.5
+     - 23.5
+     - 20.6
+     - 15.4
+     - 24.5
+     - ns
+   * - ``osc.high_t90_ns``
+     - 271.9
+     - 172.7
+     - \-
+     - 126.5
+     - \-
+     - ns
+   * - ``osc.low_idd_ma``
+     - 4.917
+     - 4.896
+     - 4.931
+     - 4.904
+     - 4.922
+     - mA
+   * - ``osc.high_idd_ma``
+     - 4.908
+     - 4.891
+     - 4.927
+     - 4.898
+     - 4.916
+     - mA
+   * - ``switch.to_low_reject_db``
+     - 53.9
+     - 54.0
+     - 53.9
+     - 54.0
+     - 54.0
+     - dB
+   * - ``switch.to_high_reject_db``
+     - 53.9
+     - 53.9
+     - 53.5
+     - 53.8
+     - 52.7
+     - dB
 
-The high band tunes from 2.402 GHz at vtune 0 to 3.185 GHz at 1.8 V, and between 0.4 V and 1.2 V its neighbouring points lie 6.1, 7.6, 6.1 and 5.5 % apart. The 4 % rule therefore withholds ``high_range_pct``, ``high_fmin_ghz`` and ``high_fmax_ghz``, although the tone stays on one mode throughout. At vtune 1.8 V the high band settles at 3.185 GHz with 0.42 V, 677 ns after t0, which sets ``high_t90_ns``. The low band reaches down to 1.8023 GHz at vtune 0. A rejection near 54 dB at every point is the floor of the Hann FFT for a clean tone, a sidelobe just past the guard, and not a second tone. After the change to the low band the high-band tone dies out within a few ns and the low band grows again from the small residue, settled well before the window.
+The rows that place 1.8 GHz in the low band are judged at tt alone, so the bench's fmin and fmax at the other corners are not listed. Every low-band row and both switch and supply rows hold on the schematic.
 
-At 0.11 to 0.14 s of ngspice per simulated ns, the three decks take about 20 core-minutes a corner, or about 98 core-minutes over the five corners, of which osc takes 57.
+The high band tunes on one mode, from 2.384 GHz at vtune 0 V to 3.163 GHz at 1.8 V at tt, but its neighbouring 0.2 V points lie 6.0 % apart at tt, 4.2 % at ss, 5.6 % at cold and 7.1 % at hot, so the 4 % rule withholds ``high_range_pct``, and with it ``high_fmin_ghz`` and ``high_fmax_ghz``, at every corner. At ff the high band stops in the tune run at vtune 1.4 V and above, so its amplitude falls to the noise and the bench prints no rejection, and in the osc runs it does not start from the kT/C kick at vtune 0.9 and 1.8 V. At hot it does not start at 1.8 V within the run. In an osc run at ff at vtune 0.9 V, the kicked tone grew for about 250 ns after the code step and then decayed (``signoff run signoff/vco.toml`` at commit f154d11). These are misses of the design on the schematic, and they stand in ``signoff/pending`` with their figures.
+
+A rejection near 54 dB is the floor of the Hann FFT for a clean tone, a sidelobe just past the guard, and not a second tone.
 
 Recorded mode-hop case
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -63,7 +63,27 @@ The schematic is drawn in six groups. The core pair ``pair_nr`` has both drains 
 Gate bias
 ---------
 
-Each gate is biased from vb through a ``res_bias_mid`` of 200 kohm. The centre tap of Lg lies outside the macro, so Rg cannot sit there, and a resistor from each gate to vb loads the gate network in the odd mode as well. With ``res_bias_gate`` of 10 kohm in that place, a run of the prototype netlist at ff in the high band at vtune 0.9 V decayed from its kick to 1e-12 V within 200 ns, and with 200 kohm it grew to 0.9 V. The 200 kohm leg adds about 2 % to the loss of Lg, whose own parallel resistance is 4.18 kohm. The gates draw no DC current, so they sit at vb.
+Each gate is biased from vb through a ``res_bias_mid`` of 200 kohm. The centre tap of Lg lies outside the macro, so Rg cannot sit there, and a resistor from each gate to vb loads the gate network in the odd mode as well. The 200 kohm leg adds about 2 % to the loss of Lg, whose own parallel resistance is 4.18 kohm. The gates draw no DC current, so they sit at vb.
+
+``res_bias_gate`` of 10 kohm in that place was tried first. The table compares ``signoff run signoff/vco.toml`` at commit d0a9e16, with 10 kohm, and at commit f154d11, with 200 kohm, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 kohm
+     - 200 kohm
+   * - ``switch.to_high_reject_db`` at ff
+     - -33.7 dB, the low band kept
+     - 53.1 dB
+   * - ``osc.high_t90_ns`` at tt, vtune 1.8 V
+     - 675.9 ns
+     - 281.6 ns
+   * - ``tune.low_fmin_ghz`` at tt
+     - 1.8023 GHz
+     - 1.7931 GHz
+
+With either value the high band does not start from the kT/C kick at ff at vtune 0.9 and 1.8 V and at hot at 1.8 V.
 
 Ports
 -----

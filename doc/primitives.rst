@@ -1302,7 +1302,7 @@ Checks against the kit
      - 3.038 ohm
      - 3.161 ohm
 
-The hand figure lies 3.9 % low, and the test allows 10 %, so a factor of two fails. The test then runs ``benches/band_switch.sp`` on the schematic at tt and compares each side's Q with 1/(w Cband Ron/2) at 1.8 GHz, with Cband from the kit's MIM parameters, 2053.5 fF, and the simulated Ron, which gives 27.25. The schematic gives 28.21 and 26.38. Its one switch instance has ta as its drain, and the kit's model splits the series resistance as 1.527 and 1.633 ohm between the sides, which swap when drain and source are swapped. Their sum gives a Q of 27.26. The test allows 8 % a side and 1 % for the sum. The extracted cell alternates drain and source between its fingers, and the series resistances of its sides agree within 0.1 %. Its wiring adds about 1.86 ohm a side at tt, which lowers the Q from 27.2 to 12.0.
+The hand figure lies 3.9 % low, and the test allows 10 %, so a factor of two fails. The test then runs ``benches/band_switch.sp`` on the schematic at tt and compares each side's Q with 1/(w Cband Ron/2) at 1.8 GHz, with Cband from the kit's MIM parameters, 2053.5 fF, and the simulated Ron, which gives 27.25. The schematic gives 28.26 and 26.34. Its one switch instance has ta as its drain, and the kit's model splits the series resistance as 1.524 and 1.635 ohm between the sides, which swap when drain and source are swapped. Their sum gives a Q of 27.26. The test allows 8 % a side and 1 % for the sum. The extracted cell alternates drain and source between its fingers, and the series resistances of its sides agree within 0.1 %. Its wiring adds about 1.86 ohm a side at tt, which lowers the Q from 27.2 to 12.0.
 
 The same test runs both benches on a stand-in cell of ideal parts, with unequal Cband on the two sides, a terminal capacitance, the returns and a switch conductance set by a gate that falls 1.5 V per volt of band. Nodal analysis of the stand-in gives each side's figures, and the benches agree within 0.01 % in AC and 0.05 % for the loss, with the threshold at 0.600 V. ``tests/test_measure_loss.py`` holds the post-processor to its settling rule just inside and just past 1 % in both directions, and makes it fail on a missing, repeated, garbled or non-finite power and on a missing log. These figures were printed by ``.venv/bin/python -m pytest -s tests/test_band_switch_bench.py``.
 
