@@ -178,25 +178,24 @@ def sizes_for(ohms, width_um, trim=0):
         raise GeneratorError(f"width: {width_um} um is not one of the kit's widths "
                              f"{', '.join(_um(width) for width in WIDTHS)} um")
     model_length = (ohms - 2 * head_ohms(width_nm)) * effective_width_nm(width_nm) / SHEET_OHMS + LENGTH_LOSS
-    length_nm = round((model_length - EXTRACTED_GROWTH) / rules.GRID) * rules.GRID
-    if model_length < MODEL_LENGTH_MIN:
-        raise GeneratorError(f"ohms: {ohms:g} ohm at a width of {width_um} um needs an l of {model_length / 1000:.3g} um, "
-                             f"below the kit's least l of {_um(MODEL_LENGTH_MIN)} um")
-    if length_nm > LENGTH_MAX:
-        raise GeneratorError(f"ohms: {ohms:g} ohm at a width of {width_um} um needs a body of {_um(length_nm)} um, "
-                             f"longer than the straight body of {_um(LENGTH_MAX)} um that this generator draws")
+    length_nm = _drawn_length("ohms", "body", ohms, width_um, model_length)
     if not trim:
         return Sizes(width_nm, length_nm)
 
     trim_model_length = (trim - trim_head_ohms(width_nm)) * trim_effective_width_nm(width_nm) / TRIM_SHEET_OHMS - TRIM_LENGTH_GAIN
-    trim_length_nm = round((trim_model_length - EXTRACTED_GROWTH) / rules.GRID) * rules.GRID
-    if trim_model_length < MODEL_LENGTH_MIN:
-        raise GeneratorError(f"trim: {trim:g} ohm at a width of {width_um} um needs an l of {trim_model_length / 1000:.3g} um, "
+    return Sizes(width_nm, length_nm, _drawn_length("trim", "trim", trim, width_um, trim_model_length))
+
+
+def _drawn_length(parameter, part, ohms, width_um, model_length):
+    """The drawn length in nm on the grid for the kit's l of model_length nm, refused outside the kit and the generator."""
+    length_nm = round((model_length - EXTRACTED_GROWTH) / rules.GRID) * rules.GRID
+    if model_length < MODEL_LENGTH_MIN:
+        raise GeneratorError(f"{parameter}: {ohms:g} ohm at a width of {width_um} um needs an l of {model_length / 1000:.3g} um, "
                              f"below the kit's least l of {_um(MODEL_LENGTH_MIN)} um")
-    if trim_length_nm > LENGTH_MAX:
-        raise GeneratorError(f"trim: {trim:g} ohm at a width of {width_um} um needs a trim of {_um(trim_length_nm)} um, "
+    if length_nm > LENGTH_MAX:
+        raise GeneratorError(f"{parameter}: {ohms:g} ohm at a width of {width_um} um needs a {part} of {_um(length_nm)} um, "
                              f"longer than the straight body of {_um(LENGTH_MAX)} um that this generator draws")
-    return Sizes(width_nm, length_nm, trim_length_nm)
+    return length_nm
 
 
 def checked_sizes(cell_or_dict, overrides=None):
