@@ -503,7 +503,7 @@ Varactor array
 
 Each finger is a ``sky130_fd_pr__cap_var_lvt``, a poly gate (c0) across n-tap diffusion in n-well, whose well is c1 and whose third terminal is the substrate. The fingers stand in one row as two halves, A and B, in the order A B B A repeated, which puts both halves' centroids on the middle of the row for any even number of fingers per half. One dummy finger at each end has its gate on the well of half A, so both sides of LVS keep it as a varactor with c0 and c1 joined. The four terminal nets are parameters of the cell. Halves whose wells are one net share one n-well, and otherwise each run of fingers of one half has an n-well of its own, 1.27 um from the next.
 
-The schematic gives each half one kit varactor with ``m`` set to its finger count, and the dummies one more. ngspice then evaluates the kit's charge expression once a half instead of once a finger, which made a 40 ns transient of a development netlist of the macro, run with ``ngspice -b`` at tt on one core, five times faster, 0.12 s against 0.59 s per simulated ns. LVS merges the drawn fingers in parallel and compares the count with ``m``. ``tests/test_layout_caps.py`` checks in an AC run at 2 GHz that one instance with m = 30 gives the capacitance of 30 instances within 1e-6. Each half then draws one mismatch sample for all its fingers, so rows with mismatch samples that depend on the varactors are judged on the extracted netlist, which keeps every finger.
+The schematic gives each half one kit varactor with ``m`` set to its finger count, and the dummies one more. ngspice then evaluates the kit's charge expression once a half instead of once a finger, which made a 40 ns transient of a development netlist of the macro, run with ``ngspice -b`` at tt on one core, five times faster, 0.12 s against 0.59 s per simulated ns. LVS merges the drawn fingers in parallel and compares the count with ``m``. ``tests/test_layout_caps.py`` checks in an AC run at 2 GHz that one instance with m = 30 gives the capacitance of 30 instances within 1e-6, and in a transient with a swing of 0.8 V about 0.9 V at 2 GHz the same peak current within 1e-4. Each half then draws one mismatch sample for all its fingers, so rows with mismatch samples that depend on the varactors are judged on the extracted netlist, which keeps every finger.
 
 Every gate is contacted at both ends, since the kit's model takes its gate resistance to be that of a gate fed from both ends. At the top, the gates of A meet a metal2 bus over their contacts and the gates of B rise past it to a second bus beyond, and at the bottom the roles are exchanged. A metal3 column at the left end of the row joins the two buses of A, and one at the right end joins those of B. The two gate buses on each side are 0.8 um apart, because they run along the whole row. The well contacts between the gates run in metal1 to a well bus above and below the row. A p-tap ring around the row ties the substrate.
 

@@ -217,10 +217,17 @@ def test_a_grouped_varactor_equals_its_repeated_fingers():
     sizes = library.CELLS["cv_pair"]
     finger = f"sky130_fd_pr__cap_var_lvt w={sizes['width']:g} l={sizes['length']:g}"
     repeated = [f"xr{index} r tune 0 {finger}" for index in range(sizes["fingers"])]
-    lines = [*devices.header("grouped varactor", "tt", 27), "vr r 0 dc 0.9 ac 1", "vg g 0 dc 0.9 ac 1",
+    # a large swing across the transition checks the charge itself, and AC its derivative at one bias
+    swing = "dc 0.9 ac 1 sin(0.9 0.8 2e9)"
+    lines = [*devices.header("grouped varactor", "tt", 27), f"vr r 0 {swing}", f"vg g 0 {swing}",
              "vtune tune 0 0.3", *repeated, f"xg g tune 0 {finger} m={sizes['fingers']}", ".control",
              "ac lin 1 2e9 2e9", "let repeated = imag(-i(vr))", "let grouped = imag(-i(vg))",
-             "print repeated grouped", ".endc", ".end"]
-    values = devices.simulate("grouped_varactor", "\n".join(lines) + "\n", ["repeated", "grouped"])
-    assert values["repeated"] > 0
+             "print repeated grouped", "tran 2p 2n", "let charging_repeated = -i(vr)", "let charging_grouped = -i(vg)",
+             "meas tran peak_repeated max charging_repeated from=1n to=2n",
+             "meas tran peak_grouped max charging_grouped from=1n to=2n", "print peak_repeated peak_grouped",
+             ".endc", ".end"]
+    names = ["repeated", "grouped", "peak_repeated", "peak_grouped"]
+    values = devices.simulate("grouped_varactor", "\n".join(lines) + "\n", names)
+    assert values["repeated"] > 0 and values["peak_repeated"] > 0
     assert math.isclose(values["grouped"], values["repeated"], rel_tol=1e-6)
+    assert math.isclose(values["peak_grouped"], values["peak_repeated"], rel_tol=1e-4)
