@@ -201,7 +201,7 @@ Figures on the schematic
    * - ``switch.to_low_reject_db``
      - 53.9
      - 54.0
-     - 53.9
+     - \-
      - 54.0
      - 54.0
      - dB
@@ -213,7 +213,9 @@ Figures on the schematic
      - 52.7
      - dB
 
-The rows that place 1.8 GHz in the low band are judged at tt alone, so the bench's fmin and fmax at the other corners are not listed. Every low-band row and both switch and supply rows hold on the schematic.
+The rows that place 1.8 GHz in the low band are judged at tt alone, so the bench's fmin and fmax at the other corners are not listed. Every low-band row, ``band_switch_to_high`` and both supply rows hold on the schematic.
+
+The switch post gives a figure only when the record oscillates before the change, with its tone in the old band's window and at least 0.1 V, since otherwise the run does not switch bands. At ff the high band does not oscillate at vtune 0.9 V, so ``to_low_reject_db`` is not printed there. The run of the table printed 53.9 dB at ff before this rule was added, from a low band that started anew, and the same run's records give no figure under it (``python -m venro.measure.switch`` on the records of that run).
 
 The high band tunes on one mode, from 2.384 GHz at vtune 0 V to 3.163 GHz at 1.8 V at tt, but its neighbouring 0.2 V points lie 6.0 % apart at tt, 4.2 % at ss, 5.6 % at cold and 7.1 % at hot, so the 4 % rule withholds ``high_range_pct``, and with it ``high_fmin_ghz`` and ``high_fmax_ghz``, at every corner. At ff the high band stops in the tune run at vtune 1.4 V and above, so its amplitude falls to the noise and the bench prints no rejection, and in the osc runs it does not start from the kT/C kick at vtune 0.9 and 1.8 V. At hot it does not start at 1.8 V within the run. In an osc run at ff at vtune 0.9 V, the kicked tone grew for about 250 ns after the code step and then decayed (``signoff run signoff/vco.toml`` at commit f154d11). These are misses of the design on the schematic, and they stand in ``signoff/pending`` with their figures.
 

@@ -258,12 +258,12 @@ def test_tune_amplitude_and_rejection_against_a_hand_calculation(tmp_path, capsy
 
 # band change
 
-def switch_folder(folder, rejections):
+def switch_folder(folder, rejections, before_volts=0.5, before_ghz=None):
     time = grid(switch.STOP)
     for band, decibels in rejections.items():
-        before = GIGAHERTZ[switch.CHANGES[band]]
+        before = before_ghz or GIGAHERTZ[switch.CHANGES[band]]
         fading = np.where(time < switch.CHANGE, 1.0, 10 ** (-decibels / 20))
-        volts = (tones(time, [(before, 0.5)]) * fading
+        volts = (tones(time, [(before, before_volts)]) * fading
                  + tones(time, [(GIGAHERTZ[band], 0.5)]) * (time >= switch.CHANGE))
         write_record(folder / switch.file_name(band), time, volts)
     return folder
@@ -274,6 +274,25 @@ def test_switch_prints_the_rejection_of_the_new_band(tmp_path, capsys):
     figures, _ = printed(capsys)
     assert figures["to_low_reject_db"] == pytest.approx(45.0, abs=0.2)
     assert figures["to_high_reject_db"] == pytest.approx(33.0, abs=0.2)
+
+
+@pytest.mark.parametrize("volts, passed", [(0.098, False), (0.102, True)])
+def test_switch_needs_the_old_band_oscillating_before_the_change(tmp_path, capsys, volts, passed):
+    # the old band's amplitude just below and just above 0.1 V
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, before_volts=volts))]) == 0
+    figures, comments = printed(capsys)
+    assert ("to_low_reject_db" in figures) is passed
+    assert ("to_high_reject_db" in figures) is passed
+    if not passed:
+        assert any("the amplitude before the change is below 0.1 V" in line for line in comments)
+
+
+def test_switch_that_starts_in_the_wrong_band_gives_no_figure(tmp_path, capsys):
+    # both runs begin on a tone in the low window, so the run that should start in the high band gives no figure
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, before_ghz=GIGAHERTZ["low"]))]) == 0
+    figures, comments = printed(capsys)
+    assert "to_low_reject_db" not in figures and "to_high_reject_db" in figures
+    assert any("does not lie in the high window" in line for line in comments)
 
 
 def test_switch_that_stays_in_the_old_band_gives_a_negative_rejection(tmp_path, capsys):

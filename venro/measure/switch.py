@@ -1,7 +1,7 @@
 import sys
 
 from venro.measure import MeasureError
-from venro.measure.envelope import FINAL
+from venro.measure.envelope import FINAL, MINIMUM
 from venro.measure.post import DIFFERENTIAL, amplitude, load, run
 from venro.measure.spectrum import tone
 
@@ -18,8 +18,9 @@ def file_name(band):
 
 
 def state(time, volts, band, start, stop):
-    """The tone for the asked band from start to stop, or None, and a comment on it and the amplitude."""
-    words, found = [], None
+    """The tone for the asked band from start to stop and the amplitude, each None when it cannot be read, and a
+    comment on both."""
+    words, found, level = [], None, None
     try:
         found = tone(time, volts, start, stop, band)
     except MeasureError as error:
@@ -29,10 +30,20 @@ def state(time, volts, band, start, stop):
         words.append(f"peak {found.gigahertz:.4f} GHz in {where} window")
         words.append(f"rejection {found.rejection:.1f} dB" if found.rejection is not None else found.reason)
     try:
-        words.append(f"{amplitude(time, volts, start, stop):.4f} V")
+        level = amplitude(time, volts, start, stop)
+        words.append(f"{level:.4f} V")
     except MeasureError as error:
         words.append(str(error))
-    return found, ", ".join(words)
+    return found, level, ", ".join(words)
+
+
+def oscillating(found, level, band):
+    """Why the record does not oscillate in band before the change, or None when it does."""
+    if found is None or found.band != band:
+        return f"the tone before the change does not lie in the {band} window"
+    if level is None or level < MINIMUM:
+        return f"the amplitude before the change is below {MINIMUM:g} V"
+    return None
 
 
 def figures(folder):
@@ -41,11 +52,14 @@ def figures(folder):
     for band, before in CHANGES.items():
         time, columns = records[band]
         differential = columns[DIFFERENTIAL]
-        _, comment = state(time, differential, before, CHANGE - FINAL, CHANGE - 1e-9)
+        earlier, level, comment = state(time, differential, before, CHANGE - FINAL, CHANGE - 1e-9)
         comments.append(f"to {band}, before the change: {comment}")
-        settled, comment = state(time, differential, band, CHANGE + OBSERVE - SPAN / 2, CHANGE + OBSERVE + SPAN / 2)
+        settled, _, comment = state(time, differential, band, CHANGE + OBSERVE - SPAN / 2, CHANGE + OBSERVE + SPAN / 2)
         comments.append(f"to {band}, {OBSERVE * 1e9:g} ns after it: {comment}")
-        if settled is None or settled.rejection is None:
+        missing = oscillating(earlier, level, before)
+        if missing:
+            comments.append(f"no to_{band}_reject_db: {missing}")
+        elif settled is None or settled.rejection is None:
             comments.append(f"no to_{band}_reject_db: " + (settled.reason if settled else "the window has no spectrum"))
         else:
             found[f"to_{band}_reject_db"] = settled.rejection
