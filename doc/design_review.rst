@@ -89,7 +89,7 @@ These cases were found by reading the plan. Each holds for the plan as written. 
      - A root that decays at 10 per us falls by only 26 dB in 300 ns, so a band change can miss 30 dB of rejection while an FFT window that starts at 300 ns still reads about 30 dB.
      - high
      - Every other root decays at 15 per us or more (39 dB in 300 ns), and the switch bench centres its 100 ns window 300 ns after the band change.
-     - The sizing study requires a decay of 15 per us on every other root. The switch bench, ``benches/switch.sp`` with ``venro/measure/switch.py``, centres its 100 ns window 300 ns after the band change (``test_switch_deck_matches_its_post``, ``test_switch_prints_the_rejection_of_the_new_band``).
+     - The sizing study requires a decay of 15 per us on every other root. The switch bench, ``benches/switch.sp`` with ``venro/measure/switch.py``, centres its 100 ns window 300 ns after the band change and gives a figure only when the old band oscillated before it (``test_switch_deck_matches_its_post``, ``test_switch_prints_the_rejection_of_the_new_band``, ``test_switch_needs_the_old_band_oscillating_before_the_change``). On the schematic ``band_switch_to_high`` holds, and ``band_switch_to_low`` has no figure at ff, where the high band does not oscillate before the change.
    * - R5
      - A 1 mV kick is 27 times the kT/C noise of a 3 pF tank (37 uV), so a macro that reads 290 ns on the bench starts in about 420 ns from noise.
      - high
