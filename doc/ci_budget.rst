@@ -51,6 +51,11 @@ Whole run
    * - 8 cores
      - ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone
      - 22 min 20 s, at commit 0628d6c
+   * - 2 cores
+     - ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone
+     - 55 min 24 s, at commit a8df791
+
+Both runs were green, with 1190 tests passed and both sign-offs OPEN. On 2 cores pytest took 6 min 12 s and the macro benches most of the rest, since their 79 core-minutes take 40 minutes on two cores at best. The 60-minute limit on 2 cores holds with 4.6 minutes to spare, and the 45-minute limit on 8 cores with 22.7 minutes. At 0.08 to 0.10 s of ngspice per simulated ns, the 9.2 core-minutes of that margin hold about 5.5 us more of macro simulation in all, less than one more corner of the osc bench.
 
 Step of 10 ps
 -------------
