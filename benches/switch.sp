@@ -8,10 +8,11 @@
 .param start=0 kick=0.6 cnode=2.713p
 .param t0=5n change=300n
 
-* supplies and pins, code 31 from the start
+* supplies and pins, code 31 from the start. The run that ends in the high band then holds vtune at 0 V and at
+* 1.8 V for 150 ns each, and the other run stops before the first of those steps.
 vdd vdd 0 {vdd}
 iref vdd iref 153.7u
-vvtune vtune 0 0.9
+vvtune vtune 0 pwl(0 0.9 650n 0.9 651n 0 800n 0 801n 1.8)
 vband band 0 pwl(0 {start * vdd} {change - 0.5n} {start * vdd} {change + 0.5n} {(1 - start) * vdd})
 
 xdut vdd 0 outp outn ct l2p l2n gp gn vtune band vdd vdd vdd vdd vdd iref vdd vco_dualband
@@ -28,14 +29,14 @@ xlgn gn gc inductor l=15.13n
 vkick kickshape 0 pulse(0 1 {t0} 5p 5p 10p 1 2)
 bkick outn outp i = {kick * cnode / 2 / 15p} * v(kickshape)
 
-.save v(outp) v(outn) i(vdd)
+.save v(outp) v(outn) i(vdd) v(xdut.xswitch.ta) v(xdut.xswitch.gate) v(xdut.xswitch.tb)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-tran 10p 650n 0 10p
-wrdata switch_to_high.txt v(outp,outn) i(vdd)
+tran 10p 950n 0 10p
+wrdata switch_to_high.txt v(outp,outn) i(vdd) v(xdut.xswitch.ta) v(xdut.xswitch.gate) v(xdut.xswitch.tb)
 destroy all
 
 alterparam start=1
@@ -43,7 +44,7 @@ alterparam kick=1.1
 alterparam cnode=0.607p
 reset
 tran 10p 650n 0 10p
-wrdata switch_to_low.txt v(outp,outn) i(vdd)
+wrdata switch_to_low.txt v(outp,outn) i(vdd) v(xdut.xswitch.ta) v(xdut.xswitch.gate) v(xdut.xswitch.tb)
 destroy all
 .endc
 

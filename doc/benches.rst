@@ -19,8 +19,8 @@ Settings
      - vtune from 0 to 1.8 V in 0.2 V steps, each point started near its settled state. FFT of the last 100 ns with a Hann window.
      - ``low_amp_v``, ``low_reject_db``, ``low_range_pct``, ``low_fmin_ghz``, ``low_fmax_ghz`` and the same for high
    * - switch
-     - oscillating in one band, the band pin changes. FFT of a 100 ns window centred 300 ns after the change.
-     - ``to_low_reject_db``, ``to_high_reject_db``
+     - oscillating in one band, the band pin changes. FFT of a 100 ns window centred 300 ns after the change. The high band is then held at vtune 0 and 1.8 V, and the band switch's nfet is probed throughout.
+     - ``to_low_reject_db``, ``to_high_reject_db``, ``device_v``
 
 Each bench reports the worst figure over its vtune points. The macro has no coarse code since the band switch replaced the coarse bank.
 
@@ -49,7 +49,7 @@ A missing figure fails its row, and no bench prints a stand-in value.
 Benches as built
 ----------------
 
-Each bench is an ngspice deck in ``benches/`` with a post script in ``venro.measure``. A deck instantiates ``vco_dualband`` with vb on vdd and a 153.7 uA source from the vdd node into iref, so that i(vdd) holds the DAC reference too, and attaches the inductors of ``benches/inductor.spice``. Every transient runs at a 10 ps maximum step and writes v(outp,outn) and i(vdd) to a file of its own with wrdata. The post reads those files in ``$SIGNOFF_DIR``, or in a folder given as its argument, and prints its figures as ``name = number``. A figure that the rules above withhold is left out, and its reasons are printed as comment lines that begin with ``#``. A missing file, a garbled or cut row, or a record that ends before the deck's stop time makes the post exit with status 1 and print no figure at all.
+Each bench is an ngspice deck in ``benches/`` with a post script in ``venro.measure``. A deck instantiates ``vco_dualband`` with vb on vdd and a 153.7 uA source from the vdd node into iref, so that i(vdd) holds the DAC reference too, and attaches the inductors of ``benches/inductor.spice``. Every transient runs at a 10 ps maximum step and writes v(outp,outn) and i(vdd) to a file of its own with wrdata, and the switch bench adds the drain ta, gate and source tb of the band switch's nfet. The post reads those files in ``$SIGNOFF_DIR``, or in a folder given as its argument, and prints its figures as ``name = number``. A figure that the rules above withhold is left out, and its reasons are printed as comment lines that begin with ``#``. A missing file, a garbled or cut row, or a record that ends before the deck's stop time makes the post exit with status 1 and print no figure at all.
 
 .. list-table:: Inductor model, each side
    :header-rows: 1
@@ -100,11 +100,11 @@ Short form
      - the 100 ns before each step and before the end, 200 to 300 ns for vtune 0 up to 1280 to 1380 ns for 1.8 V
    * - ``benches/switch.sp``, ``python -m venro.measure.switch``
      - low to high and high to low band, vtune 0.9 V
-     - code 31 from the start and a kick of about the settled amplitude at t0, then the band pin changes with a 1 ns edge centred at 300 ns
-     - 650 ns
-     - 550 to 650 ns
+     - code 31 from the start and a kick of about the settled amplitude at t0, then the band pin changes with a 1 ns edge centred at 300 ns. The run into the high band then steps vtune to 0 V at 650 ns and to 1.8 V at 800 ns.
+     - 950 ns into the high band, 650 ns into the low band
+     - 550 to 650 ns, and the last 100 ns of each hold for its comment line. ``device_v`` takes the whole of both runs
 
-One corner thus simulates 6.03 us of osc, 2.76 us of tune and 1.30 us of switch. The osc kick is a 15 ps current pulse that steps v(outp,outn) by the square root of k T / C, with T taken from ``temper`` at the run's temperature. C is one side's tank capacitance at tt for the chosen sizing from ``venro.analysis.transient.elements()``, which is 3.564, 2.569 and 2.496 pF in the low band and 1.526, 0.530 and 0.457 pF in the high band at vtune 0, 0.9 and 1.8 V, or 34 to 95 uV at 27 C. The tune and switch kicks aim at the settled amplitudes of the osc runs at tt, 0.50 V and 0.95 V at vtune 0 and 0.60 V and 1.1 V at vtune 0.9 V in the low and high band.
+One corner thus simulates 6.03 us of osc, 2.76 us of tune and 1.60 us of switch. The osc kick is a 15 ps current pulse that steps v(outp,outn) by the square root of k T / C, with T taken from ``temper`` at the run's temperature. C is one side's tank capacitance at tt for the chosen sizing from ``venro.analysis.transient.elements()``, which is 3.564, 2.569 and 2.496 pF in the low band and 1.526, 0.530 and 0.457 pF in the high band at vtune 0, 0.9 and 1.8 V, or 34 to 95 uV at 27 C. The tune and switch kicks aim at the settled amplitudes of the osc runs at tt, 0.50 V and 0.95 V at vtune 0 and 0.60 V and 1.1 V at vtune 0.9 V in the low and high band.
 
 Figures on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -218,6 +218,8 @@ The rows that place 1.8 GHz in the low band are judged at tt alone, so the bench
 The switch post gives a figure only when the record oscillates before the change, with its tone in the old band's window and at least 0.1 V, since otherwise the run does not switch bands. At ff the high band does not oscillate at vtune 0.9 V, so ``to_low_reject_db`` is not printed there. The run of the table printed 53.9 dB at ff before this rule was added, from a low band that started anew, and the same run's records give no figure under it (``python -m venro.measure.switch`` on the records of that run).
 
 The high band tunes on one mode, from 2.384 GHz at vtune 0 V to 3.163 GHz at 1.8 V at tt, but its neighbouring 0.2 V points lie 6.0 % apart at tt, 4.2 % at ss, 5.6 % at cold and 7.1 % at hot, so the 4 % rule withholds ``high_range_pct``, and with it ``high_fmin_ghz`` and ``high_fmax_ghz``, at every corner. At ff the high band stops in the tune run at vtune 1.4 V and above, so its amplitude falls to the noise and the bench prints no rejection, and in the osc runs it does not start from the kT/C kick at vtune 0.9 and 1.8 V. At hot it does not start at 1.8 V within the run. In an osc run at ff at vtune 0.9 V, the kicked tone grew for about 250 ns after the code step and then decayed (``signoff run signoff/vco.toml`` at commit f154d11). These are misses of the design on the schematic, and they stand in ``signoff/pending`` with their figures.
+
+``device_v`` is the largest of \|Vgd\|, \|Vgs\|, \|Vds\|, \|Vdb\| and \|Vsb\| of the band switch's nfet over both runs, with vss as its body. Gate to body is left out, because the channel lies between the gate and the body whenever the gate is high. Each run's comment line names the pair, the time and the lowest terminal voltage.
 
 A rejection near 54 dB is the floor of the Hann FFT for a clean tone, a sidelobe just past the guard, and not a second tone.
 

@@ -18,14 +18,16 @@ IDD = 4.9e-3
 GIGAHERTZ = {"low": 1.9, "high": 2.6}
 
 
-def record_text(time, volts, current=None):
+def record_text(time, volts, current=None, extra=None):
     current = np.full(time.size, -IDD) if current is None else current
-    rows = "\n".join(f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(time, volts, current))
-    return f" time              {DIFFERENTIAL}      {SUPPLY}           \n{rows}\n"
+    columns = [time, volts, current] + list((extra or {}).values())
+    rows = "\n".join(" " + " ".join(f"{value:.10e}" for value in row) for row in zip(*columns))
+    names = " ".join([DIFFERENTIAL, SUPPLY] + list((extra or {}).keys()))
+    return f" time              {names}           \n{rows}\n"
 
 
-def write_record(path, time, volts, current=None):
-    Path(path).write_text(record_text(time, volts, current))
+def write_record(path, time, volts, current=None, extra=None):
+    Path(path).write_text(record_text(time, volts, current, extra))
 
 
 def grid(stop):
@@ -258,14 +260,22 @@ def test_tune_amplitude_and_rejection_against_a_hand_calculation(tmp_path, capsy
 
 # band change
 
-def switch_folder(folder, rejections, before_volts=0.5, before_ghz=None):
-    time = grid(switch.STOP)
+def switch_terminals(time, level=1.0, swing=0.3, gate=0.0):
+    """The switch's drain and source in antiphase about level at the high band's tone, and its gate held."""
+    sine = tones(time, [(GIGAHERTZ["high"], 1.0)])
+    return {switch.SWITCH["ta"]: level + swing * sine, switch.SWITCH["gate"]: np.full(time.size, gate),
+            switch.SWITCH["tb"]: level - swing * sine}
+
+
+def switch_folder(folder, rejections, before_volts=0.5, before_ghz=None, terminals=None):
     for band, decibels in rejections.items():
+        time = grid(switch.STOPS[band])
         before = before_ghz or GIGAHERTZ[switch.CHANGES[band]]
         fading = np.where(time < switch.CHANGE, 1.0, 10 ** (-decibels / 20))
         volts = (tones(time, [(before, before_volts)]) * fading
                  + tones(time, [(GIGAHERTZ[band], 0.5)]) * (time >= switch.CHANGE))
-        write_record(folder / switch.file_name(band), time, volts)
+        make = (terminals or {}).get(band, switch_terminals)
+        write_record(folder / switch.file_name(band), time, volts, extra=make(time))
     return folder
 
 
@@ -299,6 +309,73 @@ def test_switch_that_stays_in_the_old_band_gives_a_negative_rejection(tmp_path, 
     assert switch.main([str(switch_folder(tmp_path, {"low": -20.0, "high": 40.0}))]) == 0
     figures, _ = printed(capsys)
     assert figures["to_low_reject_db"] < -19
+
+
+def test_switch_device_voltage_against_a_hand_calculation(tmp_path, capsys):
+    # terminals at 1.0 V +- 0.6 V with the gate at 0.05 V: 1.6 V from either terminal to the body, 1.55 V to the
+    # gate and 1.2 V between them
+    terminals = {"high": lambda time: switch_terminals(time, 1.0, 0.6, 0.05),
+                 "low": lambda time: switch_terminals(time, 1.0, 0.2, 0.05)}
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, terminals=terminals))]) == 0
+    figures, comments = printed(capsys)
+    assert figures["device_v"] == pytest.approx(1.6, abs=1e-4)
+    assert any("to high, switch: largest 1.6000 V from ta to vss" in line or
+               "to high, switch: largest 1.6000 V from tb to vss" in line for line in comments)
+    assert any("terminals down to 0.4000 V" in line for line in comments)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_switch_device_voltage_takes_the_larger_run(tmp_path, capsys, order):
+    larger, smaller = order
+    terminals = {larger: lambda time: switch_terminals(time, 1.0, 0.8), smaller: lambda time: switch_terminals(time, 1.0, 0.5)}
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, terminals=terminals))]) == 0
+    assert printed(capsys)[0]["device_v"] == pytest.approx(1.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, volts, pairs", [
+    ("gate high, terminals just below ground", (-0.1, 0.05, 1.8), {"ta to gate", "gate to tb"}),
+    ("terminals apart about ground", (0.0, 0.95, 0.0), {"ta to tb"}),
+    ("terminals high, gate near ground", (1.2, 0.3, 0.05), {"ta to vss", "tb to vss"})])
+def test_switch_device_voltage_takes_the_larger_pair(tmp_path, capsys, case, volts, pairs):
+    level, swing, gate = volts
+    terminals = {band: lambda time: switch_terminals(time, level, swing, gate) for band in switch.CHANGES}
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, terminals=terminals))]) == 0
+    figures, comments = printed(capsys)
+    expected = max(abs(gate - level) + swing, 2 * swing, abs(level) + swing)
+    assert figures["device_v"] == pytest.approx(expected, abs=2e-3), case
+    line = next(line for line in comments if line.startswith("# to high, switch:"))
+    assert re.search(r"from (\w+ to \w+) at", line)[1] in pairs, case
+
+
+def test_switch_device_voltage_leaves_out_gate_to_body(tmp_path, capsys):
+    # the gate at 1.9 V over terminals at 0.2 V +- 0.05 V: 1.75 V from gate to drain or source, 1.9 V to the body
+    terminals = {band: lambda time: switch_terminals(time, 0.2, 0.05, 1.9) for band in switch.CHANGES}
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, terminals=terminals))]) == 0
+    assert printed(capsys)[0]["device_v"] == pytest.approx(1.75, abs=2e-3)
+
+
+@pytest.mark.parametrize("swing", [0.949, 0.951])
+def test_switch_device_voltage_either_side_of_the_limit(tmp_path, capsys, swing):
+    # 1.949 V and 1.951 V against the row's 1.95 V, printed without rounding across it
+    terminals = {"high": lambda time: switch_terminals(time, 1.0, swing)}
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, terminals=terminals))]) == 0
+    assert (printed(capsys)[0]["device_v"] > 1.95) is (swing > 0.95)
+
+
+def test_switch_without_a_device_voltage_fails(tmp_path, capsys):
+    terminals = {"low": lambda time: {name: volts for name, volts in switch_terminals(time).items()
+                                      if name != switch.SWITCH["gate"]}}
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}, terminals=terminals))]) == 1
+    output = capsys.readouterr()
+    assert not re.search(r"(?m)^\w+ = ", output.out)
+    assert "v(xdut.xswitch.gate) 0 times" in output.err
+
+
+def test_switch_comments_on_each_hold(tmp_path, capsys):
+    assert switch.main([str(switch_folder(tmp_path, {"low": 40.0, "high": 40.0}))]) == 0
+    _, comments = printed(capsys)
+    assert [line.split(":")[0] for line in comments if line.startswith("# high band held")] == \
+        ["# high band held at vtune 0 V", "# high band held at vtune 1.8 V"]
 
 
 # broken inputs
@@ -438,10 +515,21 @@ def test_tune_deck_matches_its_post():
 
 def test_switch_deck_matches_its_post():
     text = deck("switch.sp")
-    assert [seconds(stop) for stop in transients(text)] == [pytest.approx(switch.STOP)] * 2
+    assert [seconds(stop) for stop in transients(text)] == [pytest.approx(switch.STOPS["high"]), pytest.approx(switch.STOPS["low"])]
     assert re.search(r"(?m)^\.param t0=5n change=300n$", text) and switch.CHANGE == 300e-9
-    written = re.findall(r"(?m)^wrdata (\S+) v\(outp,outn\) i\(vdd\)$", text)
+    probes = " ".join(switch.SWITCH.values())
+    written = re.findall(rf"(?m)^wrdata (\S+) v\(outp,outn\) i\(vdd\) {re.escape(probes)}$", text)
     assert written == [switch.file_name("high"), switch.file_name("low")]
+    assert re.search(rf"(?m)^\.save v\(outp\) v\(outn\) i\(vdd\) {re.escape(probes)}$", text)
+
+    # vtune stays at 0.9 V to the end of the run into the low band, then steps to each hold at its start
+    source = re.search(r"(?m)^vvtune vtune 0 pwl\((.*)\)$", text)[1].split()
+    corners = [(seconds(source[index]), float(source[index + 1])) for index in range(0, len(source), 2)]
+    assert all(level == 0.9 for time, level in corners if time <= switch.STOPS["low"])
+    for vtune, start, stop in switch.holds():
+        inside = [level for time, level in corners if start + 1e-9 <= time <= stop]
+        assert inside and all(level == pytest.approx(vtune) for level in inside)
+    assert switch.holds()[-1][2] == pytest.approx(switch.STOPS["high"])
 
 
 def test_inductor_model_gives_q_of_10():

@@ -25,9 +25,9 @@ def folder(given):
     raise MeasureError("no folder given and SIGNOFF_DIR is not set")
 
 
-def load(path, stop):
+def load(path, stop, names=VECTORS):
     """Time and columns of a waveform file, refused unless it runs from 0 to the deck's stop time."""
-    time, columns = read(path, VECTORS)
+    time, columns = read(path, names)
     if time[0] != 0:
         raise MeasureError(f"{Path(path).name} begins at {time[0]:g} s, not at 0")
     if time[-1] < stop - END_TOLERANCE:
