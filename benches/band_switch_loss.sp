@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 xdut outp outn band vdd 0 band_switch
 
 .control
-* The run starts from the operating point, where the returns hold the terminals at band, and the mean
+* The run starts from the operating point, where the returns hold the terminals at the divider's tap, and the mean
 * power of each side is taken in the last two spans of 26 cycles. The energy is integrated rather than
 * averaged, since meas avg moves the ends of its span to time points, and 1 ps of the reactive power
 * there is about 1 % of the loss.

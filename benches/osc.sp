@@ -28,7 +28,8 @@ xlgn gn gc inductor l=15.13n
 vkick kickshape 0 pulse(0 1 {t0} 5p 5p 10p 1 2)
 bkick outn outp i = sqrt(1.380649e-23 * (temper + 273.15) / {ctank}) * {cnode} / 2 / 15p * v(kickshape)
 
-.save v(outp) v(outn) i(vdd)
+* the band switch's terminals are saved for their lowest value after the code step in the high band
+.save v(outp) v(outn) i(vdd) v(xdut.xswitch.ta) v(xdut.xswitch.tb)
 
 .control
 set wr_singlescale
@@ -61,6 +62,8 @@ alterparam cnode=1.602p
 reset
 tran 10p 1005n 0 10p
 wrdata osc_high_0.0.txt v(outp,outn) i(vdd)
+meas tran switch_low_v min v(xdut.xswitch.ta)
+meas tran switch_low_v min v(xdut.xswitch.tb)
 destroy all
 
 alterparam vtune=0.9
@@ -69,6 +72,8 @@ alterparam cnode=0.607p
 reset
 tran 10p 1005n 0 10p
 wrdata osc_high_0.9.txt v(outp,outn) i(vdd)
+meas tran switch_low_v min v(xdut.xswitch.ta)
+meas tran switch_low_v min v(xdut.xswitch.tb)
 destroy all
 
 alterparam vtune=1.8
@@ -77,6 +82,8 @@ alterparam cnode=0.533p
 reset
 tran 10p 1005n 0 10p
 wrdata osc_high_1.8.txt v(outp,outn) i(vdd)
+meas tran switch_low_v min v(xdut.xswitch.ta)
+meas tran switch_low_v min v(xdut.xswitch.tb)
 destroy all
 .endc
 

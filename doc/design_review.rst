@@ -113,13 +113,13 @@ These findings were raised against the band switch that the plan added after the
    * - B1
      - With the switch's drain and source held at 0 V when it is off, each terminal follows its output through Cband below ground, and the channel and junctions load each side near 450 Ohm at 0.7 V of swing.
      - high
-     - Drain and source return to the band pin, so they sit at 1.8 V when the switch is off. The sizing takes the off-state loss at 0.9 V of swing from a large-signal run.
-     - The ``[switch_loss]`` rows of the device table (``.venv/bin/python -m venro.analysis.devices``) at both returns. At tt with 200 um the loss is 45 uW, 1.01 mW and 3.22 mW at 0.5, 0.7 and 0.9 V with a 0 V return, and 14.7, 29.0 and 48.1 uW with the 1.8 V return, of which the 20 kOhm returns take 11.6, 22.8 and 37.6 uW. The review's figure of under 0.2 uW is not reproduced, since the returns themselves load each side with about 50 uS.
+     - Drain and source return to a tap of a divider from the band pin, so they sit at 1.0 V when the switch is off and stay above ground at the design swing. The sizing takes the off-state loss at 0.9 V of swing from a large-signal run.
+     - The ``[switch_loss]`` rows of the device table (``.venv/bin/python -m venro.analysis.devices``) at both returns. At tt with 200 um the loss is 45 uW, 1.01 mW and 3.22 mW at 0.5, 0.7 and 0.9 V with a 0 V return, and 14.7, 29.0 and 48.1 uW with the 1.8 V return, of which the 20 kOhm returns take 11.6, 22.8 and 37.6 uW. The review's figure of under 0.2 uW is not reproduced, since the returns themselves load each side with about 50 uS. The table holds no row at the drawn 1.0 V tap, which ``band_loss_off`` judges on the extracted cell, and ``tests/test_band_switch_bench.py`` holds the tap above ground and within 1.95 V at the design swing.
    * - B2
      - A code step pulls both outputs down, couples through Cband onto the switch terminals and drives them below ground, which loads the high band until the bias resistors recover them.
      - high
-     - The 1.8 V return of B1 keeps the terminals reverse-biased through the step.
-     - The code-step run of the chosen sizing at ff and 85 C in the high band (``doc/sizing.rst``, Transistor-level confirmation). The terminals fall from 1.800 V to a DC level of 0.17 V and to 0.107 V at their lowest, and return to 1.800 V. The high band did not start within 1 us at that corner, which lies outside the five corners of the specification.
+     - Not held since the terminals sit at 1.0 V (B5). The step takes them below ground for a while, and the high band is judged by ``startup_high``.
+     - The osc bench prints ``switch_low_v``, the terminals' lowest value in each high-band run (``doc/benches.rst``). With the earlier 1.8 V return, the code-step run of the sizing at ff and 85 C (``doc/sizing.rst``, Transistor-level confirmation) kept them at 0.107 V or above.
    * - B3
      - Inverting only the Cb varactor's control leaves Cband switched in, and Cb alone moves the mode too little to leave the low window, so ``band_low_reject`` would pass.
      - medium
@@ -130,3 +130,8 @@ These findings were raised against the band switch that the plan added after the
      - medium
      - Osc runs end once t90 and both settling windows are read, tune runs start settled, each macro fault runs only where it fails, and the run is timed on 8 and on 2 cores in ``doc/ci_budget.rst``.
      - Not built yet for the macro benches. The core bench of the sizing study runs at 0.02 to 0.06 s per simulated ns with the lumped inductors and an ideal tail (``doc/sizing.rst``, Transistor-level confirmation), which is not the figure of the extracted macro.
+   * - B5
+     - With its terminals returned to vdd, the off switch's nfet saw up to 2.55 V, past the kit's 1.95 V.
+     - high
+     - The returns go to a divider tap at 1.0 V.
+     - ``band_switch_device_v``, met on the schematic.

@@ -106,7 +106,7 @@ Ports
    * - vtune
      - fine tuning, 0 to 1.8 V
    * - band
-     - 0 selects 1.8 GHz, 1 selects 2.6 GHz
+     - 0 selects 1.8 GHz, 1 selects 2.6 GHz. At 1 it draws 100 uA into the band switch's divider
    * - code4 to code0
      - tail current, 0 turns the oscillator off
    * - iref

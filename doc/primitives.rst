@@ -1119,9 +1119,11 @@ The test also extracts ``varactor_array`` and the three fixed MIMs from ``build/
 Band switch
 -----------
 
-``band_switch`` is the tank band switch of the macro. Each output carries Cband, three ``sky130_fd_pr__cap_mim_m3_1`` units in one fixed bank over a metal3 bus, whose bottom plates form the terminal ta on the outp side and tb on the outn side. A series ``sky130_fd_pr__nfet_01v8`` joins ta and tb, and an inverter drives its gate from ``band``, so that band = 0 V turns the switch on and switches Cband onto the outputs in the low band. The switch and the inverter share one p-tap ring on ``vss``. Two returns, ``res_bias_band`` resistors of 20.8 kohm at tt from ta and tb to ``band``, hold the terminals at 0 V with the switch on and at vdd with it off. Each return's trim lies at its ``band`` end, and the junction of its trim and body is left unconnected.
+``band_switch`` is the tank band switch of the macro. Each output carries Cband, three ``sky130_fd_pr__cap_mim_m3_1`` units in one fixed bank over a metal3 bus, whose bottom plates form the terminal ta on the outp side and tb on the outn side. A series ``sky130_fd_pr__nfet_01v8`` joins ta and tb, and an inverter drives its gate from ``band``, so that band = 0 V turns the switch on and switches Cband onto the outputs in the low band. The switch and the inverter share one p-tap ring on ``vss``. Two returns, ``res_bias_band`` resistors of 20.8 kohm at tt, run from ta and tb to the tap of a divider from ``band`` to ``vss``, 8 kohm over 10 kohm of xhigh_po. The tap, and with it both terminals, sits at 0 V with band at 0 V and the switch on, and at 1.0 V with band at vdd and the switch off. Each return's trim lies at its tap end, and the junction of its trim and body is left unconnected.
 
-The two banks sit side by side, the outp bank mirrored to the left of the centre line. Each bank's bottom plates meet in a metal3 bus of 6 um below its row, and its top plates in metal4, which carries the pin. The switch lies centred below the banks with its fingers upright. The strips of ta rise to a bar above the device and those of tb fall across the gate's poly bar to a bar below it, each bar being metal1 under metal2 joined by via1 along its length. A metal3 riser from the left half of the upper bar meets the outp bank's bus, and one from the right half of the lower bar crosses the device to the outn bank's bus, so that each path is wide from the strips to the plates. The inverter sits beside the gate contact inside the switch's ring, and the returns stand in their own rings on either side, each with its upper head on its side's bus and its lower head on the metal2 band line below the cell.
+The off terminals sit at 1.0 V so that each of them, carrying about 0.9 of its output's swing, stays above ground and within the 1.95 V that the kit states for its 1.8 V nfet at the largest high-band swing. Both divider legs are of one material, so the tap is a fixed share of band, 10/18, at every corner. The divider draws 100 uA from ``band`` in the high band. Its Thevenin resistance of 4.4 kohm adds to the returns when the terminals recover after a band change or a code step, and the macro's high band started within 300 ns only with a divider of this order (section Figures).
+
+The two banks sit side by side, the outp bank mirrored to the left of the centre line. Each bank's bottom plates meet in a metal3 bus of 6 um below its row, and its top plates in metal4, which carries the pin. The switch lies centred below the banks with its fingers upright. The strips of ta rise to a bar above the device and those of tb fall across the gate's poly bar to a bar below it, each bar being metal1 under metal2 joined by via1 along its length. A metal3 riser from the left half of the upper bar meets the outp bank's bus, and one from the right half of the lower bar crosses the device to the outn bank's bus, so that each path is wide from the strips to the plates. The inverter sits beside the gate contact inside the switch's ring, and the returns stand in their own rings on either side, each with its upper head on its side's bus and its lower head on a metal3 tap line that runs below the switch. The divider's two legs stand in rings of their own beyond the outn return, the lower leg nearer the switch. The tap line reaches up to the upper head of each leg, the upper leg's lower head drops to the metal2 band line below the cell, and the lower leg's lower head runs in metal2 under the outn return to the switch's ring.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -1141,6 +1143,9 @@ The two banks sit side by side, the outp bank mirrored to the left of the centre
    * - inverter nfet and pfet width, length
      - 1 um and 2 um, 0.15 um
      -
+   * - divider, ``divider_upper`` and ``divider_lower`` at ``divider_width``
+     - 8 kohm and 10 kohm of xhigh_po, 0.69 um wide
+     - a tap of 1.0 V with band at vdd
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1150,11 +1155,11 @@ The two banks sit side by side, the outp bank mirrored to the left of the centre
    * - ``outp``, ``outn``
      - top plates of the two banks, the tank nodes
    * - ``band``
-     - inverter input, 0 V for the low band
+     - inverter input and top of the divider, 0 V for the low band
    * - ``vdd``
      - inverter supply
    * - ``vss``
-     - switch body, inverter ground and the p-tap ring
+     - switch body, inverter ground, foot of the divider and the p-tap ring
 
 Benches
 ~~~~~~~
@@ -1280,7 +1285,7 @@ The off capacitance is what the per-side model adds to the output in the high ba
 Missed rows
 ~~~~~~~~~~~
 
-``band_c_off`` stands in ``signoff/pending`` with 230.3 fF at ss against at most 203.2 fF. The extracted cell carries 46.2 fF between ta and tb, which counts twice with the terminals in antiphase, and 31 to 34 fF from each terminal to the substrate, where the sizing took 15.7 fF of terminal wiring from ``mim_bank``. Most of the coupling between the terminals lies between the neighbouring contact strips of the switch's 48 fingers. Its top-plate wiring is only 6.1 fF to the substrate against the 79.7 fF of the sizing, and 91.2 fF lie between each output and its terminal beside Cband, the metal4 over the MIM that Magic counts on top of the kit's model. The row can be met by a sizing that takes this cell's wiring, which the sizing study's wiring table does not hold yet.
+``band_c_off`` stands in ``signoff/pending`` with 242.0 fF at ss against at most 203.2 fF. The extracted cell carries 46.2 fF between ta and tb, which counts twice with the terminals in antiphase, and 31 to 34 fF from each terminal to the substrate, where the sizing took 15.7 fF of terminal wiring from ``mim_bank``. Most of the coupling between the terminals lies between the neighbouring contact strips of the switch's 48 fingers. Its top-plate wiring is only 6.1 fF to the substrate against the 79.7 fF of the sizing, and 91.2 fF lie between each output and its terminal beside Cband, the metal4 over the MIM that Magic counts on top of the kit's model. The off terminals sit at the divider's 1.0 V, where the sizing's device table holds them at 1.8 V, and the smaller reverse bias of their junctions adds about 10 to 12 fF at each output. The row can be met by a sizing that takes this cell's wiring and bias, which the sizing study's tables do not hold yet.
 
 Before the returns were drawn, the terminals had no DC path but the switch's junctions and sat near 0 V. With band at vdd they swung below ground and the junctions conducted, which gave 290.3 fF of off capacitance at hot and a loss that did not settle at four corners.
 

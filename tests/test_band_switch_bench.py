@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from venro.analysis import devices, sizing
-from venro.layout import library
+from venro.layout import library, resistor
 from venro.measure import loss
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -289,3 +289,37 @@ def test_the_deck_drives_the_sizing_s_swing_about_the_loss_table_s_level():
     assert "vband band 0 {vdd}" in text
     text = BENCH.read_text()
     assert f"ac lin 1 {ON_HERTZ / 1e9:g}g" in text and f"ac lin 1 {OFF_HERTZ / 1e9:g}g" in text
+
+
+def divider_ratio():
+    sizes = library.CELLS["band_switch"]
+    upper, lower = (resistor.checked_sizes({"ohms": sizes[name], "width": sizes["divider_width"]}).ohms
+                    for name in ("divider_upper", "divider_lower"))
+    return lower / (upper + lower), upper + lower
+
+
+@pytest.mark.parametrize("band", [0.0, VDD])
+def test_the_terminals_sit_at_the_divider_s_tap(tmp_path, band):
+    # operating point of the schematic against the divider's ratio and current from the kit's sheet and head values
+    ratio, ohms = divider_ratio()
+    text = simulate(tmp_path, schematic("band_switch") + "\n" + "\n".join([
+        "vp outp 0 1.0", "vn outn 0 1.0", f"vband band 0 {band:g}", "vsupply vdd 0 {vdd}",
+        "xdut outp outn band vdd 0 band_switch", ".control", "op",
+        "let level_a = v(xdut.ta)", "let level_b = v(xdut.tb)", "let level_tap = v(xdut.tap)", "let band_a = -i(vband)",
+        "print level_a level_b level_tap band_a", ".endc"]))
+    found = printed(text)
+    level = band * ratio
+    print(f"\nband {band:g} V: ta {found['level_a']} V, tb {found['level_b']} V, by hand {level:.4f} V; "
+          f"band current {found['band_a'][0] * 1e6:.2f} uA, by hand {band / ohms * 1e6:.2f} uA")
+    for name in ("level_a", "level_b", "level_tap"):
+        assert found[name] == [pytest.approx(level, abs=0.02 * VDD)]
+    assert found["band_a"] == [pytest.approx(band / ohms, rel=0.05, abs=1e-7)]
+
+
+def test_the_tap_keeps_the_off_terminals_inside_the_device_s_range():
+    # each off terminal carries about 0.9 of its output's swing; at the sizing's design swing it stays above ground and
+    # within the 1.95 V that the kit states for a 1.8 V device
+    ratio, _ = divider_ratio()
+    level, swing = VDD * ratio, 0.9 * sizing.DESIGN_SWING
+    assert level - swing > 0.1
+    assert level + swing < 1.95 - 0.1

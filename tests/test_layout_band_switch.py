@@ -53,10 +53,16 @@ def test_schematic_takes_the_library_sizes():
     assert re.search(r"^Xinvp gate band vdd vdd sky130_fd_pr__pfet_01v8 ", spice, re.M)
     returns = resistor.checked_sizes("res_bias_band")
     width = f"{returns.width_nm / 1000:g}"
-    trims = re.findall(rf"^X\S+ band (\S+) vss {returns.trim_model} w=(\S+) l=(\S+)$", spice, re.M)
+    trims = re.findall(rf"^X\S+ tap (\S+) vss {returns.trim_model} w=(\S+) l=(\S+)$", spice, re.M)
     bodies = re.findall(rf"^X\S+ (\S+) (t[ab]) vss {returns.model} w=(\S+) l=(\S+)$", spice, re.M)
     assert sorted(trims) == [(f"trim{side}", width, f"{returns.trim_model_length_um:g}") for side in "ab"]
     assert sorted(bodies) == [(f"trim{side}", f"t{side}", width, f"{returns.model_length_um:g}") for side in "ab"]
+    upper, lower = (resistor.checked_sizes({"ohms": sizes[name], "width": sizes["divider_width"]})
+                    for name in ("divider_upper", "divider_lower"))
+    legs = re.findall(rf"^X\S+ (\S+) (\S+) vss {upper.model} w=(\S+) l=(\S+)$", spice, re.M)
+    assert sorted(leg for leg in legs if "tap" in leg[:2]) == sorted([
+        ("band", "tap", f"{upper.width_nm / 1000:g}", f"{upper.model_length_um:g}"),
+        ("tap", "vss", f"{lower.width_nm / 1000:g}", f"{lower.model_length_um:g}")])
 
 
 def test_switch_strips_alternate_between_its_bars():
@@ -78,7 +84,7 @@ def test_ring_closes_round_every_device():
     layout = mim.band_switch()
     taps = region(layout, "psubdiff")
     rings = [shape for shape in taps.each() if shape.holes() == 1]
-    assert len(rings) == 3
+    assert len(rings) == 5
     inside = db.Region()
     for ring in rings:
         inside += db.Region(ring).holes()
@@ -102,6 +108,9 @@ def test_inverter_diffusions_keep_clear_of_each_other():
     ("inverter_nfet_width", 0.25, "inverter_nfet_width"),
     ("inverter_length", 0.1, "inverter_length"),
     ("switch_length", "long", "switch_length"),
+    ("divider_upper", 100, "ohms"),
+    ("divider_lower", -25e3, "ohms"),
+    ("divider_width", 0.5, "width"),
 ])
 def test_sizes_that_cannot_be_drawn_are_refused(name, value, says):
     with pytest.raises(GeneratorError, match=says):

@@ -457,6 +457,11 @@ def test_osc_deck_matches_its_post():
     assert re.search(r"(?m)^\.param t0=5n$", text) and osc.T0 == 5e-9
     written = re.findall(r"(?m)^wrdata (\S+) v\(outp,outn\) i\(vdd\)$", text)
     assert written == [osc.file_name(band, vtune) for band in osc.BANDS for vtune in osc.VTUNES]
+    # each high-band run measures how far its code step takes both switch terminals
+    measured = re.findall(r"(?m)^wrdata (\S+) .*\n((?:meas tran switch_low_v min v\(xdut\.xswitch\.t[ab]\)\n)*)", text)
+    assert [(name, body.count("meas")) for name, body in measured] == \
+        [(osc.file_name(band, vtune), 2 * (band == "high")) for band in osc.BANDS for vtune in osc.VTUNES]
+    assert re.search(r"(?m)^\.save .*v\(xdut\.xswitch\.ta\) v\(xdut\.xswitch\.tb\)$", text)
 
 
 def deck_runs(text):

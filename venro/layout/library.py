@@ -95,12 +95,14 @@ CELLS = {
                     "c0a": "cbp", "c1a": "band", "c0b": "cbn", "c1b": "band",
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
-    # the band switch: each side's Cband, the switch in fingers, and the inverter that drives its gate from band
+    # the band switch: each side's Cband, the switch in fingers, the inverter that drives its gate from band, and the
+    # divider from band whose tap the returns hold the terminals at, in ohms of xhigh_po at the kit's body width
     "band_switch": {"unit_width": mim_side(_SIZED["Cband"] / (2 ** BAND_BITS - 1)),
                     "unit_length": mim_side(_SIZED["Cband"] / (2 ** BAND_BITS - 1)), "bits": BAND_BITS,
                     "switch_width": SWITCH_FINGER, "switch_length": 0.15,
                     "switch_fingers": round(_SIZED["switch_width"] * 1e6 / SWITCH_FINGER),
-                    "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15},
+                    "inverter_nfet_width": 1.0, "inverter_pfet_width": 2.0, "inverter_length": 0.15,
+                    "divider_upper": 8e3, "divider_lower": 10e3, "divider_width": 0.69},
     # bias resistors: value in ohms and the kit's body width; the gate bias Rg, the band switch's returns with a high_po
     # trim of trim ohms in series, which flattens their temperature curve, and a leg of the dividers that hold cbp and
     # cbn at mid-supply

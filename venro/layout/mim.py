@@ -407,11 +407,21 @@ def return_sizes():
     return resistor.checked_sizes("res_bias_band")
 
 
+def divider_sizes(overrides=None):
+    """The upper and lower legs of the divider from band, each one xhigh_po body."""
+    given = library.sizes("band_switch", overrides)
+    return tuple(resistor.checked_sizes({"ohms": given[name], "width": given["divider_width"]}) for name in ("divider_upper", "divider_lower"))
+
+
 def band_switch_schematic(cell, overrides=None):
-    """The devices and kit lengths of the returns' body and trim, which the band switch's schematic adds to its sizes."""
+    """The devices and kit lengths of the returns' body and trim and of the divider's legs, which the band switch's
+    schematic adds to its sizes."""
     sizes = return_sizes()
+    upper, lower = divider_sizes(overrides)
     return {"return_model": sizes.model, "return_width": sizes.width_nm / 1000, "return_length": sizes.model_length_um,
-            "return_trim_model": sizes.trim_model, "return_trim_length": sizes.trim_model_length_um}
+            "return_trim_model": sizes.trim_model, "return_trim_length": sizes.trim_model_length_um,
+            "divider_model": upper.model, "divider_resistor_width": upper.width_nm / 1000,
+            "divider_upper_length": upper.model_length_um, "divider_lower_length": lower.model_length_um}
 
 
 @dataclasses.dataclass
@@ -499,7 +509,8 @@ def _via_stack(layout, centre, lowest, highest):
 
 def band_switch(overrides=None):
     """Cband on each side as a fixed bank over a metal3 bus, the series switch centred below the two banks with its
-    inverter beside the gate, both in one p-tap ring, and the band line below the ring."""
+    inverter beside the gate, both in one p-tap ring, the returns and the divider beside the ring, and the band line
+    below them."""
     sizes, inverter_sizes = band_switch_sizes(overrides)
     layout = Layout("band_switch")
 
@@ -548,10 +559,10 @@ def band_switch(overrides=None):
     ring = rings.ptap_ring(layout, box)
     layout.paint("metal1", Box(vss.x0, box.y0, vss.x0 + STRIP_METAL, vss.y0))
 
-    # returns beside the ring, the upper head of each up to its side's bus and the lower one down to the band line
+    # returns beside the ring, the upper head of each up to its side's bus and the lower one up to the tap line
     returns = resistor.part(return_sizes())
     frame = returns.layout.extent()
-    lower_heads = []
+    lower_heads, frames = [], []
     for side, dx in (("p", ring.x0 - PART_GAP - frame.x1), ("n", ring.x1 + PART_GAP - frame.x0)):
         place = Placement(dx, ring.y1 - frame.y1)
         layout.place(returns.layout, place)
@@ -561,17 +572,45 @@ def band_switch(overrides=None):
         _via_stack(layout, (middle, buses[side].y0 + VIA2_REGION), "metal2", "metal3")
         half = VIA2_REGION // 2 + VIA2_SURROUND
         layout.paint("metal2", Box(middle - half, upper.centre[1], middle + half, buses[side].y0 + VIA2_REGION))
+        _via_stack(layout, lower.centre, "metal1", "metal3")
         lower_heads.append(lower)
+        frames.append(place.box(frame))
 
-    # band line below the ring and the returns, reached from the inverter's input and the returns' lower heads
-    band_top = min(ring.y0, *(head.y0 for head in lower_heads)) - PART_GAP
+    # divider beyond the n return, its lower leg nearer the switch, both standing on the returns' floor
+    upper_leg, lower_leg = (resistor.part(leg_sizes) for leg_sizes in divider_sizes(overrides))
+    x, legs = frames[-1].x1 + PART_GAP, {}
+    for name, leg in (("lower", lower_leg), ("upper", upper_leg)):
+        leg_frame = leg.layout.extent()
+        place = Placement(x - leg_frame.x0, frames[-1].y0 - leg_frame.y0)
+        layout.place(leg.layout, place)
+        legs[name] = (place.box(leg.a), place.box(leg.b))
+        frames.append(place.box(leg_frame))
+        x = frames[-1].x1 + PART_GAP
+
+    # tap line in metal3 through the returns' lower heads, with a riser to the upper head of each leg
+    tap_y = lower_heads[0].centre[1]
+    half = VIA2_REGION // 2 + VIA2_INSET
+    leg_tops = [head for _, head in legs.values()]
+    layout.paint("metal3", Box(lower_heads[0].centre[0] - half, tap_y - half, leg_tops[-1].centre[0] + half, tap_y + half))
+    for head in leg_tops:
+        _via_stack(layout, head.centre, "metal1", "metal3")
+        layout.paint("metal3", Box(head.centre[0] - half, tap_y - half, head.centre[0] + half, head.centre[1] + half))
+
+    # lower leg's foot to the switch's ring, in metal2 under the n return
+    foot = legs["lower"][0]
+    _via_stack(layout, foot.centre, "metal1", "metal2")
+    half = VIA_REGION // 2 + VIA_SURROUND
+    track = rings.track_nm()
+    floor = max(ring.y0, frames[1].y0) + track // 2
+    layout.paint("metal2", Box(foot.centre[0] - half, floor - half, foot.centre[0] + half, foot.centre[1]))
+    layout.paint("metal2", Box(ring.x1 - track // 2 - half, floor - half, foot.centre[0] + half, floor + half))
+    _via_stack(layout, (ring.x1 - track // 2, floor), "metal1", "metal2")
+
+    # band line below the ring and the parts, reached from the inverter's input and the upper leg's foot
+    band_top = min(ring.y0, *(part.y0 for part in frames)) - PART_GAP
     band_line = Box(min(bus.x0 for bus in buses.values()), band_top - SWITCH_BAR, max(bus.x1 for bus in buses.values()), band_top)
     layout.paint("metal2", band_line)
-    input_x, input_y = input_pad.centre
-    _via_stack(layout, (input_x, input_y), "metal1", "metal2")
-    layout.paint("metal2", Box(input_x - VIA_REGION // 2 - VIA_SURROUND, band_line.y0, input_x + VIA_REGION // 2 + VIA_SURROUND, input_y))
-    for head in lower_heads:
-        x, y = head.centre
+    for x, y in (input_pad.centre, legs["upper"][0].centre):
         _via_stack(layout, (x, y), "metal1", "metal2")
         layout.paint("metal2", Box(x - VIA_REGION // 2 - VIA_SURROUND, band_line.y0, x + VIA_REGION // 2 + VIA_SURROUND, y))
 
