@@ -96,7 +96,7 @@ Ports
    * - vdd, vss
      - 1.8 V supply and ground
    * - outp, outn
-     - outputs and tank nodes
+     - Outputs and tank nodes. The band and tuning figures are those of unloaded outputs, and a load on them adds to C1 and lowers both bands.
    * - ct
      - centre tap of L1, tail DAC output
    * - l2p, l2n
