@@ -109,7 +109,7 @@ One corner thus simulates 6.03 us of osc, 2.76 us of tune and 1.60 us of switch.
 Figures on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/vco.toml`` runs the three benches on the xschem schematic of the macro at the five corners. The figures below are those of the 8-core ``.ci/run`` of ``doc/ci_budget.rst``, at commit 0628d6c. A dash is a figure that the bench did not print, for the reason given below the table.
+``signoff run signoff/vco.toml`` runs the three benches on the xschem schematic of the macro at the five corners. The figures below are those of the 8-core ``.ci/run`` of ``doc/ci_budget.rst``, at commit 8d27048, read from its run folders with the post scripts and, for ``switch_low_v``, from the osc runs' logs. A dash is a figure that the bench did not print, for the reason given below the table.
 
 .. list-table::
    :header-rows: 1
@@ -129,14 +129,14 @@ Figures on the schematic
      - 0.485
      - V
    * - ``tune.low_reject_db``
-     - 53.6
+     - 53.7
      - 53.7
      - 53.7
      - 53.7
      - 53.5
      - dB
    * - ``tune.low_range_pct``
-     - 7.45
+     - 7.44
      - 6.85
      - 7.87
      - 7.44
@@ -150,18 +150,18 @@ Figures on the schematic
      -
      - GHz
    * - ``tune.high_amp_v``
-     - 0.865
-     - 0.979
-     - 9.7e-11
+     - 0.870
+     - 0.983
+     - 1.2e-08
      - 1.030
-     - 0.274
+     - 0.362
      - V
    * - ``tune.high_reject_db``
-     - 44.6
-     - 53.7
+     - 52.7
+     - 52.3
      - \-
      - 53.3
-     - 32.2
+     - 36.9
      - dB
    * - ``tune.high_range_pct``
      - \-
@@ -171,55 +171,69 @@ Figures on the schematic
      - \-
      - %
    * - ``osc.low_t90_ns``
-     - 22.5
-     - 23.5
-     - 20.6
+     - 22.4
+     - 23.4
+     - 20.5
      - 15.4
-     - 24.5
+     - 24.4
      - ns
    * - ``osc.high_t90_ns``
-     - 271.9
-     - 172.7
+     - 176.1
+     - 114.5
      - \-
-     - 126.5
+     - 106.2
      - \-
      - ns
    * - ``osc.low_idd_ma``
-     - 4.917
-     - 4.896
+     - 4.916
+     - 4.895
      - 4.931
      - 4.904
      - 4.922
      - mA
    * - ``osc.high_idd_ma``
-     - 4.908
-     - 4.891
+     - 4.909
+     - 4.890
      - 4.927
-     - 4.898
+     - 4.897
      - 4.916
      - mA
    * - ``switch.to_low_reject_db``
      - 53.9
-     - 54.0
+     - 53.9
      - \-
-     - 54.0
-     - 54.0
+     - 53.9
+     - 53.9
      - dB
    * - ``switch.to_high_reject_db``
-     - 53.9
-     - 53.9
-     - 53.5
      - 53.8
-     - 52.7
+     - 53.9
+     - 53.9
+     - 53.9
+     - 53.9
      - dB
+   * - ``switch.device_v``
+     - 1.879
+     - 1.885
+     - 1.877
+     - 1.861
+     - 1.894
+     - V
+   * - ``switch_low_v``, least over the osc bench's high-band runs
+     - -0.647
+     - -0.639
+     - -0.653
+     - -0.535
+     - -0.651
+     - V
 
-The rows that place 1.8 GHz in the low band are judged at tt alone, so the bench's fmin and fmax at the other corners are not listed. Every low-band row, ``band_switch_to_high`` and both supply rows hold on the schematic.
+The rows that place 1.8 GHz in the low band are judged at tt alone, so the bench's fmin and fmax at the other corners are not listed. Every low-band row, ``band_switch_to_high``, ``band_switch_device_v`` and both supply rows hold on the schematic.
 
-The switch post gives a figure only when the record oscillates before the change, with its tone in the old band's window and at least 0.1 V, since otherwise the run does not switch bands. At ff the high band does not oscillate at vtune 0.9 V, so ``to_low_reject_db`` is not printed there. The run of the table printed 53.9 dB at ff before this rule was added, from a low band that started anew, and the same run's records give no figure under it (``python -m venro.measure.switch`` on the records of that run).
+The switch post gives a figure only when the record oscillates before the change, with its tone in the old band's window and at least 0.1 V, since otherwise the run does not switch bands. At ff the high band does not oscillate at vtune 0.9 V, so ``to_low_reject_db`` is not printed there. The run at commit 0628d6c printed 53.9 dB at ff before this rule was added, from a low band that started anew, and the same run's records give no figure under it (``python -m venro.measure.switch`` on the records of that run).
 
-The high band tunes on one mode, from 2.384 GHz at vtune 0 V to 3.163 GHz at 1.8 V at tt, but its neighbouring 0.2 V points lie 6.0 % apart at tt, 4.2 % at ss, 5.6 % at cold and 7.1 % at hot, so the 4 % rule withholds ``high_range_pct``, and with it ``high_fmin_ghz`` and ``high_fmax_ghz``, at every corner. At ff the high band stops in the tune run at vtune 1.4 V and above, so its amplitude falls to the noise and the bench prints no rejection, and in the osc runs it does not start from the kT/C kick at vtune 0.9 and 1.8 V. At hot it does not start at 1.8 V within the run. In an osc run at ff at vtune 0.9 V, the kicked tone grew for about 250 ns after the code step and then decayed (``signoff run signoff/vco.toml`` at commit f154d11). These are misses of the design on the schematic, and they stand in ``signoff/pending`` with their figures.
+The high band tunes on one mode, from 2.380 GHz at vtune 0 V to 3.156 GHz at 1.8 V at tt, but its neighbouring 0.2 V points lie up to 7.4 % apart at tt, 6.9 % at ss, 7.2 % at cold and 8.0 % at hot, so the 4 % rule withholds ``high_range_pct``, and with it ``high_fmin_ghz`` and ``high_fmax_ghz``, at every corner. At ff the high band stops in the tune run at vtune 1.4 V and above, so its amplitude falls to the noise and the bench prints no rejection, and in the osc runs it does not start from the kT/C kick at vtune 0.9 and 1.8 V. At hot it does not start at 1.8 V within the run, and at 0.9 V it reaches 90 % only after 528.7 ns. In an osc run at ff at vtune 0.9 V, the kicked tone grew for about 250 ns after the code step and then decayed (``signoff run signoff/vco.toml`` at commit f154d11). These are misses of the design on the schematic, and they stand in ``signoff/pending`` with their figures.
 
-``device_v`` is the largest of \|Vgd\|, \|Vgs\|, \|Vds\|, \|Vdb\| and \|Vsb\| of the band switch's nfet over both runs, with vss as its body. Gate to body is left out, because the channel lies between the gate and the body whenever the gate is high. Each run's comment line names the pair, the time and the lowest terminal voltage.
+``device_v`` is the largest of \|Vgd\|, \|Vgs\|, \|Vds\|, \|Vdb\| and \|Vsb\| of the band switch's nfet over both runs, with vss as its body. Gate to body is left out, because the channel lies between the gate and the body whenever the gate is high. Each run's comment line names the pair, the time and the lowest terminal voltage. ``switch_low_v`` is measured by the osc deck itself, the lowest value of either switch terminal over each high-band run, code step included.
 
 A rejection near 54 dB is the floor of the Hann FFT for a clean tone, a sidelobe just past the guard, and not a second tone.
 

@@ -119,7 +119,7 @@ These findings were raised against the band switch that the plan added after the
      - A code step pulls both outputs down, couples through Cband onto the switch terminals and drives them below ground, which loads the high band until the bias resistors recover them.
      - high
      - Not held since the terminals sit at 1.0 V (B5). The step takes them below ground for a while, and the high band is judged by ``startup_high``.
-     - The osc bench prints ``switch_low_v``, the terminals' lowest value in each high-band run (``doc/benches.rst``). With the earlier 1.8 V return, the code-step run of the sizing at ff and 85 C (``doc/sizing.rst``, Transistor-level confirmation) kept them at 0.107 V or above.
+     - The osc bench prints ``switch_low_v``, the terminals' lowest value in each high-band run, -0.527 to -0.653 V over the corners (``doc/benches.rst``). With the earlier 1.8 V return, the code-step run of the sizing at ff and 85 C (``doc/sizing.rst``, Transistor-level confirmation) kept them at 0.107 V or above.
    * - B3
      - Inverting only the Cb varactor's control leaves Cband switched in, and Cb alone moves the mode too little to leave the low window, so ``band_low_reject`` would pass.
      - medium
