@@ -1121,7 +1121,7 @@ Band switch
 
 ``band_switch`` is the tank band switch of the macro. Each output carries Cband, three ``sky130_fd_pr__cap_mim_m3_1`` units in one fixed bank over a metal3 bus, whose bottom plates form the terminal ta on the outp side and tb on the outn side. A series ``sky130_fd_pr__nfet_01v8`` joins ta and tb, and an inverter drives its gate from ``band``, so that band = 0 V turns the switch on and switches Cband onto the outputs in the low band. The switch and the inverter share one p-tap ring on ``vss``. Two returns, ``res_bias_band`` resistors of 20.8 kohm at tt, run from ta and tb to the tap of a divider from ``band`` to ``vss``, 8 kohm over 10 kohm of xhigh_po. The tap, and with it both terminals, sits at 0 V with band at 0 V and the switch on, and at 1.0 V with band at vdd and the switch off. Each return's trim lies at its tap end, and the junction of its trim and body is left unconnected.
 
-The off terminals sit at 1.0 V so that each of them, carrying about 0.9 of its output's swing, stays above ground and within the 1.95 V that the kit states for its 1.8 V nfet at the largest high-band swing. Both divider legs are of one material, so the tap is a fixed share of band, 10/18, at every corner. The divider draws 100 uA from ``band`` in the high band. Its Thevenin resistance of 4.4 kohm adds to the returns when the terminals recover after a band change or a code step, and the macro's high band started within 300 ns only with a divider of this order (section Figures).
+The off terminals sit at 1.0 V so that each of them, carrying about 0.9 of its output's swing, stays above ground and within the 1.95 V that the kit states for its 1.8 V nfet at the largest high-band swing. Both divider legs are of one material, so the tap is a fixed share of band, 10/18, at every corner. The divider draws 100 uA from ``band`` in the high band. Its Thevenin resistance of 4.4 kohm adds to the returns when the terminals recover after a band change or a code step. A divider of 20 kohm over 25 kohm, with the same tap and 40 uA, left the macro's high band 667.0 ns to reach 90 % at tt, against 176.1 ns with this one, in ``signoff sim`` of the osc bench on the macro's schematic.
 
 The two banks sit side by side, the outp bank mirrored to the left of the centre line. Each bank's bottom plates meet in a metal3 bus of 6 um below its row, and its top plates in metal4, which carries the pin. The switch lies centred below the banks with its fingers upright. The strips of ta rise to a bar above the device and those of tb fall across the gate's poly bar to a bar below it, each bar being metal1 under metal2 joined by via1 along its length. A metal3 riser from the left half of the upper bar meets the outp bank's bus, and one from the right half of the lower bar crosses the device to the outn bank's bus, so that each path is wide from the strips to the plates. The inverter sits beside the gate contact inside the switch's ring, and the returns stand in their own rings on either side, each with its upper head on its side's bus and its lower head on a metal3 tap line that runs below the switch. The divider's two legs stand in rings of their own beyond the outn return, the lower leg nearer the switch. The tap line reaches up to the upper head of each leg, the upper leg's lower head drops to the metal2 band line below the cell, and the lower leg's lower head runs in metal2 under the outn return to the switch's ring.
 
@@ -1186,7 +1186,7 @@ With the switch on, each side is read as a series element, Z = V/I at the output
 Figures
 ~~~~~~~
 
-These figures were printed on the extracted netlists by ``signoff run signoff/primitives.toml``, first side then second where they differ, the larger of the two sides for ``q_on`` and ``rs_on_ohm``. The cell has an area of 5643.9 um2.
+These figures were printed on the extracted netlists by ``signoff run signoff/primitives.toml`` in the 8-core ``.ci/run`` at commit 8d27048, first side then second where they differ, the larger of the two sides for ``q_on`` and ``rs_on_ohm``. The cell has an area of 5734.1 um2.
 
 .. list-table:: ``band_switch``
    :header-rows: 1
@@ -1202,15 +1202,15 @@ These figures were printed on the extracted netlists by ``signoff run signoff/pr
      - 2150.8
      - 2150.7
      - 2151.0
-     - 2151.2
+     - 2151.1, 2151.2
      - 2150.6
      - fF
    * - ``q_on``
-     - 11.95
-     - 11.48
+     - 11.96
+     - 11.49
      - 12.52
-     - 13.34
-     - 11.07
+     - 13.35
+     - 11.08
      -
    * - ``rs_on_ohm``
      - 3.441
@@ -1220,11 +1220,11 @@ These figures were printed on the extracted netlists by ``signoff run signoff/pr
      - 3.715
      - ohm
    * - ``c_off_ff``
-     - 225.7, 222.9
-     - 230.3, 227.4
-     - 220.5, 217.9
-     - 225.2, 222.5
-     - 226.0, 223.2
+     - 236.0, 233.0
+     - 242.0, 238.9
+     - 229.2, 226.4
+     - 235.2, 232.3
+     - 236.4, 233.5
      - fF
    * - ``threshold_v``
      - 0.868
@@ -1234,14 +1234,16 @@ These figures were printed on the extracted netlists by ``signoff run signoff/pr
      - 0.901
      - V
    * - ``loss_off_uw``
-     - 18.80, 18.32
-     - 19.27, 18.50
-     - 18.34, 18.13
-     - 18.83, 18.40
-     - 18.76, 18.24
+     - 19.07, 19.05
+     - 19.54, 19.43
+     - 18.59, 18.66
+     - 19.09, 19.10
+     - 19.04, 18.99
      - uW
 
 One corner of ``band_switch.sp`` took about 8 s and one of ``band_switch_loss.sp`` about 30 s, single-threaded, and each side's power changed by less than 0.02 % between the last two spans.
+
+Against returns to ``band``, which held the off terminals at vdd, the divider's 1.0 V raised ``c_off_ff`` by 8.5 to 11.7 fF and ``loss_off_uw`` by 0.20 to 0.93 uW, since the terminals' junctions are biased less, and left the other figures within 0.1 %.
 
 The returns with their trims raised ``c_off_ff`` by 0.3 to 0.4 fF at every corner against the single body of 20 kohm, and lowered ``loss_off_uw`` by 0.20 uW on the first side and 0.93 uW on the second at tt. The other figures did not change in their printed digits.
 
