@@ -96,7 +96,7 @@ CELLS = {
                     "block_unit_width": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)),
                     "block_unit_length": mim_side(_SIZED["Cdc"] / (2 ** BLOCK_BITS - 1)), "block_bits": BLOCK_BITS},
     # the band switch: each side's Cband, the switch in fingers, the inverter that drives its gate from band, and the
-    # divider from band whose tap the returns hold the terminals at, in ohms of xhigh_po at the kit's body width
+    # divider from band to whose tap the returns tie the terminals, in ohms of xhigh_po at the kit's body width
     "band_switch": {"unit_width": mim_side(_SIZED["Cband"] / (2 ** BAND_BITS - 1)),
                     "unit_length": mim_side(_SIZED["Cband"] / (2 ** BAND_BITS - 1)), "bits": BAND_BITS,
                     "switch_width": SWITCH_FINGER, "switch_length": 0.15,
