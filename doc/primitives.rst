@@ -1243,7 +1243,7 @@ These figures were printed on the extracted netlists by ``signoff run signoff/pr
 
 One corner of ``band_switch.sp`` took about 8 s and one of ``band_switch_loss.sp`` about 30 s, single-threaded, and each side's power changed by less than 0.02 % between the last two spans.
 
-Against returns to ``band``, which held the off terminals at vdd, the divider's 1.0 V raised ``c_off_ff`` by 8.5 to 11.7 fF and ``loss_off_uw`` by 0.20 to 0.93 uW, since the terminals' junctions are biased less, and left the other figures within 0.1 %.
+Against returns to ``band``, which held the off terminals at vdd, the divider's 1.0 V raised ``c_off_ff`` by 8.5 to 11.7 fF, as the terminals' junctions are biased less, raised ``loss_off_uw`` by 0.20 to 0.93 uW, and left the other figures within 0.1 %.
 
 The returns with their trims raised ``c_off_ff`` by 0.3 to 0.4 fF at every corner against the single body of 20 kohm, and lowered ``loss_off_uw`` by 0.20 uW on the first side and 0.93 uW on the second at tt. The other figures did not change in their printed digits.
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from venro.analysis import devices, sizing
-from venro.layout import library, resistor
+from venro.layout import library, mim
 from venro.measure import loss
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -292,9 +292,7 @@ def test_the_deck_drives_the_sizing_s_swing_about_the_loss_table_s_level():
 
 
 def divider_ratio():
-    sizes = library.CELLS["band_switch"]
-    upper, lower = (resistor.checked_sizes({"ohms": sizes[name], "width": sizes["divider_width"]}).ohms
-                    for name in ("divider_upper", "divider_lower"))
+    upper, lower = (leg.ohms for leg in mim.divider_sizes())
     return lower / (upper + lower), upper + lower
 
 

@@ -410,7 +410,8 @@ def return_sizes():
 def divider_sizes(overrides=None):
     """The upper and lower legs of the divider from band, each one xhigh_po body."""
     given = library.sizes("band_switch", overrides)
-    return tuple(resistor.checked_sizes({"ohms": given[name], "width": given["divider_width"]}) for name in ("divider_upper", "divider_lower"))
+    return tuple(resistor.checked_sizes({"ohms": given[name], "width": given["divider_width"]})
+                 for name in ("divider_upper", "divider_lower"))
 
 
 def band_switch_schematic(cell, overrides=None):
